@@ -1,0 +1,67 @@
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from gadrect import measure, netlist, raw  # noqa: E402
+
+CYCLES = 50
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    waves = raw.read_raw(folder / "top.raw")
+    time = waves["time"]
+    tank = waves["xdut.tp"] - waves["xdut.tn"]
+    lo = waves["lop"] - waves["lon"]
+    supply = -waves["i(vsupply)"]
+
+    # the tank must be alive and settled before any figure counts
+    print(f"tank_vppd_mv = {measure.final_swing(time, tank, 'rise') * 1e3:.1f}")
+    print(f"t90_ns = {measure.t90(time, tank, 'rise', 0.0) * 1e9:.2f}")
+    edges = measure.crossings(time, lo, "rise")
+    if len(edges) < CYCLES + 1:
+        raise SystemExit(f"{len(edges)} rising crossings at the mixer's gates")
+    print(f"f_mhz = {CYCLES / (edges[-1] - edges[-1 - CYCLES]) / 1e6:.3f}")
+    _, lo_swing = measure.swing_envelope(time, lo, "rise")
+    print(f"lo_vppd_mv = {lo_swing[-CYCLES:].min() * 1e3:.1f}")
+    print(f"idd_ma = {measure.cycle_average(time, supply, tank, 'rise', CYCLES) * 1e3:.3f}")
+    print(f"idd90_ns = {supply_t90(time, supply, tank) * 1e9:.2f}")
+
+    text = (folder / "run.sp").read_text() + (folder / "cells.spice").read_text()
+    devices = {path: terminals for path, terminals in netlist.transistors(text).items() if path.startswith("xdut.")}
+    edges = measure.crossings(time, tank, "rise")
+    window = (edges[-1 - CYCLES], edges[-1])
+    traces = {}
+    for path, terminals in devices.items():
+        traces[path] = {name: node_voltage(waves, node, time) for name, node in terminals.items()}
+    volts, device, pair = measure.max_terminal_voltage(time, traces, window)
+    print(f"vmos_max_v = {volts:.4f}")
+    print(f"vmos_device: {device} {pair[0]}-{pair[1]}")
+
+
+def node_voltage(waves, node, time):
+    if node == "0":
+        return 0.0 * time
+    if node not in waves:
+        raise SystemExit(f"top.raw lacks {node}: add it to the bench's .save lines")
+    return waves[node]
+
+
+def supply_t90(time, supply, tank):
+    """Delay until the per-cycle supply current stays above 90% of its final value."""
+    edges = measure.crossings(time, tank, "rise")
+    means = [measure._integral(time, supply, a, b) / (b - a) for a, b in zip(edges[:-1], edges[1:])]
+    final = sum(means[-CYCLES:]) / CYCLES
+    middle = 0.5 * (edges[:-1] + edges[1:])
+    below = [index for index, value in enumerate(means) if value < 0.9 * final]
+    if not below:
+        return middle[0]
+    if below[-1] == len(means) - 1:
+        raise SystemExit("supply current ends below 90% of its final value")
+    return middle[below[-1] + 1]
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,65 @@
+.subckt vco_core TP TN VDD VSS IBIAS VTUNE B2 B1 B0 NBIAS VREF
+
+* bias reference
+XRREF IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=5.73 l=6.5
+XMREF NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=12 ad=8.7 as=8.7 pd=66 ps=66
+XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
+XRVREF IBIAS VREF VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+
+* tail
+XMTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=480 l=1 nf=96 ad=69.6 as=69.6 pd=528 ps=528
+XCTAIL TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
+
+* cross pairs
+XMN1 TP TN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=110 ps=110
+XMN2 TN TP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=110 ps=110
+XMP1 TP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=29 pd=220 ps=220
+XMP2 TN TP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=29 pd=220 ps=220
+
+* varactors
+XCCP TP GP sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3
+XCCN TN GN sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3
+XRGP VREF GP VSS sky130_fd_pr__res_high_po w=0.69 l=8.6
+XRGN VREF GN VSS sky130_fd_pr__res_high_po w=0.69 l=8.6
+XVARP GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 vm=16
+XVARN GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 vm=16
+
+* fixed capacitance
+XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=30 l=23.4 m=1
+
+* bank bit 0
+XCB0P TP D0P sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=1
+XCB0N TN D0N sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=1
+XMS0 D0P G0 D0N VSS sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=9 ad=7.8 as=7.8 pd=64 ps=64
+XRB0P D0P H0 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
+XRB0N D0N H0 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
+XMI0P H0 B0 VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI0N H0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRG0A B0 G0 VSS sky130_fd_pr__res_high_po w=0.35 l=4.4
+XRG0B G0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XCG0 G0 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+
+* bank bit 1
+XCB1P TP D1P sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=2
+XCB1N TN D1N sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=2
+XMS1 D1P G1 D1N VSS sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=18 ad=15.7 as=15.7 pd=128 ps=128
+XRB1P D1P H1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
+XRB1N D1N H1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
+XMI1P H1 B1 VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI1N H1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRG1A B1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=4.4
+XRG1B G1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+
+* bank bit 2
+XCB2P TP D2P sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=4
+XCB2N TN D2N sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=4
+XMS2 D2P G2 D2N VSS sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=36 ad=31.3 as=31.3 pd=256 ps=256
+XRB2P D2P H2 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
+XRB2N D2N H2 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
+XMI2P H2 B2 VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2N H2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XRG2A B2 G2 VSS sky130_fd_pr__res_high_po w=0.35 l=4.4
+XRG2B G2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XCG2 G2 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
+.ends vco_core

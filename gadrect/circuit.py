@@ -1,0 +1,58 @@
+import os
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PERIOD = 625e-12
+STEP = PERIOD / 100
+
+TANK = ("xdut.tp", "xdut.tn")
+
+
+def bits(code):
+    if not 0 <= code <= 7:
+        raise ValueError(f"bank code {code} outside 0 to 7")
+    return [(code >> bit) & 1 for bit in (2, 1, 0)]
+
+
+def stimuli(vdd, code, vtune, step=False, noise=True, tank=None):
+    """The whole circuit with its bench stimuli, no analysis.
+
+    With ``step`` the supply and the bench current rise from zero in 1 ns,
+    otherwise both are DC and the run starts from the operating point. The
+    seeded tank noise starts the oscillator in either case. ``tank`` names a
+    file that replaces cells/vco_tank.spice.
+    """
+    supply = f"pwl(0 0 1n {vdd})" if step else f"dc {vdd}"
+    current = "pwl(0 0 1n 500u)" if step else "dc 500u"
+    lines = [f".include {ROOT / 'cells' / 'gadrect_vco.spice'}",
+             f".include {ROOT / 'benches' / 'mixer_lo_load.spice'}"]
+    if tank is not None:
+        lines.append(f".include {tank}")
+    lines += [f"vsupply supply 0 {supply}", "rsupply supply vdd 0.2", f"ibias vdd ibias {current}"]
+    for name, value in zip(("b2", "b1", "b0"), bits(code)):
+        level = f"pwl(0 0 1n {vdd})" if (value and step) else f"dc {vdd * value}"
+        lines += [f"vbit_{name} bit_{name} 0 {level}", f"rbit_{name} bit_{name} {name} 1k"]
+    lines += [f"vtune tune 0 dc {vtune}", "rtune tune vtune 1k",
+              "xdut vdd 0 ibias vtune b2 b1 b0 lop lon vlob gadrect_vco",
+              f"vmixer mixer 0 dc {vdd}", "xmixer lop lon vlob mixer 0 mixer_lo_load"]
+    if noise:
+        # tank loss noise, 4kT/88 ohm a side sampled every 25 ps
+        lines += ["inoisep xdut.tp 0 dc 0 trrandom(2 25p 0 1.94u 0)",
+                  "inoisen xdut.tn 0 dc 0 trrandom(2 25p 0 1.94u 0)"]
+    return "\n".join(lines)
+
+
+def signoff_header():
+    """Model header and cell netlist of a signoff command bench, as include lines."""
+    try:
+        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+    return f".include {header}\n.include {netlist}\n.options reltol=1e-4"
+
+
+def corner():
+    try:
+        return os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"])
+    except KeyError as missing:
+        raise SystemExit(f"{missing} is not set: run this bench through signoff") from None

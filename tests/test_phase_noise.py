@@ -1,0 +1,173 @@
+import numpy as np
+import pytest
+
+from gadrect import phase_noise as pn
+from gadrect.phase_noise import EstimateError
+
+PERIOD = 625e-12
+PHASES = 32
+SHARE = 0.01
+
+
+def isf_shape(phase):
+    return 0.8 * np.cos(phase) + 0.25 + 0.1 * np.sin(2 * phase)
+
+
+def kicked_runs(even=3.0, tau=0.5 * PERIOD):
+    """Crossings of a reference and of +q and -q runs with a known ISF.
+
+    Each kick moves later crossings by its settled advance through a fast
+    exponential, and ``even`` adds a shift that keeps its sign with the charge.
+    """
+    first = 1e-9
+    reference = first + PERIOD * np.arange(13 * (PHASES + 2))
+    phase = 2 * np.pi * (np.arange(PHASES) + 0.5) / PHASES
+    kicks = first + PERIOD * (12 * (np.arange(PHASES) + 1) + (np.arange(PHASES) + 0.5) / PHASES)
+    odd = isf_shape(phase) * SHARE * PERIOD / (2 * np.pi)
+    common = even * SHARE ** 2 * PERIOD
+
+    def run(advance):
+        shift = np.zeros_like(reference)
+        for moment, amount in zip(kicks, advance):
+            after = reference > moment
+            shift[after] += amount * (1 - np.exp(-(reference[after] - moment) / tau))
+        return reference - shift
+
+    return reference, run(odd + common), run(-odd + common), kicks, phase
+
+
+def test_isf_recovers_known_shape():
+    reference, positive, negative, kicks, phase = kicked_runs()
+    isf = pn.isf_from_kicks(reference, positive, negative, kicks, SHARE * 2e-12, 2e-12)
+    assert np.allclose(isf.phase, phase, atol=1e-9)
+    assert np.allclose(isf.gamma, isf_shape(phase), atol=1e-6)
+    assert np.allclose(isf.even, 2 * np.pi * 3.0 * SHARE, atol=1e-6)
+    assert isf.mean() == pytest.approx(0.25, abs=1e-6)
+    assert isf.rms() ** 2 == pytest.approx(0.25 ** 2 + 0.8 ** 2 / 2 + 0.1 ** 2 / 2, abs=1e-6)
+    assert isf.period == pytest.approx(PERIOD, rel=1e-12)
+
+
+def test_isf_sign_follows_the_runs():
+    reference, positive, negative, kicks, phase = kicked_runs()
+    swapped = pn.isf_from_kicks(reference, negative, positive, kicks, SHARE * 2e-12, 2e-12)
+    assert np.allclose(swapped.gamma, -isf_shape(phase), atol=1e-6)
+    # a kick that delays the crossings has negative gamma at that phase
+    assert swapped.gamma[0] < 0 and positive[-1] < reference[-1]
+
+
+def test_isf_scales_with_charge_and_q_max():
+    reference, positive, negative, kicks, phase = kicked_runs()
+    half = pn.isf_from_kicks(reference, positive, negative, kicks, SHARE * 4e-12, 2e-12)
+    assert np.allclose(half.gamma, 0.5 * isf_shape(phase), atol=1e-6)
+    double = pn.isf_from_kicks(reference, positive, negative, kicks, SHARE * 4e-12, 8e-12)
+    assert np.allclose(double.gamma, 2 * isf_shape(phase), atol=1e-6)
+
+
+def test_isf_bad_runs_fail():
+    reference, positive, negative, kicks, _ = kicked_runs()
+    with pytest.raises(EstimateError):
+        pn.isf_from_kicks(reference, positive[1:], negative, kicks, 2e-14, 2e-12)
+    with pytest.raises(EstimateError):
+        pn.isf_from_kicks(reference, positive[:-2], negative, kicks, 2e-14, 2e-12)
+    with pytest.raises(EstimateError):
+        pn.isf_from_kicks(reference, positive, negative, kicks, 0.0, 2e-12)
+    with pytest.raises(EstimateError):
+        pn.isf_from_kicks(reference[:100], positive[:100], negative[:100], kicks, 2e-14, 2e-12)
+    with pytest.raises(EstimateError):
+        pn.isf_from_kicks(reference, positive, negative, kicks[:1], 2e-14, 2e-12)
+
+
+def test_periodic_mean_on_uneven_phases():
+    phase = np.sort(np.random.default_rng(2).uniform(0, 2 * np.pi, 400))
+    values = 0.3 + np.cos(phase) + 0.5 * np.sin(3 * phase)
+    assert pn.periodic_mean(phase, values) == pytest.approx(0.3, abs=2e-3)
+    assert abs(np.mean(values) - 0.3) > 2e-3
+
+
+def test_periodic_interpolation():
+    rng = np.random.default_rng(4)
+    phase = 2 * np.pi * (np.arange(32) + rng.uniform(-0.2, 0.2, 32)) / 32
+    at = np.linspace(0, 2 * np.pi, 50)
+    assert np.allclose(pn.periodic_interpolate(phase, isf_shape(phase), at), isf_shape(at), atol=1e-9)
+    with pytest.raises(EstimateError):
+        pn.periodic_interpolate(phase[:2], isf_shape(phase[:2]), at)
+
+
+def test_effective_isf_needs_every_node():
+    isf = {"tp": np.array([1.0, -1.0]), "tn": np.array([-1.0, 1.0]), "tail": np.array([0.1, 0.1])}
+    assert np.allclose(pn.effective_isf(isf, "tp", "tn"), [2.0, -2.0])
+    assert np.allclose(pn.effective_isf(isf, "tn", "tp"), [-2.0, 2.0])
+    assert np.allclose(pn.effective_isf(isf, "tail", "0"), [0.1, 0.1])
+    with pytest.raises(EstimateError):
+        pn.effective_isf({"tp": isf["tp"]}, "tp", "tail")
+
+
+def test_white_term_of_lc_tank():
+    # Gamma_rms^2 = 1/2 with 4kT/R of 500 ohm, q_max = 2 pF * 1 V, at 1 MHz and 27 C
+    phase = 2 * np.pi * (np.arange(16) + 0.5) / 16
+    density = np.full(16, 4 * pn.BOLTZMANN * 300.15 / 500)
+    effective = pn.white_density(phase, np.cos(phase), density)
+    assert effective == pytest.approx(density[0] / 2, rel=1e-12)
+    assert pn.dbc(pn.phase_noise(effective, 2e-12, 1e6)) == pytest.approx(-132.80, abs=0.01)
+
+
+def test_cyclostationary_white_and_flicker():
+    phase = 2 * np.pi * np.arange(24) / 24
+    gamma = np.cos(phase)
+    density = 1e-22 * (1 + np.cos(phase)) ** 2
+    # mean(cos^2 (1 + cos)^2) = 1/2 + 3/8 and mean(cos (1 + cos)) = 1/2
+    assert pn.white_density(phase, gamma, density) == pytest.approx(7 / 8 * 1e-22, rel=1e-12)
+    assert pn.flicker_density(phase, gamma, density) == pytest.approx(1 / 4 * 1e-22, rel=1e-12)
+    with pytest.raises(EstimateError):
+        pn.white_density(phase, gamma, -density)
+
+
+def test_devices_are_summed_alone():
+    # two devices whose noise peaks in opposite halves of the cycle: each
+    # upconverts S/4, while their sum first would cancel to nothing
+    phase = 2 * np.pi * (np.arange(32) + 0.5) / 32
+    isf = {"tp": np.cos(phase)}
+    rising = 1e-22 * (1 + np.cos(phase)) ** 2
+    falling = 1e-22 * (1 - np.cos(phase)) ** 2
+    terms = {}
+    for name, density in (("m1", rising), ("m2", falling)):
+        white, flicker = pn.device_terms(phase, isf, "tp", "0", phase, 0 * density, density, 1e-12, 1e5)
+        assert white == 0
+        terms[name] = flicker
+    expected = 1e-22 / 4 / (8 * np.pi ** 2 * 1e10 * 1e-24)
+    assert terms["m1"] == pytest.approx(expected, rel=1e-9)
+    assert terms["m2"] == pytest.approx(expected, rel=1e-9)
+    assert pn.flicker_density(phase, isf["tp"], rising + falling) < 1e-30
+
+
+def test_device_terms_interpolate_the_isf():
+    isf_phase = 2 * np.pi * (np.arange(32) + 0.5) / 32
+    noise_phase = 2 * np.pi * np.arange(16) / 16
+    isf = {"tp": isf_shape(isf_phase), "tn": -isf_shape(isf_phase)}
+    white, flicker = pn.device_terms(isf_phase, isf, "tp", "tn", noise_phase,
+                                     np.full(16, 1e-22), np.full(16, 1e-20), 1e-12, 1e6)
+    gamma_rms2 = 4 * (0.25 ** 2 + 0.8 ** 2 / 2 + 0.1 ** 2 / 2)
+    scale = 8 * np.pi ** 2 * 1e12 * 1e-24
+    assert white == pytest.approx(gamma_rms2 * 1e-22 / scale, rel=1e-9)
+    assert flicker == pytest.approx(0.5 ** 2 * 1e-20 / scale, rel=1e-9)
+
+
+def test_slow_source():
+    # 100 MHz/V with 4kT * 10 kohm at 27 C gives K^2 S / (2 df^2) at 1 MHz
+    density = 4 * pn.BOLTZMANN * 300.15 * 10e3
+    assert pn.dbc(pn.slow_source(100e6, density, 1e6)) == pytest.approx(-120.82, abs=0.01)
+    assert pn.slow_source(-100e6, density, 1e6) == pn.slow_source(100e6, density, 1e6)
+    assert pn.slow_source(100e6, density, 1e5) == pytest.approx(100 * pn.slow_source(100e6, density, 1e6))
+    with pytest.raises(EstimateError):
+        pn.slow_source(100e6, density, 0)
+
+
+def test_terms_add_as_powers():
+    total, each = pn.combine({"core": 1e-13, "vtune": 1e-13, "tail": 0.0})
+    assert total == pytest.approx(-126.99, abs=0.01)
+    assert each["core"] == pytest.approx(-130.0, abs=1e-9)
+    assert each["tail"] == -np.inf
+    with pytest.raises(EstimateError):
+        pn.combine({})
+    with pytest.raises(EstimateError):
+        pn.dbc(0.0)
