@@ -11,10 +11,10 @@ XMTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=480 l=1 nf=96 ad=69.6 as=69.
 XCTAIL TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
 
 * cross pairs
-XMN1 TP TN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=110 ps=110
-XMN2 TN TP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=14.5 pd=110 ps=110
-XMP1 TP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=29 pd=220 ps=220
-XMP2 TN TP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=200 l=0.35 nf=40 ad=29 as=29 pd=220 ps=220
+XMN1 TP TN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=176 ps=176
+XMN2 TN TP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=176 ps=176
+XMP1 TP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=43.5 as=43.5 pd=330 ps=330
+XMP2 TN TP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=43.5 as=43.5 pd=330 ps=330
 
 * varactors
 XCCP TP GP sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3
@@ -25,7 +25,7 @@ XVARP GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 vm=16
 XVARN GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 vm=16
 
 * fixed capacitance
-XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=30 l=23.4 m=1
+XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=30 l=19.9 m=1
 
 * bank bit 0
 XCB0P TP D0P sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=1
