@@ -42,7 +42,7 @@ def estimate(name, netlist):
     os.environ["SIGNOFF_NETLIST"] = str(netlist)
     printout = io.StringIO()
     with contextlib.redirect_stdout(printout):
-        carrier, results, _, _ = phase_noise.main(label=f"_{name}")
+        carrier, results, _ = phase_noise.main(label=f"_{name}")
     return carrier, results, "".join(f"{name}: {line}\n" for line in printout.getvalue().splitlines())
 
 
@@ -68,6 +68,7 @@ def main():
     print(f"baseline referred to the class-f3 carrier by {referred:.2f} dB")
     print(f"floor difference at 1 MHz, referred: {10 * np.log10(base_floor / floor) + referred:.2f} dB")
     print(f"gain100k_db = {base_results['100k'] + referred - results['100k']:.2f}")
+    print(f"cpu_s = {circuit.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

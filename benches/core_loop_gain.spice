@@ -88,5 +88,6 @@ echo "gneg_low_ms = $&gneg_low_ms"
 echo "gtank_low_ms = $&gtank_low_ms"
 echo "loop_gain_low = $&loop_gain_low"
 quit 0
+rusage time
 .endc
 .end

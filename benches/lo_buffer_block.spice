@@ -8,7 +8,7 @@ lo_buffer driving the mixer lo port from a weak 1.6 ghz tank
 vdd VDD 0 {vdd}
 vbuffer VDD VDDB 0
 iref VDD NBIAS 500u
-xref NBIAS NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=60 l=1 nf=12 ad=8.7 as=8.7 pd=66 ps=66
+xref NBIAS NBIAS 0 0 sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=20.3 as=20.3 pd=143.8 ps=143.8
 
 * tank stand-in, 0.35 v peak a side behind 90 ohm
 vtankp TANKP 0 sin(0.8 0.35 1.6g 0 0 0)

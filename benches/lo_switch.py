@@ -21,7 +21,7 @@ def main():
     for run in ("base", "lop", "lon"):
         decks[run] = transient_deck(f"mid code, {run} probes", oscillator, "", stop, circuit.STEP, vectors,
                                     "\n".join(switch.alters(run)))
-    waves, seconds = run_batch(folder / "lo_switch", decks, jobs=2, stop=stop)
+    waves, _ = run_batch(folder / "lo_switch", decks, jobs=2, stop=stop)
 
     for wave in waves.values():
         measure.check_alive(wave["time"], wave["v(xdut.tp)"] - wave["v(xdut.tn)"], "rise")
@@ -29,7 +29,7 @@ def main():
     print(f"gate_shift_mv = {1e3 * gate_shift:.3f}")
     print(f"lo_on_ohm = {on:.2f}")
     print(f"lo_off_ohm = {off:.4g}")
-    print(f"lo_switch cpu {seconds:.0f} s at {name}")
+    print(f"cpu_s = {circuit.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

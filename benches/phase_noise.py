@@ -54,7 +54,6 @@ def main(code=4, tank=None, label=""):
     # impulse sensitivity at the tank nodes and the tail
     saved = [f"v({node})" for node in HELD]
     run = run_isf(oscillator, [TP, TN, TAIL], Q_MAX, folder / "isf", save=saved, jobs=2)
-    cpu = run.cpu_seconds
     carrier = 1 / run.period
     isf = {node: value.gamma for node, value in run.isf.items()}
     phases = run.isf[TP].phase
@@ -134,7 +133,7 @@ def main(code=4, tank=None, label=""):
             k_current, resistance = sensitivity[f"igate_{side}"]
             terms[offset][f"varactor gate {side}"] = pn.slow_source(k_current, four_kt / resistance, hertz)
         terms[offset]["tail current"] = pn.slow_source(sensitivity["itail"][0], tail_density[hertz], hertz)
-        k_vref = sensitivity["ivref"][0] * sensitivity["ivref"][1]
+        k_vref = sensitivity["ivref"][0] / sensitivity["ivref"][1]
         column = list(OFFSETS.values()).index(hertz)
         terms[offset]["vref"] = pn.slow_source(k_vref, vref_density[column], hertz)
 
@@ -146,7 +145,8 @@ def main(code=4, tank=None, label=""):
     print(f"sensitivity vtune {sensitivity['vtune'] / 1e6:.2f} MHz/V")
     for source in STEPS:
         k_current, resistance = sensitivity[source]
-        print(f"sensitivity {source} {k_current / 1e9:.4f} MHz/mA into {resistance:.0f} ohm")
+        print(f"sensitivity {source} {k_current / 1e9:.4f} MHz/mA into {resistance:.0f} ohm, "
+              f"{k_current / resistance / 1e6:.2f} MHz/V")
 
     results = {}
     for offset, hertz in OFFSETS.items():
@@ -154,7 +154,7 @@ def main(code=4, tank=None, label=""):
         results[offset] = total
         for term, value in sorted(parts.items(), key=lambda item: -item[1]):
             print(f"term at {offset}: {term} {value:.1f} dBc/Hz")
-    return carrier, results, terms, cpu
+    return carrier, results, terms
 
 
 def current_sensitivity(oscillator, source, node, step, folder):
@@ -246,7 +246,7 @@ def tank_conductance(header, carrier, folder, tank=None):
 
 
 if __name__ == "__main__":
-    carrier, results, _, cpu = main()
+    carrier, results, _ = main()
     print(f"pn1m_dbc = {results['1m']:.2f}")
     print(f"pn100k_dbc = {results['100k']:.2f}")
-    print(f"isf cpu {cpu:.0f} s")
+    print(f"cpu_s = {circuit.cpu_seconds():.1f}")

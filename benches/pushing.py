@@ -19,7 +19,7 @@ def main():
         oscillator = Oscillator(circuit.stimuli(supply, 4, 0.8), header, circuit.TANK, 0.0, circuit.PERIOD)
         decks[label] = transient_deck(f"mid code at {supply:.3f} V", oscillator, "", stop, circuit.STEP,
                                       oscillator.vectors())
-    waves, seconds = run_batch(folder / "pushing", decks, jobs=2, stop=stop)
+    waves, _ = run_batch(folder / "pushing", decks, jobs=2, stop=stop)
 
     result = {}
     for label, wave in waves.items():
@@ -27,7 +27,7 @@ def main():
         result[label] = measure.frequency(wave["time"], tank, "rise", 50)
         print(f"f_{label}_mhz = {result[label] / 1e6:.3f}")
     print(f"mhz_per_v = {abs(result['high'] - result['low']) / (2 * DELTA) / 1e6:.2f}")
-    print(f"pushing cpu {seconds:.0f} s at {name}")
+    print(f"cpu_s = {circuit.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

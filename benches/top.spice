@@ -40,5 +40,6 @@ set num_threads=1
 tran 10p 400n 0 6.25p
 set filetype=binary
 write top.raw
+rusage time
 .endc
 .end

@@ -20,7 +20,7 @@ def main():
             oscillator = Oscillator(circuit.stimuli(vdd, code, vtune), header, circuit.TANK, 0.0, circuit.PERIOD)
             decks[f"code{code}_vtune{vtune}"] = transient_deck(f"code {code} vtune {vtune}", oscillator, "", stop,
                                                                circuit.STEP, oscillator.vectors())
-    waves, seconds = run_batch(folder / "tuning", decks, jobs=2, stop=stop)
+    waves, _ = run_batch(folder / "tuning", decks, jobs=2, stop=stop)
 
     ranges = {}
     for code in range(8):
@@ -34,7 +34,7 @@ def main():
     margin, where = measure.coverage_margin(ranges)
     print(f"tightest at {where / 1e6:.1f} MHz")
     print(f"cover_margin_mhz = {margin / 1e6:.2f}")
-    print(f"tuning cpu {seconds:.0f} s at {name}")
+    print(f"cpu_s = {circuit.cpu_seconds():.1f}")
 
 
 if __name__ == "__main__":

@@ -13,17 +13,17 @@ xpairp DP GP TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd
 xpairn DN GN TAIL VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 
 * tail
-xtail TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=240 l=1 nf=48 ad=34.8 as=35.5 pd=253 ps=256 $ 4:1 from nbias, 8.3 ua/um as the reference
+xtail TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=480 l=2 nf=48 ad=72.5 as=72.5 pd=514.5 ps=514.5 $ 4:1 from nbias, same density and length as the reference
 
 * A small sink holds each drain about 20 mV below VDD when its side is off, so that
 * feedthrough from the gate cannot lift the drain past the supply at ff_cold.
-xkeepp DP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 50 ua, reference density
-xkeepn DN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xkeepp DP NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58 $ 50 ua, reference density
+xkeepn DN NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=12 l=2 ad=3.48 as=3.48 pd=24.58 ps=24.58
 
 * pair gate bias
 * VB is the pair's Vgs plus about 0.45 V across xrs, so the tail drain stays above its
 * 0.41 V vdsat at ss_hot and the level tracks the pair's threshold over corners.
-xsink PG NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=1 ad=2.18 as=2.18 pd=15.58 ps=15.58 $ 62 ua, reference density
+xsink PG NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 62 ua, reference density
 xpdiode PG PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ 1.5 ua/um, gm/id 7 to 9
 xpmirror VB PG VDD VDD sky130_fd_pr__pfet_01v8_lvt w=40 l=1 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9 $ vdsat 0.17 to 0.24 v, 0.24 v headroom at 1.62 v
 xreplica VB VB RS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=0.15 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ pair density at 1/16 of its current

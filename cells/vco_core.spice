@@ -2,12 +2,12 @@
 
 * bias reference
 XRREF IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=5.73 l=6.5
-XMREF NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=60 l=1 nf=12 ad=8.7 as=8.7 pd=66 ps=66
+XMREF NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=20.3 as=20.3 pd=144.1 ps=144.1
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
 XRVREF IBIAS VREF VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * tail
-XMTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=480 l=1 nf=96 ad=69.6 as=69.6 pd=528 ps=528
+XMTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=960 l=2 nf=96 ad=142.1 as=142.1 pd=1008.4 ps=1008.4
 XCTAIL TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
 
 * cross pairs

@@ -56,3 +56,14 @@ def corner():
         return os.environ["SIGNOFF_CORNER"], float(os.environ["SIGNOFF_VDD"]), Path(os.environ["SIGNOFF_DIR"])
     except KeyError as missing:
         raise SystemExit(f"{missing} is not set: run this bench through signoff") from None
+
+
+def cpu_seconds():
+    """CPU time of this process and every simulation it has waited for."""
+    import resource
+
+    total = 0.0
+    for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN):
+        usage = resource.getrusage(who)
+        total += usage.ru_utime + usage.ru_stime
+    return total
