@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables run test pytest signoff tank clean
+.PHONY: all tables run tank buffer test pytest signoff clean
 
 all: tables
 
@@ -17,16 +17,22 @@ run: tables
 tank:
 	$(PYTHON) benches/tank_ac.py
 
-test: pytest signoff
+test: pytest tank signoff
 
 pytest: tables
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q -rP tests
 
 signoff: tables
 	@for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run $$config; status=$$?; \
+	  $(PYTHON) tools/cpu_report.py build/signoff/$$name || exit 1; \
+	  test $$status -eq 0 || exit $$status; \
 	done
 
 clean:
 	rm -rf build
+
+buffer:
+	signoff sim signoff/gadrect_vco.toml lo_buffer_block --corner tt

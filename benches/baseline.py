@@ -2,6 +2,7 @@ import contextlib
 import io
 import multiprocessing
 import os
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -15,15 +16,15 @@ import phase_noise  # noqa: E402
 from baseline_tank import baseline_netlist  # noqa: E402
 from gadrect import circuit  # noqa: E402
 
-ROOT = Path(__file__).resolve().parents[1]
-LEAVES = ("vco_core", "ind_q8", "lo_buffer")
 
-
-def schematic(folder, name, tank_text):
-    """Leaf cells from cells/, the schematic core itself, with the given tank."""
-    text = "\n".join((ROOT / "cells" / f"{leaf}.spice").read_text() for leaf in LEAVES)
+def netlist_with(folder, name, tank_text):
+    """The cell netlist of this run with its vco_tank replaced by ``tank_text``."""
+    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    block = re.compile(r"^\.subckt\s+vco_tank\b.*?^\.ends\b[^\n]*$", re.S | re.M | re.I)
+    if len(block.findall(cells)) != 1:
+        raise SystemExit("the cell netlist holds no single vco_tank")
     path = folder / f"{name}_cells.spice"
-    path.write_text(text + "\n" + tank_text)
+    path.write_text(block.sub(lambda _: tank_text.strip(), cells))
     return path
 
 
@@ -49,11 +50,10 @@ def estimate(name, netlist):
 def main():
     _, _, folder = circuit.corner()
     folder.mkdir(parents=True, exist_ok=True)
-    tank = (ROOT / "cells" / "vco_tank.spice").read_text()
-    tanks = {"class_f3": tank, "baseline": baseline_netlist(tank)}
-    netlists = {name: schematic(folder, name, text) for name, text in tanks.items()}
+    cells = Path(os.environ["SIGNOFF_NETLIST"])
+    netlists = {"class_f3": cells, "baseline": netlist_with(folder, "baseline", baseline_netlist(cells.read_text()))}
     with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("fork")) as pool:
-        estimates = dict(zip(tanks, pool.map(estimate, tanks, [netlists[name] for name in tanks])))
+        estimates = dict(zip(netlists, pool.map(estimate, netlists, netlists.values())))
     runs = {}
     for name, (carrier, results, log) in estimates.items():
         print(log, end="")

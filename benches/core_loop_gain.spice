@@ -87,7 +87,7 @@ echo "f0_low_mhz = $&f0_low_mhz"
 echo "gneg_low_ms = $&gneg_low_ms"
 echo "gtank_low_ms = $&gtank_low_ms"
 echo "loop_gain_low = $&loop_gain_low"
-quit 0
 rusage time
+quit 0
 .endc
 .end

@@ -11,7 +11,8 @@ from gadrect import circuit, measure, phase_noise as pn  # noqa: E402
 from gadrect.isf_runner import (Oscillator, frequency_sensitivity, node_noise, run_batch,  # noqa: E402
                                 run_cycle_noise, run_isf, sample_cycle, transient_deck)
 
-START_CYCLES = 100
+START_CYCLES = 160
+HARMONICS = 8
 NOISE_POINTS = 16
 FLAT_AT = 1e7
 OFFSETS = {"1m": 1e6, "100k": 1e5}
@@ -89,8 +90,10 @@ def main(code=4, tank=None, label=""):
             # capacitance and rises with frequency, so the flicker part is taken
             # against the flat 10 MHz density, not against the carrier's
             flicker = np.maximum(probe[:, column] - probe[:, 2], 0.0)
+            # kick phases can bunch where the period drifts, so the fit keeps
+            # to eight harmonics instead of the most the samples allow
             gamma = pn.effective_isf(isf, node_a, node_b)
-            at_noise = pn.periodic_interpolate(phases, gamma, noise_phase)
+            at_noise = pn.periodic_interpolate(phases, gamma, noise_phase, HARMONICS)
             if device == "xmtail":
                 # the tail's baseband noise is a slow source below, so only its
                 # harmonic part counts here

@@ -1,42 +1,46 @@
 .subckt vco_core TP TN VDD VSS IBIAS VTUNE B2 B1 B0 NBIAS VREF
 
 * bias reference
-XRREF IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=5.73 l=6.5
-XMREF NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=20.3 as=20.3 pd=144.1 ps=144.1
+XRREF IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=5.73 l=6.5 $ 160 ohm, lifts vref 80 mv above the diode
+XMREF NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=20.3 as=20.3 pd=144.1 ps=144.1 $ 4.2 ua/um, gm/id 7.6; long for low flicker
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
 XRVREF IBIAS VREF VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
 
 * tail
-XMTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=960 l=2 nf=96 ad=142.1 as=142.1 pd=1008.4 ps=1008.4
-XCTAIL TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
+XMTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=960 l=2 nf=96 ad=142.1 as=142.1 pd=1008.4 ps=1008.4 $ 8:1, 4 ma at the reference density
+XCTAIL TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ 2 pf, shorts tail noise at 2 f0
 
 * cross pairs
-XMN1 TP TN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=176 ps=176
+* both pairs are low-threshold, because vtn + |vtp| of the standard devices exceeds 1.62 v at ss and -40 c
+XMN1 TP TN TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=176 ps=176 $ 12.5 ua/um at balance, gm/id 15.5 (17.9 at ss_cold)
 XMN2 TN TP TAIL VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=176 ps=176
-XMP1 TP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=43.5 as=43.5 pd=330 ps=330
+XMP1 TP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=43.5 as=43.5 pd=330 ps=330 $ 6.7 ua/um, gm/id 6.3 (7.8 at ss_cold), loop gain 2.7 at ss_cold and 1.57 v
 XMP2 TN TP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=43.5 as=43.5 pd=330 ps=330
 
 * varactors
-XCCP TP GP sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3
+XCCP TP GP sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3 $ 2.9 pf, twice the varactor's top
 XCCN TN GN sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3
-XRGP VREF GP VSS sky130_fd_pr__res_high_po w=0.69 l=8.6
+XRGP VREF GP VSS sky130_fd_pr__res_high_po w=0.69 l=8.6 $ 5.4 kohm, its noise stays near -130 dbc/hz at 1 mhz
 XRGN VREF GN VSS sky130_fd_pr__res_high_po w=0.69 l=8.6
-XVARP GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 vm=16
+XVARP GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 vm=16 $ 0.18 to 1.3 pf
 XVARN GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 vm=16
 
 * fixed capacitance
-XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=30 l=19.9 m=1
+XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=30 l=19.9 m=1 $ sets mid code near 1.6 ghz
 
 * bank bit 0
-XCB0P TP D0P sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=1
+* off drains sit at vref through the inverter, never at vdd, so no switch sees more than the supply
+XCB0P TP D0P sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=1 $ 0.45 pf lsb, about 40 mhz a step
 XCB0N TN D0N sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=1
-XMS0 D0P G0 D0N VSS sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=9 ad=7.8 as=7.8 pd=64 ps=64
-XRB0P D0P H0 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
+XMS0 D0P G0 D0N VSS sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=9 ad=7.8 as=7.8 pd=64 ps=64 $ ron 15 ohm at tt, q of the bit near 30
+XRB0P D0P H0 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5 $ 20 kohm, light against the off drain's reactance
 XRB0N D0N H0 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XMI0P H0 B0 VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI0N H0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XRG0A B0 G0 VSS sky130_fd_pr__res_high_po w=0.35 l=4.4
-XRG0B G0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+* the gate takes 0.95 of the bit through a bypassed divider, because overlap
+* capacitance lifts a gate tied to the pin above the supply
+XRG0A B0 G0 VSS sky130_fd_pr__res_high_po w=0.35 l=4.4 $ 5.3 kohm
+XRG0B G0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 XCG0 G0 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 
 * bank bit 1

@@ -18,19 +18,19 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
      - high
      - Single-ended ISFs at TP, TN and the tail; each device's own noise read through a probe in series with its drain, summed on its own; slow sources through measured sensitivity.
      - tests/test_estimator.py, asymmetric noise source of known Γ mean
-     - DR1_RESULT
+     - passes: flicker term within 0.001 dB, shot term within 0.005 dB of the closed form (pytest)
    * - DR-2
      - A frozen .noise point has no dC/dV times dV/dt term, so varactor control noise is missing; 20 kohm gate resistors would give -120 to -116.5 dBc/Hz at 1 MHz.
      - high
      - Slow-source term K² S / (2 Δf²) for VTUNE, each varactor gate and VREF, K from plus and minus steps; VTUNE fed through 1 kohm; gate resistors of 5.4 kohm.
      - tests/test_estimator.py, varactor with a noisy control resistor; phase_noise bench prints each slow-source term
-     - DR2_RESULT
+     - passes within 0.02 dB (pytest); at tt, 1 MHz, the ``signoff run`` of this netlist gives -134.5 dBc/Hz for VTUNE and -129.8 dBc/Hz for each gate resistor, both on the schematic
    * - DR-3
      - With Q of 8 and the trap at 2 f0, Z(3 f0)/Z(f0) is 0.08 and the 1/f² floors of the two tanks tie, so the gain at 100 kHz is near 0 dB.
      - high
      - Trap at 1.5 f0 from a lossy sweep from 1.3 to 2.0 f0; baseline bench prints both floors and both 1/f³ corners.
      - ``make tank`` (benches/tank_ac.py); baseline bench
-     - DR3_RESULT
+     - sweep as in the README; baseline bench at tt (``signoff run`` of this netlist, schematic): class-F3 floor -120.2 dBc/Hz and 1/f³ corner 320 kHz, baseline floor -117.8 dBc/Hz referred -123.8 and corner 75 kHz; gain at 100 kHz -7.4 dB, unmet, on the pending list
    * - DR-4
      - kT/C noise and a decaying ring pass a plain 90% or frequency measurement, so a dead oscillator passes.
      - high
@@ -42,49 +42,49 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
      - high
      - Loop gain of at least 2 at ss_cold and 1.57 V with the tail in triode; nfet_01v8_lvt and pfet_01v8_lvt pairs, widened until the gain held.
      - core_dc bench (benches/core_loop_gain.spice), row loop_gain
-     - DR5_RESULT
+     - 2.69 at ss_cold and 1.57 V (``signoff run`` of this netlist, schematic), met
    * - DR-6
      - An off bank drain pulled to VDD carries about 0.5 V of swing, so the switch sees 2.3 to 2.5 V.
      - high
      - Off drains pulled to VREF (about 1.1 V) through an inverter on VREF; switch gates fed at 0.95 of the bit level through a MIM-bypassed divider.
      - row device_voltage (top bench), every corner
-     - DR6_RESULT
+     - met at every corner, largest 1.980 V at ff_cold, a bank inverter gate at the supply (``signoff run`` of this netlist, schematic)
    * - DR-7
      - A varactor bias from a VDD divider adds about half of Kvco to pushing, so a planted pushing fault can pass.
      - high
      - Planted fault is B1 and B2 swapped at the switch gates.
      - [[fault]] tests/faults/swap_bank_bits.patch, caught by main_tt
-     - DR7_RESULT
+     - caught: with the patch main_tt reads 1728.1 MHz at tt (``signoff run`` of this netlist, schematic)
    * - DR-8
      - A 1% kick moves a crossing by about 1 ps while the mean of Γ needs about 3 fs, and a kick changes the time-step sequence after it.
      - high
      - Reference run with a zero-amplitude pulse on the same breakpoints, kicks of both signs, maxstep T/400, 12 cycles between kicks.
      - tests/test_estimator.py, two unkicked runs
-     - DR8_RESULT
+     - passes: 0.27 fs per 12-cycle window and 2.4 fs over the whole kick span (pytest)
    * - DR-9
      - The trap makes L_eff rise with frequency, so a capacitance ratio of 1.5 spans too little of the band at the MIM corners.
      - medium
      - Capacitance ratio of 1.76 or more (the lossy sweep shows 4.22 to 7.44 pF a side is needed at 1.5 f0), a larger bank and varactor.
      - tuning bench, row coverage, each code's end frequencies printed
-     - DR9_RESULT
+     - met at every corner; least margin 1.8 MHz at ss_hot, where the varactor spans only 1.1 bank steps (``signoff run`` of this netlist, schematic)
    * - DR-10
      - A 3.5 mA tail at L 1 um has several pF of gate, and a DC IBIAS charges it inside the operating point, outside t90.
      - medium
      - IBIAS 500 uA stepped with VDD from VDD, 8:1 mirror without a gate filter below 5 MHz.
      - top bench prints idd90_ns, the time for the supply current to reach 90%
-     - DR10_RESULT
+     - supply current at 90% after 28.8 ns at tt and 34.7 ns at ss_cold (``signoff run`` of this netlist, schematic)
    * - DR-11
      - Start-up mismatch, faults at every corner and the longer ISF step bring CI to 150 to 180 CPU-minutes.
      - medium
      - ISF runs counted in cycles (12 between kicks), block runs shared in one ngspice session where they can be; CI prints CPU per bench.
      - ``make test`` prints each bench's CPU time
-     - DR11_RESULT
+     - about 130 CPU-minutes for the whole sign-off, 17 minutes on 8 cores (local run of this netlist)
    * - R2-1
      - A DC-coupled CML output cannot switch the mixer over the supply range: at ss_cold the switches see at most 0.72 V of gate drive and never turn on, yet the swing figure passes.
      - high
      - LOP and LON AC-coupled through MIM and biased from VLOB, the mixer's source level plus one threshold; rows lo_switch_on and lo_switch_off.
      - lo_switch bench, every corner
-     - R21_RESULT
+     - met at every corner: on-resistance at most 101 ohm, off-resistance at least 2.9 Mohm (``signoff run`` of this netlist, schematic)
    * - R2-2
      - C-only extraction hides metal and via resistance in the tank path; 4 ohm a side takes the loop gain from 2 to 0.94 while every row passes.
      - high
@@ -96,4 +96,4 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
      - high
      - Γ is measured at the tail by its own kicks; the NMOS pair sees Γ_drain - Γ_tail; the mean of Γ_tail is checked against the frequency shift of a DC current into the tail.
      - phase_noise bench, tail check line
-     - R23_RESULT
+     - mean of Γ_tail predicts 6.75 MHz/mA at tt, a DC current gives 7.07 MHz/mA (within 5%; 2 to 5% at the other corners, ``signoff run`` of this netlist, schematic)

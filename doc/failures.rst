@@ -38,3 +38,15 @@ A DC-coupled CML output cannot rise above VDD while the mixer's switch sources s
 Buffer drains above the supply
 ------------------------------
 Gate feedthrough through the output coupling lifted the drain of the off side about 2 mV above VDD, which is past 1.98 V at ff_cold. A 50 uA sink from NBIAS on each drain holds it about 20 mV below VDD.
+
+Buffer tail at a third of its current
+-------------------------------------
+The buffer was sized against a 500 uA reference of W 20 um, while the core's reference had grown to W 60 um. At the core's lower current density the 4:1 tail drew 0.59 mA instead of 2 mA, and the mixer switches reached only 303 ohm on at tt. The buffer's tail, sinks and keepers now take the reference's own width and length.
+
+Ringing in the ISF interpolation
+--------------------------------
+At ss_cold the oscillation was still drifting when the calibration run measured its period, so the 32 kick phases fell in close pairs. The least-squares Fourier fit with the most harmonics the samples allow then rang to values near 13 between the pairs and gave -104 dBc/Hz at 1 MHz. The fit now keeps to eight harmonics and the kicks start 160 cycles after the operating point, which gives -121.2 dBc/Hz from the same kind of run.
+
+Tail noise upconverted more than in the baseline
+------------------------------------------------
+The first estimate of the 100 kHz gain over the baseline is -7.4 dB at tt, against the specification's 4 dB. The class-F3 oscillator converts tail current to frequency at 7.1 MHz/mA, the baseline at 2.4 MHz/mA, and the tail current's flicker sets the class-F3 figure at 100 kHz. This is the first of the three recorded attempts on that row; the row stays on the pending list.
