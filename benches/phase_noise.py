@@ -11,6 +11,7 @@ from gadrect import circuit, measure, phase_noise as pn  # noqa: E402
 from gadrect.isf_runner import (Oscillator, frequency_sensitivity, node_noise, run_batch,  # noqa: E402
                                 run_cycle_noise, run_isf, sample_cycle, transient_deck)
 
+MID_CODE = 4
 START_CYCLES = 160
 HARMONICS = 8
 NOISE_POINTS = 16
@@ -25,8 +26,8 @@ TP, TN, TAIL = "xdut.tp", "xdut.tn", "xdut.xcore.tail"
 # every terminal of a probed device is held, so its probe reads its own noise alone
 HELD = (TP, TN, TAIL) + tuple(f"xdut.xcore.d{bit}{side}" for bit in range(3) for side in "pn")
 
-# device, drain node, source node; bank switches sit behind their mim and are
-# taken at the tank nodes, which overstates them slightly
+# device, drain node, source node; a bank switch is taken between the tank
+# nodes through its series mims, see bank_coupling
 DEVICES = {
     "xmn1": (TP, TAIL), "xmn2": (TN, TAIL), "xmp1": (TP, "0"), "xmp2": (TN, "0"),
     "xmtail": (TAIL, "0"), "xms0": (TP, TN), "xms1": (TP, TN), "xms2": (TP, TN),
@@ -39,7 +40,7 @@ VTUNE_STEP = 0.05
 TUNE_RESISTOR = 1e3
 
 
-def main(code=4, tank=None, label=""):
+def main(label=""):
     name, vdd, folder = circuit.corner()
     temperature = float(os.environ.get("SIGNOFF_TEMP", "27")) + 273.15
     four_kt = 4 * pn.BOLTZMANN * temperature
@@ -49,7 +50,7 @@ def main(code=4, tank=None, label=""):
     start = START_CYCLES * circuit.PERIOD
 
     injections = "\n".join(f"{source} 0 {node} dc 0" for source, node in INJECT.items())
-    stimuli = circuit.stimuli(vdd, code, 0.8, tank=tank) + "\n" + injections
+    stimuli = circuit.stimuli(vdd, MID_CODE, 0.8) + "\n" + injections
     oscillator = Oscillator(stimuli, header, circuit.TANK, start, circuit.PERIOD)
 
     # impulse sensitivity at the tank nodes and the tail
@@ -67,7 +68,7 @@ def main(code=4, tank=None, label=""):
     forced = {f"vhold{index}": held[vector] for index, vector in enumerate(saved)}
     holding = "\n".join(f"vhold{index} {node} 0 dc 0" for index, node in enumerate(HELD))
     probed_cells, probes = probe_devices(empty_tank(cells))
-    noise_netlist = circuit.stimuli(vdd, code, 0.8, noise=False) + "\n" + holding
+    noise_netlist = circuit.stimuli(vdd, MID_CODE, 0.8, noise=False) + "\n" + holding
     noise_header = header.replace(f".include {os.environ['SIGNOFF_NETLIST']}", "")
     frequencies = [OFFSETS["100k"], OFFSETS["1m"], FLAT_AT, carrier]
     density = run_cycle_noise(noise_netlist, noise_header + "\n" + probed_cells, forced, list(probes.values()),
@@ -107,7 +108,7 @@ def main(code=4, tank=None, label=""):
                                                                 Q_MAX, hertz)
 
     # tank loss from its own admittance
-    conductance = tank_conductance(header, carrier, folder, tank)
+    conductance = tank_conductance(header, carrier, folder)
     gamma = pn.effective_isf(isf, TP, TN)
     for offset, hertz in OFFSETS.items():
         terms[offset]["tank loss"] = pn.phase_noise(pn.periodic_mean(phases, gamma ** 2) * four_kt * conductance,
@@ -127,7 +128,7 @@ def main(code=4, tank=None, label=""):
     tail_density = {hertz: density[probes["xmtail"]][:, frequencies.index(hertz)].mean() for hertz in OFFSETS.values()}
     mean_holding = "\n".join(f"vhold{index} {node} 0 dc {np.mean(held[vector]):.9e}"
                              for index, (node, vector) in enumerate(zip(HELD, saved)))
-    vref_density = node_noise(circuit.stimuli(vdd, code, 0.8, noise=False) + "\n" + mean_holding,
+    vref_density = node_noise(circuit.stimuli(vdd, MID_CODE, 0.8, noise=False) + "\n" + mean_holding,
                               noise_header + "\n" + empty_tank(cells), "xdut.vref", list(OFFSETS.values()),
                               folder / "vref")
     for offset, hertz in OFFSETS.items():
@@ -231,14 +232,11 @@ def bank_coupling(cells):
     return coupling
 
 
-def tank_conductance(header, carrier, folder, tank=None):
+def tank_conductance(header, carrier, folder):
     """Real part of the tank's differential admittance at the carrier."""
-    lines = ["* tank admittance", header]
-    if tank is not None:
-        lines.append(f".include {tank}")
-    lines += ["xtank a b vco_tank", "rfloat b 0 1g", "idrive b a dc 0 ac 1", ".control", "set num_threads=1",
-              f"ac lin 1 {carrier:.9e} {carrier:.9e}", "let z = v(a) - v(b)",
-              "let g = real(1 / z)", "print g", ".endc", ".end"]
+    lines = ["* tank admittance", header, "xtank a b vco_tank", "rfloat b 0 1g", "idrive b a dc 0 ac 1",
+             ".control", "set num_threads=1", f"ac lin 1 {carrier:.9e} {carrier:.9e}", "let z = v(a) - v(b)",
+             "let g = real(1 / z)", "print g", ".endc", ".end"]
     folder = folder / "tank"
     run_batch(folder, {"tank": "\n".join(lines)}, 1)
     text = (folder / "tank.log").read_text()

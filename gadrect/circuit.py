@@ -14,24 +14,17 @@ def bits(code):
     return [(code >> bit) & 1 for bit in (2, 1, 0)]
 
 
-def stimuli(vdd, code, vtune, step=False, noise=True, tank=None):
+def stimuli(vdd, code, vtune, noise=True):
     """The whole circuit with its bench stimuli, no analysis.
 
-    With ``step`` the supply and the bench current rise from zero in 1 ns,
-    otherwise both are DC and the run starts from the operating point. The
-    seeded tank noise starts the oscillator in either case. ``tank`` names a
-    file that replaces cells/vco_tank.spice.
+    Supply and bench current are DC, so the run starts from the operating
+    point, and the seeded tank noise starts the oscillator.
     """
-    supply = f"pwl(0 0 1n {vdd})" if step else f"dc {vdd}"
-    current = "pwl(0 0 1n 500u)" if step else "dc 500u"
     lines = [f".include {ROOT / 'cells' / 'gadrect_vco.spice'}",
-             f".include {ROOT / 'benches' / 'mixer_lo_load.spice'}"]
-    if tank is not None:
-        lines.append(f".include {tank}")
-    lines += [f"vsupply supply 0 {supply}", "rsupply supply vdd 0.2", f"ibias vdd ibias {current}"]
+             f".include {ROOT / 'benches' / 'mixer_lo_load.spice'}",
+             f"vsupply supply 0 dc {vdd}", "rsupply supply vdd 0.2", "ibias vdd ibias dc 500u"]
     for name, value in zip(("b2", "b1", "b0"), bits(code)):
-        level = f"pwl(0 0 1n {vdd})" if (value and step) else f"dc {vdd * value}"
-        lines += [f"vbit_{name} bit_{name} 0 {level}", f"rbit_{name} bit_{name} {name} 1k"]
+        lines += [f"vbit_{name} bit_{name} 0 dc {vdd * value}", f"rbit_{name} bit_{name} {name} 1k"]
     lines += [f"vtune tune 0 dc {vtune}", "rtune tune vtune 1k",
               "xdut vdd 0 ibias vtune b2 b1 b0 lop lon vlob gadrect_vco",
               f"vmixer mixer 0 dc {vdd}", "xmixer lop lon vlob mixer 0 mixer_lo_load"]
