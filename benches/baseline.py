@@ -2,7 +2,6 @@ import contextlib
 import io
 import multiprocessing
 import os
-import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -18,13 +17,11 @@ from gadrect import circuit  # noqa: E402
 
 
 def netlist_with(folder, name, tank_text):
-    """The cell netlist of this run with its vco_tank replaced by ``tank_text``."""
-    cells = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    block = re.compile(r"^\.subckt\s+vco_tank\b.*?^\.ends\b[^\n]*$", re.S | re.M | re.I)
-    if len(block.findall(cells)) != 1:
-        raise SystemExit("the cell netlist holds no single vco_tank")
+    """The cell netlist of this run with its vco_tank taken from ``tank_text``."""
+    body = "".join(line + "\n" for line in tank_text.splitlines()
+                   if line.strip() and not line.lstrip().lower().startswith((".subckt", ".ends", "*")))
     path = folder / f"{name}_cells.spice"
-    path.write_text(block.sub(lambda _: tank_text.strip(), cells))
+    path.write_text(phase_noise.replace_tank(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), body))
     return path
 
 

@@ -10,10 +10,10 @@ CYCLES = 150
 
 
 def main():
-    name, vdd, folder = circuit.corner()
+    _, vdd, folder = circuit.corner()
     header = circuit.signoff_header()
     stop = CYCLES * circuit.PERIOD
-    oscillator = Oscillator(circuit.stimuli(vdd, 4, 0.8), header, circuit.TANK, 0.0, circuit.PERIOD)
+    oscillator = Oscillator(circuit.stimuli(vdd, circuit.MID_CODE, 0.8), header, circuit.TANK, 0.0, circuit.PERIOD)
     vectors = oscillator.vectors() + switch.vectors()
 
     # three runs: every probe at +15 mV, then the lop pair and the lon pair at -15 mV

@@ -11,7 +11,6 @@ from gadrect import circuit, measure, phase_noise as pn  # noqa: E402
 from gadrect.isf_runner import (Oscillator, frequency_sensitivity, node_noise, run_batch,  # noqa: E402
                                 run_cycle_noise, run_isf, sample_cycle, transient_deck)
 
-MID_CODE = 4
 START_CYCLES = 160
 HARMONICS = 8
 NOISE_POINTS = 16
@@ -50,7 +49,7 @@ def main(label=""):
     start = START_CYCLES * circuit.PERIOD
 
     injections = "\n".join(f"{source} 0 {node} dc 0" for source, node in INJECT.items())
-    stimuli = circuit.stimuli(vdd, MID_CODE, 0.8) + "\n" + injections
+    stimuli = circuit.stimuli(vdd, circuit.MID_CODE, 0.8) + "\n" + injections
     oscillator = Oscillator(stimuli, header, circuit.TANK, start, circuit.PERIOD)
 
     # impulse sensitivity at the tank nodes and the tail
@@ -68,7 +67,7 @@ def main(label=""):
     forced = {f"vhold{index}": held[vector] for index, vector in enumerate(saved)}
     holding = "\n".join(f"vhold{index} {node} 0 dc 0" for index, node in enumerate(HELD))
     probed_cells, probes = probe_devices(empty_tank(cells))
-    noise_netlist = circuit.stimuli(vdd, MID_CODE, 0.8, noise=False) + "\n" + holding
+    noise_netlist = circuit.stimuli(vdd, circuit.MID_CODE, 0.8, noise=False) + "\n" + holding
     noise_header = header.replace(f".include {os.environ['SIGNOFF_NETLIST']}", "")
     frequencies = [OFFSETS["100k"], OFFSETS["1m"], FLAT_AT, carrier]
     density = run_cycle_noise(noise_netlist, noise_header + "\n" + probed_cells, forced, list(probes.values()),
@@ -85,25 +84,25 @@ def main(label=""):
             resistance = four_kt / probe[:, 2]
             reactance = 2 / (2 * np.pi * carrier * coupling[device])
             white = white * resistance ** 2 / (resistance ** 2 + reactance ** 2)
+
+        # kick phases can bunch where the period drifts, so the fit keeps
+        # to eight harmonics instead of the most the samples allow
+        gamma = pn.effective_isf(isf, node_a, node_b)
+        at_noise = pn.periodic_interpolate(phases, gamma, noise_phase, HARMONICS)
+        if device == "xmtail":
+            # the tail's baseband noise is a slow source below, so only its
+            # harmonic part counts here
+            at_noise = at_noise - pn.periodic_mean(noise_phase, at_noise)
+        white_density = pn.white_density(noise_phase, at_noise, white)
+
         for offset, hertz in OFFSETS.items():
-            column = frequencies.index(hertz)
+            terms[offset][f"{device} white"] = pn.phase_noise(white_density, Q_MAX, hertz)
+            if device == "xmtail":
+                continue
             # noise of the bank gate dividers reaches a drain through its overlap
             # capacitance and rises with frequency, so the flicker part is taken
             # against the flat 10 MHz density, not against the carrier's
-            flicker = np.maximum(probe[:, column] - probe[:, 2], 0.0)
-            # kick phases can bunch where the period drifts, so the fit keeps
-            # to eight harmonics instead of the most the samples allow
-            gamma = pn.effective_isf(isf, node_a, node_b)
-            at_noise = pn.periodic_interpolate(phases, gamma, noise_phase, HARMONICS)
-            if device == "xmtail":
-                # the tail's baseband noise is a slow source below, so only its
-                # harmonic part counts here
-                at_noise = at_noise - pn.periodic_mean(noise_phase, at_noise)
-                terms[offset]["xmtail white"] = pn.phase_noise(pn.white_density(noise_phase, at_noise, white),
-                                                               Q_MAX, hertz)
-                continue
-            terms[offset][f"{device} white"] = pn.phase_noise(pn.white_density(noise_phase, at_noise, white),
-                                                              Q_MAX, hertz)
+            flicker = np.maximum(probe[:, frequencies.index(hertz)] - probe[:, 2], 0.0)
             terms[offset][f"{device} flicker"] = pn.phase_noise(pn.flicker_density(noise_phase, at_noise, flicker),
                                                                 Q_MAX, hertz)
 
@@ -128,7 +127,7 @@ def main(label=""):
     tail_density = {hertz: density[probes["xmtail"]][:, frequencies.index(hertz)].mean() for hertz in OFFSETS.values()}
     mean_holding = "\n".join(f"vhold{index} {node} 0 dc {np.mean(held[vector]):.9e}"
                              for index, (node, vector) in enumerate(zip(HELD, saved)))
-    vref_density = node_noise(circuit.stimuli(vdd, MID_CODE, 0.8, noise=False) + "\n" + mean_holding,
+    vref_density = node_noise(circuit.stimuli(vdd, circuit.MID_CODE, 0.8, noise=False) + "\n" + mean_holding,
                               noise_header + "\n" + empty_tank(cells), "xdut.vref", list(OFFSETS.values()),
                               folder / "vref")
     for offset, hertz in OFFSETS.items():
@@ -183,11 +182,16 @@ def current_sensitivity(oscillator, source, node, step, folder):
     return sensitivity, resistance
 
 
+def replace_tank(cells, body=""):
+    """The cell netlist with the body of vco_tank replaced, its ports kept."""
+    block = re.compile(r"^(\.subckt\s+vco_tank\b[^\n]*\n).*?(^\.ends\b)", re.S | re.M | re.I)
+    if len(block.findall(cells)) != 1:
+        raise SystemExit("the cell netlist holds no single vco_tank")
+    return block.sub(lambda match: match.group(1) + body + match.group(2), cells)
+
+
 def empty_tank(cells):
-    body = re.compile(r"(\.subckt\s+vco_tank\s+\S+\s+\S+\s*\n)(.*?)(\.ends)", re.S | re.I)
-    if not body.search(cells):
-        raise SystemExit("no vco_tank in the cell netlist")
-    return body.sub(lambda match: match.group(1) + match.group(3), cells)
+    return replace_tank(cells)
 
 
 def probe_devices(cells):

@@ -11,12 +11,12 @@ DELTA = 0.05
 
 
 def main():
-    name, vdd, folder = circuit.corner()
+    _, vdd, folder = circuit.corner()
     header = circuit.signoff_header()
     stop = CYCLES * circuit.PERIOD
     decks = {}
     for label, supply in (("low", vdd - DELTA), ("high", vdd + DELTA)):
-        oscillator = Oscillator(circuit.stimuli(supply, 4, 0.8), header, circuit.TANK, 0.0, circuit.PERIOD)
+        oscillator = Oscillator(circuit.stimuli(supply, circuit.MID_CODE, 0.8), header, circuit.TANK, 0.0, circuit.PERIOD)
         decks[label] = transient_deck(f"mid code at {supply:.3f} V", oscillator, "", stop, circuit.STEP,
                                       oscillator.vectors())
     waves, _ = run_batch(folder / "pushing", decks, jobs=2, stop=stop)

@@ -11,7 +11,7 @@ ENDS = (0.3, 1.3)
 
 
 def main():
-    name, vdd, folder = circuit.corner()
+    _, vdd, folder = circuit.corner()
     header = circuit.signoff_header()
     stop = CYCLES * circuit.PERIOD
     decks = {}

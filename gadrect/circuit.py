@@ -3,6 +3,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 PERIOD = 625e-12
+MID_CODE = 4
 STEP = PERIOD / 100
 
 TANK = ("xdut.tp", "xdut.tn")
