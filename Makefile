@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables run tank buffer test pytest signoff clean
+.PHONY: all tables run tank buffer layout extracted test pytest signoff clean budget mismatch crossings ksweep substitution
 
 all: tables
 
@@ -22,7 +22,7 @@ test: pytest tank signoff
 pytest: tables
 	$(PYTHON) -m pytest -q -rP tests
 
-signoff: tables
+signoff: tables extracted
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
@@ -36,3 +36,38 @@ clean:
 
 buffer:
 	signoff sim signoff/gadrect_vco.toml lo_buffer_block --corner tt
+
+# design runs outside CI, two ngspice at most: command benches run two each, so
+# they go one at a time, and the crossing decks run one each, two at a time
+CROSSINGS := ff_hot_1v62,ss_cold_1v98,ss_rc_low,ff_rc_high
+
+budget:
+	signoff sim -j 1 tools/budget.toml budget --corner ss_cold
+
+mismatch:
+	signoff sim -j 1 --out build/mismatch signoff/gadrect_vco.toml phase_noise --corner tt --samples 8; \
+	status=$$?; $(PYTHON) tools/mismatch_report.py build/mismatch && exit $$status
+
+crossings:
+	signoff sim -j 2 --out build/crossings crossings/gadrect_vco.toml core_dc top lo_buffer_block \
+	  --corner $(CROSSINGS) --samples 0
+
+# the core's GDS into build/, its drawn series resistance into cells/ and its picture into layout/
+layout:
+	$(PYTHON) layout/vco_core.py
+
+# magic's extraction with its parallel fingers merged, the core that the whole circuit's rows simulate
+extracted: layout
+	signoff extract signoff/vco_core.toml vco_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
+
+KSWEEP_CHOICE ?= 1.4
+
+# trap ratio sweep on the whole circuit, run by hand (about 50 minutes on two cores)
+ksweep:
+	$(PYTHON) tools/ksweep.py
+	$(PYTHON) tools/ksweep.py --spread $(KSWEEP_CHOICE)
+
+# third-harmonic and tail substitution runs at tt, mid code
+substitution:
+	$(PYTHON) tools/substitution.py

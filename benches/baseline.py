@@ -2,6 +2,7 @@ import contextlib
 import io
 import multiprocessing
 import os
+import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -12,17 +13,35 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import phase_noise  # noqa: E402
+import tank_diagnostics  # noqa: E402
 from baseline_tank import baseline_netlist  # noqa: E402
 from gadrect import circuit  # noqa: E402
+from gadrect.isf_runner import Oscillator, run_batch, transient_deck  # noqa: E402
+from tuning import BOTTOM, TOP, wave_vector  # noqa: E402
+
+DIAGNOSTIC_CYCLES = 250
+SCHEMATIC = Path(__file__).resolve().parents[1] / "cells" / "vco_core.spice"
+
+# each estimate runs two simulations at once; a shared machine may ask for one estimate at a time
+ESTIMATES_AT_ONCE = int(os.environ.get("GADRECT_ESTIMATES_AT_ONCE", "2"))
 
 
-def netlist_with(folder, name, tank_text):
-    """The cell netlist of this run with its vco_tank taken from ``tank_text``."""
+def netlist_with(folder, name, cells, tank_text):
+    """The cell netlist ``cells`` with its vco_tank taken from ``tank_text``."""
     body = "".join(line + "\n" for line in tank_text.splitlines()
                    if line.strip() and not line.lstrip().lower().startswith((".subckt", ".ends", "*")))
     path = folder / f"{name}_cells.spice"
-    path.write_text(phase_noise.replace_tank(Path(os.environ["SIGNOFF_NETLIST"]).read_text(), body))
+    path.write_text(phase_noise.replace_tank(cells, body))
     return path
+
+
+def schematic_core(cells):
+    """The cell netlist with vco_core taken from its schematic, drawn or not."""
+    block = re.compile(r"^\.subckt\s+vco_core\b.*?^\.ends\b[^\n]*\n?", re.S | re.M | re.I)
+    schematic = block.findall(SCHEMATIC.read_text())
+    if len(block.findall(cells)) != 1 or len(schematic) != 1:
+        raise SystemExit("no single vco_core in the cell netlist or in its schematic")
+    return block.sub(lambda match: schematic[0], cells)
 
 
 def floor_and_corner(results):
@@ -44,12 +63,35 @@ def estimate(name, netlist):
     return carrier, results, "".join(f"{name}: {line}\n" for line in printout.getvalue().splitlines())
 
 
+def diagnostics(folder, netlist):
+    """V3/V1 and triode shares of the baseline at mid code and both band ends."""
+    _, vdd, _ = circuit.corner()
+    header = circuit.signoff_header().replace(os.environ["SIGNOFF_NETLIST"], str(netlist))
+    stop = DIAGNOSTIC_CYCLES * circuit.PERIOD
+    cells = netlist.read_text()
+    points = {"mid code": (circuit.MID_CODE, 0.8), "band bottom": BOTTOM, "band top": TOP}
+    decks = {}
+    for label, (code, vtune) in points.items():
+        oscillator = Oscillator(circuit.stimuli(vdd, code, vtune), header, circuit.TANK, 0.0, circuit.PERIOD)
+        decks[label.replace(" ", "_")] = transient_deck(f"baseline {label}", oscillator, "", stop, circuit.STEP,
+                                                        tank_diagnostics.vectors(cells))
+    waves, _ = run_batch(folder / "baseline_diagnostics", decks, 2, stop)
+    for label, (code, vtune) in points.items():
+        wave = waves[label.replace(" ", "_")]
+        tank_diagnostics.report(wave["time"], lambda name: wave_vector(wave, name),
+                                f"baseline {label}, code {code} vtune {vtune}", cells)
+
+
 def main():
     _, _, folder = circuit.corner()
     folder.mkdir(parents=True, exist_ok=True)
-    cells = Path(os.environ["SIGNOFF_NETLIST"])
-    netlists = {"class_f3": cells, "baseline": netlist_with(folder, "baseline", baseline_netlist(cells.read_text()))}
-    with ProcessPoolExecutor(2, mp_context=multiprocessing.get_context("fork")) as pool:
+    # the row is judged on the schematic core, as the specification's row says
+    text = schematic_core(Path(os.environ["SIGNOFF_NETLIST"]).read_text())
+    cells = folder / "schematic_cells.spice"
+    cells.write_text(text)
+    print("core: schematic, for both tanks")
+    netlists = {"class_f3": cells, "baseline": netlist_with(folder, "baseline", text, baseline_netlist(text))}
+    with ProcessPoolExecutor(ESTIMATES_AT_ONCE, mp_context=multiprocessing.get_context("fork")) as pool:
         estimates = dict(zip(netlists, pool.map(estimate, netlists, netlists.values())))
     runs = {}
     for name, (carrier, results, log) in estimates.items():
@@ -65,6 +107,9 @@ def main():
     print(f"baseline referred to the class-f3 carrier by {referred:.2f} dB")
     print(f"floor difference at 1 MHz, referred: {10 * np.log10(base_floor / floor) + referred:.2f} dB")
     print(f"gain100k_db = {base_results['100k'] + referred - results['100k']:.2f}")
+
+    # diagnostics with no row
+    diagnostics(folder, netlists["baseline"])
     print(f"cpu_s = {circuit.cpu_seconds():.1f}")
 
 

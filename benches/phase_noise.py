@@ -7,9 +7,10 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from gadrect import circuit, measure, phase_noise as pn  # noqa: E402
+from gadrect import circuit, measure, netlist, phase_noise as pn  # noqa: E402
 from gadrect.isf_runner import (Oscillator, frequency_sensitivity, node_noise, run_batch,  # noqa: E402
                                 run_cycle_noise, run_isf, sample_cycle, transient_deck)
+from gadrect.netlist import Role  # noqa: E402
 
 START_CYCLES = 160
 HARMONICS = 8
@@ -25,11 +26,19 @@ TP, TN, TAIL = "xdut.tp", "xdut.tn", "xdut.xcore.tail"
 # every terminal of a probed device is held, so its probe reads its own noise alone
 HELD = (TP, TN, TAIL) + tuple(f"xdut.xcore.d{bit}{side}" for bit in range(3) for side in "pn")
 
-# device, drain node, source node; a bank switch is taken between the tank
-# nodes through its series mims, see bank_coupling
+# each noise device of the core by its kind and nets inside vco_core, so that the
+# fingers of an extracted device count as one, and the nodes whose isf difference
+# it sees; a bank switch is taken between the tank nodes through its series mims,
+# see bank_coupling
+NFET, NFET_LVT, PFET_LVT = (f"sky130_fd_pr__{kind}" for kind in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"))
+MIM = "sky130_fd_pr__cap_mim_m3_1"
 DEVICES = {
-    "xmn1": (TP, TAIL), "xmn2": (TN, TAIL), "xmp1": (TP, "0"), "xmp2": (TN, "0"),
-    "xmtail": (TAIL, "0"), "xms0": (TP, TN), "xms1": (TP, TN), "xms2": (TP, TN),
+    "xmn1": (Role(NFET_LVT, "tp", "tail", gate="tn"), (TP, TAIL)),
+    "xmn2": (Role(NFET_LVT, "tn", "tail", gate="tp"), (TN, TAIL)),
+    "xmp1": (Role(PFET_LVT, "tp", "vdd", gate="tn"), (TP, "0")),
+    "xmp2": (Role(PFET_LVT, "tn", "vdd", gate="tp"), (TN, "0")),
+    "xmtail": (Role(NFET, "tail", "vss", gate="nbias"), (TAIL, "0")),
+    **{f"xms{bit}": (Role(NFET, f"d{bit}p", f"d{bit}n", gate=f"g{bit}"), (TP, TN)) for bit in range(3)},
 }
 
 # injection points of the slow sources
@@ -75,7 +84,7 @@ def main(label=""):
 
     terms = {offset: {} for offset in OFFSETS}
     coupling = bank_coupling(cells)
-    for device, (node_a, node_b) in DEVICES.items():
+    for device, (_, (node_a, node_b)) in DEVICES.items():
         probe = density[probes[device]]
         white = probe[:, 3]
         if device in coupling:
@@ -122,6 +131,11 @@ def main(label=""):
     for source, step in STEPS.items():
         node = INJECT[source]
         k_current, volts = current_sensitivity(steady, source, node, step, folder / f"k_{source}")
+        # the gate and vref terms divide by the node's resistance; the tail term
+        # uses its current sensitivity alone, and the tail's cycle-averaged level
+        # can fall as current is added, because the larger swing pulls it down
+        if volts <= 0 and source != "itail":
+            raise SystemExit(f"{node}: dc resistance {volts} ohm is not positive")
         sensitivity[source] = (k_current, volts)
 
     tail_density = {hertz: density[probes["xmtail"]][:, frequencies.index(hertz)].mean() for hertz in OFFSETS.values()}
@@ -177,8 +191,6 @@ def current_sensitivity(oscillator, source, node, step, folder):
         level[label] = measure.cycle_average(wave["time"], wave[vector], signal, "rise", 100)
     sensitivity = (frequency["high"] - frequency["low"]) / (2 * step)
     resistance = (level["high"] - level["low"]) / (2 * step)
-    if resistance <= 0:
-        raise SystemExit(f"{node}: dc resistance {resistance} ohm is not positive")
     return sensitivity, resistance
 
 
@@ -195,44 +207,29 @@ def empty_tank(cells):
 
 
 def probe_devices(cells):
-    """Put a 0 V probe in series with the drain of each listed core device."""
-    probes = {}
-    lines = []
-    inside = False
-    for line in cells.splitlines():
-        words = line.split()
-        if words and words[0].lower() == ".subckt":
-            inside = words[1].lower() == "vco_core"
-        elif words and words[0].lower() == ".ends":
-            inside = False
-        device = words[0].lower() if words else ""
-        if inside and device in DEVICES:
-            drain = words[1]
-            words[1] = f"{drain}_probe_{device}"
-            lines.append(f"vprobe_{device} {words[1]} {drain} 0")
-            lines.append(" ".join(words))
-            probes[device] = f"v.xdut.xcore.vprobe_{device}"
-            continue
-        lines.append(line)
-    missing = set(DEVICES) - set(probes)
-    if missing:
-        raise SystemExit(f"devices {sorted(missing)} not found in vco_core")
-    return "\n".join(lines), probes
+    """Put a 0 V probe in series with each noise device of the core, all its fingers at once."""
+    roles = {device: role for device, (role, _) in DEVICES.items()}
+    try:
+        probed, sources = netlist.insert_probes(cells, "vco_core", roles)
+        groups = netlist.find(cells, "vco_core", roles)
+    except netlist.NetlistError as error:
+        raise SystemExit(f"noise devices: {error}") from None
+    for device, group in groups.items():
+        width = sum(float(part.parameters.get("w", "nan")) * float(part.parameters.get("m", 1)) for part in group)
+        print(f"probe {device}: {len(group)} device{'s' * (len(group) > 1)}, w {width:g} um")
+    return probed, {device: f"v.xdut.xcore.{source}" for device, source in sources.items()}
 
 
 def bank_coupling(cells):
-    """Series mim of each bank switch (one side), from the core's own netlist."""
+    """Series mim of each bank switch (one side), summed over its units."""
     coupling = {}
-    for line in cells.splitlines():
-        words = line.split()
-        match = re.fullmatch(r"xcb(\d)p", words[0].lower()) if words else None
-        if not match:
-            continue
-        size = dict(word.lower().split("=") for word in words if "=" in word)
-        width, length = float(size["w"]), float(size["l"])
-        coupling[f"xms{match.group(1)}"] = 2e-15 * (width + 0.15) * (length + 0.15) * float(size.get("m", 1))
-    if len(coupling) != 3:
-        raise SystemExit(f"bank capacitors not found in vco_core: {sorted(coupling)}")
+    for bit in range(3):
+        role = Role(MIM, "tp", f"d{bit}p")
+        try:
+            units = netlist.find(cells, "vco_core", {"mim": role})["mim"]
+            coupling[f"xms{bit}"] = sum(netlist.capacitance(unit) for unit in units)
+        except netlist.NetlistError as error:
+            raise SystemExit(f"bank bit {bit}: {error}") from None
     return coupling
 
 

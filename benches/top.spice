@@ -19,6 +19,9 @@ xdut vdd 0 ibias vtune b2 b1 b0 lop lon vlob gadrect_vco
 vmixer mixer 0 {vdd}
 xmixer lop lon vlob mixer 0 mixer_lo_load
 
+* start for the varactor model's first newton step on the extracted core
+.nodeset v(xdut.xcore.gp)=1 v(xdut.xcore.gn)=1 v(xdut.vref)=1
+
 * start-up noise
 * white current of the tank loss (4kT/88 ohm a side at 300 k) sampled every 25 ps,
 * so sigma = sqrt(4kT/R / (2 ts)); seeded by the run's own seed
@@ -33,6 +36,7 @@ inoisen xdut.tn 0 dc 0 trrandom(2 25p 0 1.94u 0)
 .save v(xdut.xcore.g0) v(xdut.xcore.g1) v(xdut.xcore.g2)
 .save v(xdut.xbuffer.dp) v(xdut.xbuffer.dn) v(xdut.xbuffer.gp) v(xdut.xbuffer.gn)
 .save v(xdut.xbuffer.pg) v(xdut.xbuffer.rs) v(xdut.xbuffer.tail) v(xdut.xbuffer.vb)
+.save v(xdut.xcore.gp) v(xdut.xcore.gn)
 
 .control
 set num_threads=1

@@ -2,11 +2,19 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from gadrect import measure, netlist, raw  # noqa: E402
+from gadrect.settling import settling_time  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+
+import tank_diagnostics  # noqa: E402
 
 CYCLES = 50
+VARACTOR_FEED = "xdut.vref"
 
 
 def main():
@@ -40,6 +48,27 @@ def main():
     print(f"vmos_max_v = {volts:.4f}")
     print(f"vmos_device: {device} {pair[0]}-{pair[1]}")
 
+    # diagnostics with no row
+    figures = tank_diagnostics.report(time, lambda name: raw_vector(waves, name), "mid code")
+    for name, value in figures.items():
+        print(f"{name} = {value:.4f}")
+
+    # the varactor gates' feed must hold within 10 mV from 100 ns after the supply step,
+    # judged on its cycle means, because it carries ripple at the carrier
+    means, middle = cycle_means(time, waves[VARACTOR_FEED], edges)
+    final = float(means[-CYCLES:].mean())
+    print(f"varactor feed {VARACTOR_FEED} settles to {final:.4f} V")
+    try:
+        print(f"feed_settle_ns = {settling_time(middle, means, final, 0.01) * 1e9:.2f}")
+    except measure.MeasurementError as error:
+        print(f"varactor feed not settled within 10 mV: {error}")
+
+
+def cycle_means(time, wave, edges):
+    """Mean of ``wave`` over each cycle between ``edges``, and each cycle's middle."""
+    means = np.array([measure._integral(time, wave, a, b) / (b - a) for a, b in zip(edges[:-1], edges[1:])])
+    return means, 0.5 * (edges[:-1] + edges[1:])
+
 
 def node_voltage(waves, node, time):
     if node == "0":
@@ -49,12 +78,17 @@ def node_voltage(waves, node, time):
     return waves[node]
 
 
+def raw_vector(waves, name):
+    for key in (name, f"@m.{name}"):
+        if key in waves:
+            return waves[key]
+    raise KeyError(name)
+
+
 def supply_t90(time, supply, tank):
     """Delay until the per-cycle supply current stays above 90% of its final value."""
-    edges = measure.crossings(time, tank, "rise")
-    means = [measure._integral(time, supply, a, b) / (b - a) for a, b in zip(edges[:-1], edges[1:])]
+    means, middle = cycle_means(time, supply, measure.crossings(time, tank, "rise"))
     final = sum(means[-CYCLES:]) / CYCLES
-    middle = 0.5 * (edges[:-1] + edges[1:])
     below = [index for index, value in enumerate(means) if value < 0.9 * final]
     if not below:
         return middle[0]

@@ -2,12 +2,13 @@
 
 * bias reference
 XRREF IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=5.73 l=6.5 $ 160 ohm, lifts vref 80 mv above the diode
-XMREF NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=20.3 as=20.3 pd=144.1 ps=144.1 $ 4.2 ua/um, gm/id 7.6; long for low flicker
+XMREF NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=20.3 as=20.3 pd=144.1 ps=144.1 $ 4.2 ua/um, gm/id 7.6; tail's finger and length, for the ratio
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
-XRVREF IBIAS VREF VSS sky130_fd_pr__res_high_po w=5.73 l=0.5
+XRVREF IBIAS VREF VSS sky130_fd_pr__res_high_po w=5.73 l=0.51 $ shortest body that magic draws legal
 
 * tail
-XMTAIL TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=960 l=2 nf=96 ad=142.1 as=142.1 pd=1008.4 ps=1008.4 $ 8:1, 4 ma at the reference density
+XMTAIL_0 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=88.8 as=88.8 pd=630.3 ps=630.3 $ 10:1 in two, 5 ma for the ss_hot code-7 swing; the kit bins no single device over 1000 um
+XMTAIL_1 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=88.8 as=88.8 pd=630.3 ps=630.3
 XCTAIL TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ 2 pf, shorts tail noise at 2 f0
 
 * cross pairs
@@ -22,17 +23,46 @@ XCCP TP GP sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3 $ 2.9 pf, twice the varactor
 XCCN TN GN sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3
 XRGP VREF GP VSS sky130_fd_pr__res_high_po w=0.69 l=8.6 $ 5.4 kohm, its noise stays near -130 dbc/hz at 1 mhz
 XRGN VREF GN VSS sky130_fd_pr__res_high_po w=0.69 l=8.6
-XVARP GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 vm=16 $ 0.18 to 1.3 pf
-XVARN GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 vm=16
+XVARP_0 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 $ 16 fingers, 0.18 to 1.3 pf; repeated, because m on this model breaks transients
+XVARP_1 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_2 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_3 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_4 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_5 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_6 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_7 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_8 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_9 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_10 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_11 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_12 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_13 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_14 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_15 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_0 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_1 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_2 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_3 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_4 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_5 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_6 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_7 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_8 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_9 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_10 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_11 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_12 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_13 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_14 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_15 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 
 * fixed capacitance
-XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=30 l=19.9 m=1 $ sets mid code near 1.6 ghz
+XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=30 l=10.2 m=1 $ sets mid code near 1.6 ghz
 
 * bank bit 0
-* off drains sit at vref through the inverter, never at vdd, so no switch sees more than the supply
-XCB0P TP D0P sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=1 $ 0.45 pf lsb, about 40 mhz a step
-XCB0N TN D0N sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=1
-XMS0 D0P G0 D0N VSS sky130_fd_pr__nfet_01v8 w=54 l=0.15 nf=9 ad=7.8 as=7.8 pd=64 ps=64 $ ron 15 ohm at tt, q of the bit near 30
+XCB0P TP D0P sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 m=1 $ 0.48 pf lsb, about 40 mhz a step
+XCB0N TN D0N sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 m=1
+XMS0 D0P G0 D0N VSS sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=18 ad=15.7 as=15.7 pd=128 ps=128 $ ron 7.5 ohm at tt, q of the bit near 60
 XRB0P D0P H0 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5 $ 20 kohm, light against the off drain's reactance
 XRB0N D0N H0 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XMI0P H0 B0 VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -44,9 +74,9 @@ XRG0B G0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 XCG0 G0 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 
 * bank bit 1
-XCB1P TP D1P sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=2
-XCB1N TN D1N sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=2
-XMS1 D1P G1 D1N VSS sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=18 ad=15.7 as=15.7 pd=128 ps=128
+XCB1P TP D1P sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 m=2
+XCB1N TN D1N sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 m=2
+XMS1 D1P G1 D1N VSS sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=36 ad=31.3 as=31.3 pd=256 ps=256
 XRB1P D1P H1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XRB1N D1N H1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XMI1P H1 B1 VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -56,9 +86,9 @@ XRG1B G1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 
 * bank bit 2
-XCB2P TP D2P sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=4
-XCB2N TN D2N sky130_fd_pr__cap_mim_m3_1 w=14.85 l=14.85 m=4
-XMS2 D2P G2 D2N VSS sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=36 ad=31.3 as=31.3 pd=256 ps=256
+XCB2P TP D2P sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 m=4
+XCB2N TN D2N sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 m=4
+XMS2 D2P G2 D2N VSS sky130_fd_pr__nfet_01v8 w=324 l=0.15 nf=54 ad=47 as=47 pd=384 ps=384
 XRB2P D2P H2 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XRB2N D2N H2 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XMI2P H2 B2 VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who worked concrete cases through it by hand. A second review of the plan added three cases (R2-1 to R2-3). Each row gives the failing case, its severity, the fix and the test or run that covers it, with that test's present result. Results name the run that made them; every one is on the schematic, because the core is not drawn yet.
+The plan was reviewed before any design work by reviewers who worked concrete cases through it by hand. A second review of the plan added three cases (R2-1 to R2-3), and a review of the first whole circuit eight more (R3-1 to R3-8). Each row gives the failing case, its severity, the fix and the test or run that covers it, with that test's present result. Results name the run that made them and whether they come from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -89,11 +89,59 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
      - C-only extraction hides metal and via resistance in the tank path; 4 ohm a side takes the loop gain from 2 to 0.94 while every row passes.
      - high
      - The layout script must add the series resistance of the tank, bank and pair paths from drawn squares and via counts, and every extracted row runs with it.
-     - not built yet: the layout entry of signoff/pending carries the rule
-     - open (no layout)
+     - layout/vco_core.py prints the squares and vias of each path and writes the largest pin-to-device figure a side into the top cell's drawn include; loop_gain row and every extracted row
+     - TP 0.34 ohm and TN 0.42 ohm drawn, with the 0.41 ohm lead; the bank MIM-to-switch metal (2.2 to 2.7 ohm) is printed but not simulated and stays on the pending list
    * - R2-3
      - The NMOS pair lies between a tank node and the tail, so taking Γ_tail as zero draws a flicker current from the tank with no return.
      - high
      - Γ is measured at the tail by its own kicks; the NMOS pair sees Γ_drain - Γ_tail; the mean of Γ_tail is checked against the frequency shift of a DC current into the tail.
      - phase_noise bench, tail check line
      - mean of Γ_tail predicts 6.75 MHz/mA at tt, a DC current gives 7.07 MHz/mA (within 5%; 2 to 5% at the other corners, ``signoff run`` of this netlist, schematic)
+   * - R3-1
+     - The tank does not square: V3/V1 of the differential tank voltage was 0.015 at tt, mid code, and about 0.07 is the most a lossless core reaches at k = 1.5.
+     - high
+     - V3/V1 and the triode share printed as diagnostics; the third-harmonic load split by substitution before any re-sizing.
+     - top bench (V3/V1 at mid code), tuning bench (both at the band ends), ``make substitution``
+     - the varactor carries most of the third-harmonic load (V3/V1 five times higher with a linear MIM); V3/V1 0.0128 at tt, mid code (``signoff sim`` top at tt, extracted)
+   * - R3-2
+     - Tail AM-to-FM dominates the estimate (K_tail 7.07 MHz/mA against 2.42 in the baseline).
+     - high
+     - Trap ratio chosen on the whole circuit by K_tail and the estimate within the hard limits; the tail path where k cannot go lower.
+     - ``make ksweep``, phase_noise bench (K_tail and each term)
+     - k = 1.4; K_tail crosses zero between 1.3 and 1.4 on the first core but is 2.89 MHz/mA once the tail is raised for the ss_hot swing (schematic); the row pn_gain_100k stays unmet
+   * - R3-3
+     - Lowering k alone breaks the loop gain, the ss_hot code-7 swing and the band.
+     - high
+     - Loop gain, code-7 swing and coverage are hard limits on k; L_eff, tail and bank re-balanced.
+     - loop_gain and coverage rows; tuning bench prints each code's final swing
+     - 10:1 tail and wider bank switches at k = 1.4; loop gain 2.19 at ss_cold and 1.57 V (core_dc, extracted, ``signoff sim`` at ss_cold)
+   * - R3-4
+     - The lead from each tank pin to its inductor was 45 fF only; its resistance takes the ss_cold loop gain under 2 while every row passes.
+     - high
+     - Lead resistance in the top cell (kit met5 model), drawn resistance from the layout, per-side budget.
+     - ``make budget``; loop_gain row on the extracted core
+     - budget at k = 1.4 is 0.75 ohm a side in all (0.27 ohm left after the lead, schematic); the drawn core has 0.34 and 0.42 ohm, and the extracted loop gain still holds at 2.19
+   * - R3-5
+     - VREF carries the reference's noise into the varactor gates and off bank drains at -137 MHz/V.
+     - high
+     - A low-impedance, low-flicker source for the varactor gates, the off drains from another node.
+     - phase_noise VREF term; top bench prints the feed's settling
+     - not met: VREF term -108.0 dBc/Hz at 100 kHz against -112 (intermediate netlist, schematic); off drains still on VREF; the feed settles within 10 mV after 75.2 ns at tt (top, extracted); on the pending list
+   * - R3-6
+     - The plan's floor formula predicted a deficit that the measurement does not show; the 4 dB must come from removing the tail and VREF terms and more.
+     - medium
+     - Each attempt reports both benches and the terms that moved.
+     - baseline bench prints both term lists
+     - attempt 2 gave no figure, because the baseline tank at k = 1.4 runs under the liveness floor; on the pending list
+   * - R3-7
+     - The class-F3 oscillator is more sensitive to VTUNE and VREF per percent of carrier than the baseline, and its tail node shows 38 ohm against under 1 ohm.
+     - medium
+     - Explained by substitution runs before any re-sizing.
+     - ``make substitution``; README design section
+     - the varactor's large-signal slope grows with the swing (VTUNE), and VREF also moves the tail current (VREF); both tails stay in saturation, and the 38 ohm and under 1 ohm figures were not reproduced (14.5 and 18.5 ohm, schematic with the lead resistance)
+   * - R3-8
+     - Crossing corners never run; phase noise never run under mismatch.
+     - medium
+     - ``make crossings`` from a configuration outside signoff/; ``make mismatch`` with 8 seeded samples at tt.
+     - documents "Crossing corners" and "Phase noise under mismatch"
+     - run on the first circuit (838d0d6, schematic): every block works at every crossing, device voltage reaches 1.9797 V at ss 1.98 V -40 C; mismatch spread 0.10 dB at 1 MHz; not rerun on the drawn core, on the pending list

@@ -50,3 +50,51 @@ At ss_cold the oscillation was still drifting when the calibration run measured 
 Tail noise upconverted more than in the baseline
 ------------------------------------------------
 The first estimate of the 100 kHz gain over the baseline is -7.4 dB at tt, against the specification's 4 dB. The class-F3 oscillator converts tail current to frequency at 7.1 MHz/mA, the baseline at 2.4 MHz/mA, and the tail current's flicker sets the class-F3 figure at 100 kHz. This is the first of the three recorded attempts on that row; the row stays on the pending list.
+
+Code 7 dead at ss_hot once the path resistance was in
+-----------------------------------------------------
+With the leads' 0.41 ohm and the drawn estimate of 0.3 ohm a side, code 7 at VTUNE 0.3 V reached only 0.388 V peak at ss_hot on the first circuit, under the 0.4 V liveness floor, so the tuning bench gave no figure there (tuning at ss_hot, schematic, and the trap-ratio sweep at k of 1.4 to 1.6). The tail went from 8:1 to 10:1 and the bank switches of bits 0 and 1 were doubled and that of bit 2 made 1.5 times as wide, which gave 0.419 V in the schematic run of the re-balanced core. On the extracted core a matched 9:1 mirror gave 0.376 V (tuning at ss_hot, extracted), so the drawn core has 10:1.
+
+A long reference lowered the mirror ratio
+-----------------------------------------
+A reference of L 6 to 8 um against a tail of L 2 um, chosen for lower flicker, set the ratio by W/L across two lengths. The real ratio came out about 12% below the drawn one, the reference needed a slower charge of up to 50 pF of gate (VREF settled within 10 mV only after 129.6 ns at ss_hot), and the layout could not place the reference in the middle of the tail's rows. The reference is back at the tail's finger and length, and the ratio is set by finger count.
+
+A larger L_eff or tail current moves the K_tail zero
+----------------------------------------------------
+K_tail follows the amplitude as well as the trap ratio. L_eff raised by 20% gave 5.78 MHz/mA at k = 1.4 and an 11:1 tail 3.99 MHz/mA, against 0.54 for the first core at that ratio, so the zero moves below k = 1.3, where Z(f0) and the loop gain fall again. The loop gain, the ss_hot code-7 swing and K_tail cannot all be met by the trap ratio, L_eff and tail current alone (``make ksweep``, schematic).
+
+Bank switches widened past the band
+-----------------------------------
+The wider switches added drain capacitance, so the top of the band at ss_hot fell short of 1650 MHz by 3.72 MHz. A larger LSB (15.4 um squares) and less fixed capacitance first overshot to a gap of 0.27 MHz at the bottom of the band at ff_cold. The fixed MIM was then set to centre the band between those two corners (tuning at the four corners, schematic).
+
+Baseline tank below the liveness floor at k = 1.4
+-------------------------------------------------
+With the trap shorted, the baseline tank keeps only the two main inductors of 0.381 nH at k = 1.4 and oscillates at 0.239 V peak at tt, under the 0.4 V floor that every frequency and sensitivity measurement applies. The baseline bench therefore stops without a figure and the second attempt on the 100 kHz row produced none. The row stays on the pending list.
+
+Extracted wiring pulled the carrier down
+----------------------------------------
+The first drawn core added about 0.79 pF on TP and 0.89 pF on TN to ground and 0.14 pF between them, mostly the met5 trunks over the MIM columns. The small-signal f0 at tt fell from 1550.2 to 1475.0 MHz and the top bench read 1501.0 MHz, under the 1550 MHz floor of main_tt (core_dc and top at tt, extracted). The fixed MIM went from 30 by 18.36 um to 30 by 10.2 um, which puts the extracted core's f0 where the schematic's was (core_dc at tt, extracted, 1552.5 MHz).
+
+Reference resistor shorter than Magic draws
+-------------------------------------------
+XRVREF had a body of 0.5 um. Magic trims each head, so the drawn body must be 0.51 um to pass P+poly.1a, and LVS then saw a 2% mismatch. The schematic now gives 0.51 um.
+
+Varactor multiplier not counted by LVS
+--------------------------------------
+The varactors were written with the kit's vm=16. The sign-off LVS sizes cap_var_lvt from w and m only, so it compared one finger of W 10 um against 16 drawn fingers. Written with m=16 instead, the varactor matched in LVS but its model stopped every transient of the whole circuit with "out of range for cosh". Each varactor is now 16 repeated instances of one finger, which LVS merges and which simulate as drawn.
+
+Tail wider than the kit bins
+----------------------------
+A tail of W 1080 um in one instance (and the W 1200 um of the intermediate netlist) has no model bin in the slow corner's models, and ngspice stopped with "could not find a valid modelname". The tail is two instances of W 540 um, and the merged extraction splits any finger group over 1000 um the same way.
+
+Extracted fingers slowed every bench tenfold
+--------------------------------------------
+Magic writes each finger as its own device, about 420 MOS in the core against 30 in the schematic, and the top bench at tt took 13 minutes of CPU on the extracted core. The rows now simulate Magic's netlist with parallel fingers merged into one device each (layout/merge_fingers.py), with every wiring capacitor kept.
+
+Phase-noise bench stopped at ss_cold
+------------------------------------
+A current injected into the tail lowered the tail's cycle-averaged level at ss_cold (-14.8 ohm), because the larger swing pulls it down, and the bench rejected the negative figure. Only the gate and VREF resistances, which enter the terms, must now be positive; the tail node's figure is printed only.
+
+Bit pin below ground at ff_cold on the extracted core
+-----------------------------------------------------
+On the extracted core the largest terminal-pair voltage at ff_cold is 1.9853 V, against 1.98 V, across the bulk and gate of the bit-0 inverter's PMOS (top at ff_cold, CI run of a4d2c79). The B0 line runs beside the tank in the drawn core and couples its ripple, which the bench's 1 kohm bit driver does not hold, so the pin swings a few millivolts below ground. On the intermediate schematic netlist the largest figure was 1.9798 V. The fix, decoupling each bit pin inside the core, is not drawn yet, and the row is on the pending list.

@@ -15,6 +15,11 @@ def bits(code):
     return [(code >> bit) & 1 for bit in (2, 1, 0)]
 
 
+# the varactor model's first newton step on the extracted core can leave the range of cosh
+# (seen at ss_hot); a start near vref on its gates and feed avoids it
+NODESET = ".nodeset v(xdut.xcore.gp)=1 v(xdut.xcore.gn)=1 v(xdut.vref)=1"
+
+
 def stimuli(vdd, code, vtune, noise=True):
     """The whole circuit with its bench stimuli, no analysis.
 
@@ -28,7 +33,7 @@ def stimuli(vdd, code, vtune, noise=True):
         lines += [f"vbit_{name} bit_{name} 0 dc {vdd * value}", f"rbit_{name} bit_{name} {name} 1k"]
     lines += [f"vtune tune 0 dc {vtune}", "rtune tune vtune 1k",
               "xdut vdd 0 ibias vtune b2 b1 b0 lop lon vlob gadrect_vco",
-              f"vmixer mixer 0 dc {vdd}", "xmixer lop lon vlob mixer 0 mixer_lo_load"]
+              f"vmixer mixer 0 dc {vdd}", "xmixer lop lon vlob mixer 0 mixer_lo_load", NODESET]
     if noise:
         # tank loss noise, 4kT/88 ohm a side sampled every 25 ps
         lines += ["inoisep xdut.tp 0 dc 0 trrandom(2 25p 0 1.94u 0)",

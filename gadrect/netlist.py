@@ -1,4 +1,5 @@
 import re
+from dataclasses import dataclass
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_")
 GROUND = {"0", "gnd"}
@@ -91,3 +92,134 @@ def flatten(node, prefix, mapping):
     if node in mapping:
         return mapping[node]
     return prefix + node
+
+
+@dataclass
+class Device:
+    name: str
+    nodes: list
+    model: str
+    parameters: dict
+
+    @property
+    def gate(self):
+        return self.nodes[1]
+
+    @property
+    def channel(self):
+        return {self.nodes[0], self.nodes[2]}
+
+
+@dataclass(frozen=True)
+class Role:
+    """What a device does in a cell, told by its model and terminal nets.
+
+    ``probe`` is the channel net that a probe goes in series with and
+    ``other`` the far end of the channel, in either order on the device. A
+    capacitor or resistor has no gate, and its two nets are ``probe`` and
+    ``other``.
+    """
+
+    model: str
+    probe: str
+    other: str
+    gate: str = None
+
+    def fits(self, device):
+        if device.model != self.model.lower():
+            return False
+        if self.gate is None:
+            return set(device.nodes[:2]) == {self.probe.lower(), self.other.lower()}
+        return (len(device.nodes) == 4 and device.gate == self.gate.lower()
+                and device.channel == {self.probe.lower(), self.other.lower()})
+
+
+def subcircuit_block(text, cell):
+    """(start, end) of the one .subckt ``cell`` ... .ends block in ``text``."""
+    block = re.compile(rf"^[ \t]*\.subckt[ \t]+{re.escape(cell)}\b.*?^[ \t]*\.ends\b[^\n]*\n?", re.S | re.M | re.I)
+    found = list(block.finditer(text))
+    if len(found) != 1:
+        raise NetlistError(f"{len(found)} definitions of {cell} in the netlist")
+    return found[0].span()
+
+
+def devices(text, cell):
+    """Every kit device directly inside ``cell``, whatever its instance name.
+
+    Extraction flattens a cell and renames its devices, so the name is kept
+    only for messages. Nets and models come back in lower case.
+    """
+    start, end = subcircuit_block(text, cell)
+    found = []
+    for line in logical_lines(text[start:end])[1:-1]:
+        words = line.split()
+        if words[0][0] not in "xmcr":
+            continue
+        bare = [word for word in words if "=" not in word]
+        model = bare[-1]
+        if not model.startswith("sky130_fd_pr__"):
+            continue
+        parameters = dict(word.split("=", 1) for word in words if "=" in word)
+        found.append(Device(words[0], bare[1:-1], model, parameters))
+    return found
+
+
+def find(text, cell, roles):
+    """{role name: [Device]} for each of ``roles``, at least one device each."""
+    present = devices(text, cell)
+    found = {name: [device for device in present if role.fits(device)] for name, role in roles.items()}
+    missing = sorted(name for name, group in found.items() if not group)
+    if missing:
+        raise NetlistError(f"no device of {cell} fits {', '.join(missing)}")
+    return found
+
+
+def insert_probes(text, cell, roles):
+    """Put one 0 V source in series with the probe net of each role.
+
+    Every device that fits a role (the fingers of an extracted device, for
+    example) moves its terminal on the probe net to a new net, and the
+    source joins that net to the probe net, so it carries the whole
+    group's current. Returns (netlist, {role: source name}).
+    """
+    groups = find(text, cell, roles)
+    owner = {}
+    for name, group in groups.items():
+        for device in group:
+            if device.name in owner:
+                raise NetlistError(f"{device.name} fits both {owner[device.name]} and {name}")
+            owner[device.name] = name
+
+    start, end = subcircuit_block(text, cell)
+    lines = logical_lines(text[start:end])
+    rewritten = [lines[0]]
+    for line in lines[1:-1]:
+        words = line.split()
+        name = owner.get(words[0])
+        if name is None:
+            rewritten.append(line)
+            continue
+        net = roles[name].probe.lower()
+        moved = f"{net}_probe_{name}"
+        # extraction may list either end of the channel first, so the terminal
+        # on the probe net moves, drain or source
+        words[1 if words[1] == net else 3] = moved
+        rewritten.append(" ".join(words))
+    for name, role in roles.items():
+        net = role.probe.lower()
+        rewritten.append(f"vprobe_{name} {net}_probe_{name} {net} 0")
+    rewritten.append(lines[-1])
+    sources = {name: f"vprobe_{name}" for name in roles}
+    return text[:start] + "\n".join(rewritten) + "\n" + text[end:], sources
+
+
+def capacitance(device):
+    """Capacitance of one cap_mim_m3_1 instance, from the kit's 2 fF/um2 and its fringe allowance."""
+    if device.model != "sky130_fd_pr__cap_mim_m3_1":
+        raise NetlistError(f"{device.name} is a {device.model}, not a MIM")
+    try:
+        width, length = float(device.parameters["w"]), float(device.parameters["l"])
+        count = float(device.parameters.get("m", 1))
+    except (KeyError, ValueError):
+        raise NetlistError(f"{device.name}: no plain w, l and m in um") from None
+    return 2e-15 * (width + 0.15) * (length + 0.15) * count

@@ -41,7 +41,7 @@ def test_ind_q8_q_is_8_at_f0_and_3f0():
 
 def test_cell_trap_within_one_percent():
     l1, lt, ct = tank_ac.cell_values(CELL_TEXT)
-    main, trap, capacitor = tank_ac.trap_values(1.5)
+    main, trap, capacitor = tank_ac.trap_values(1.4)
     assert l1 == pytest.approx(main, rel=0.001)
     assert lt == pytest.approx(trap, rel=0.001)
     assert ct == pytest.approx(capacitor, rel=0.01)

@@ -1,0 +1,89 @@
+import importlib.util
+from pathlib import Path
+
+import pytest
+
+from gadrect import netlist
+from gadrect.netlist import NetlistError, Role
+
+ROOT = Path(__file__).resolve().parents[1]
+FLAT = (ROOT / "tests" / "cases" / "vco_core_flat.spice").read_text()
+SCHEMATIC = (ROOT / "cells" / "vco_core.spice").read_text()
+
+
+def bench():
+    spec = importlib.util.spec_from_file_location("phase_noise_bench", ROOT / "benches" / "phase_noise.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def roles():
+    return {device: role for device, (role, _) in bench().DEVICES.items()}
+
+
+def test_fingers_group_by_kind_and_nets():
+    groups = netlist.find(FLAT, "vco_core", roles())
+    names = {device: sorted(part.name for part in group) for device, group in groups.items()}
+    assert names == {"xmn1": ["x0", "x1"], "xmn2": ["x2", "x3"], "xmp1": ["x5", "x6"], "xmp2": ["x7"],
+                     "xmtail": ["x10", "x9"], "xms0": ["x12", "x13"], "xms1": ["x14"], "xms2": ["x15"]}
+
+
+def test_schematic_has_one_device_a_role():
+    groups = netlist.find(SCHEMATIC, "vco_core", roles())
+    assert {device: [part.name for part in group] for device, group in groups.items()} == {
+        "xmn1": ["xmn1"], "xmn2": ["xmn2"], "xmp1": ["xmp1"], "xmp2": ["xmp2"], "xmtail": ["xmtail_0", "xmtail_1"],
+        "xms0": ["xms0"], "xms1": ["xms1"], "xms2": ["xms2"]}
+
+
+def test_probe_moves_only_the_channel_end_on_its_net():
+    probed, sources = netlist.insert_probes(FLAT, "vco_core", roles())
+    lines = {line.split()[0]: line.split() for line in probed.splitlines() if line.strip()}
+    # x1 lists the tail first, so its source moves; x2's gate stays on tp
+    assert lines["x0"][1:5] == ["tp_probe_xmn1", "tn", "tail", "vss"]
+    assert lines["x1"][1:5] == ["tail", "tn", "tp_probe_xmn1", "vss"]
+    assert lines["x2"][1:5] == ["tn_probe_xmn2", "tp", "tail", "vss"]
+    assert lines["x13"][1:5] == ["d0n", "g0", "d0p_probe_xms0", "vss"]
+    assert lines["x4"][1:5] == ["tail", "vss", "tail", "vss"]
+    assert lines["vprobe_xmn1"] == ["vprobe_xmn1", "tp_probe_xmn1", "tp", "0"]
+    assert sources["xmtail"] == "vprobe_xmtail"
+    assert sum(line.startswith("vprobe_") for line in probed.splitlines()) == 8
+
+
+def test_probed_netlist_keeps_every_other_line():
+    probed, _ = netlist.insert_probes(FLAT, "vco_core", roles())
+    kept = {line.split()[0] for line in probed.splitlines() if line.strip() and not line.startswith("*")}
+    assert {"x4", "x8", "x11", "x16", "x21", "x22", "cw0", "rtie0", ".ends"} <= kept
+
+
+def test_bank_coupling_sums_units():
+    coupling = bench().bank_coupling(FLAT)
+    unit = 2e-15 * 15.0 ** 2
+    assert coupling["xms0"] == pytest.approx(unit)
+    assert coupling["xms1"] == pytest.approx(2 * unit)
+    assert coupling["xms2"] == pytest.approx(4 * unit)
+
+
+def test_bench_probes_name_the_core_instance():
+    _, probes = bench().probe_devices(FLAT)
+    assert probes["xms2"] == "v.xdut.xcore.vprobe_xms2"
+
+
+def test_missing_role_fails():
+    with pytest.raises(NetlistError, match="xmbias"):
+        netlist.find(FLAT, "vco_core", {"xmbias": Role("sky130_fd_pr__nfet_01v8", "nbias", "vss", gate="vref")})
+
+
+def test_wrong_kit_name_matches_nothing():
+    with pytest.raises(NetlistError):
+        netlist.find(FLAT, "vco_core", {"xmn1": Role("nokit_nfet", "tp", "tail", gate="tn")})
+
+
+def test_missing_cell_fails():
+    with pytest.raises(NetlistError, match="0 definitions"):
+        netlist.devices(FLAT, "lo_buffer")
+
+
+def test_bench_stops_on_an_unknown_core():
+    with pytest.raises(SystemExit):
+        bench().probe_devices(FLAT.replace("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8"))

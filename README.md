@@ -2,10 +2,10 @@
 
 gadrect-vco is a 1.6 GHz LC VCO hard block on SKY130 for the frequency synthesizer of a GNSS L1 receiver. It drives the LO port of a passive mixer. A complementary cross-coupled pair drives a class-F3 tank: a parallel trap in series with each main inductor adds a second resonance near three times the carrier, so the tank voltage is squared up and the pair spends less of each cycle in triode, where it injects most of its noise (Kim et al., "A Low Phase Noise LC VCO in 65 nm CMOS Process Using Rectangular Switching Technique", section II). Tuning is coarse by a 3-bit MIM bank on static pins and fine by an AC-coupled MOS varactor on VTUNE. A CML buffer AC-couples the LO to the mixer's switch gates.
 
-Every block is first-cut transistors and is simulated as a schematic. The core is not drawn yet, so no figure below comes from an extracted layout.
+The core (vco_core) is drawn, and every row except pn_gain_100k simulates its capacitance-only extraction, with the drawn series resistance of each tank side from the layout and the lead resistance to each inductor port in the top cell. The tank inductors, the buffer and the top cell are schematics. pn_gain_100k is judged on the schematic core, as its row says.
 
 ```
- IBIAS ─► bias: 8:1 NMOS mirror, VREF ──┐
+ IBIAS ─► bias: 10:1 NMOS mirror, VREF ──┐
  VTUNE ─► varactor pair (AC-coupled) ───┤  vco_core                vco_tank (lumped)
  B2..B0 ► 3-bit MIM bank, NMOS switches ┼─ TP / TN ── L1 ─ (Lt ∥ Ct) ─ CT ─ (Lt ∥ Ct) ─ L1 ──
           lvt PMOS / NMOS cross pairs   │
@@ -29,32 +29,41 @@ The IP has no logic. The bank bits are static pins, so there is no SystemVerilog
 
 ## Results
 
-All figures are from the schematic (no layout is drawn yet) and come from one `signoff run signoff/gadrect_vco.toml` of this netlist, the same run that CI makes. Phase noise is an estimate from ISFs and .noise (see the design section), never a measurement.
+The figures come from the `signoff run signoff/gadrect_vco.toml` that CI made of commit a4d2c79 on a clean clone, read from its run folders while it was still running, and from the extracted core unless the row says otherwise. That run had not finished when this table was written, so the phase-noise, pushing and mixer-switch rows have no figure of this netlist yet, and its verdict is not known. Phase noise is an estimate from ISFs and .noise (see the design section), never a measurement.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| LO frequency, mid code, VTUNE 0.8 V (main_tt) | 1550 to 1650 MHz | 1585.4 | | | | met |
-| coverage margin of 1550 to 1650 MHz (coverage) | at least 0 MHz | 8.4 | 1.8 | 5.0 | 12.2 | met |
-| phase noise at 1 MHz, estimate (pn_1m) | at most -115 dBc/Hz | -119.0 | -121.7 | -121.2 | -116.3 | met |
-| phase noise at 1 MHz, estimate, stretch | at most -122 dBc/Hz | -119.0 | | | | missed, gates nothing |
-| 100 kHz gain over the baseline, estimate (pn_gain_100k) | at least 4 dB | -7.4 | | | | unmet, pending |
-| 100 kHz gain over the baseline, stretch | at least 8 dB | -7.4 | | | | missed, gates nothing |
-| start-up t90 from the supply step (startup) | at most 300 ns | 31.1 | 53.3 | 39.4 | 24.2 | met |
-| start-up t90, 8 mismatch samples (startup_mismatch) | at most 300 ns | | 54.1 worst | 42.5 worst | | met |
-| LO swing at the mixer's gates (lo_swing) | at least 600 mVpp | 1474 | 1584 | 1600 | 1283 | met |
-| supply pushing, mid code (pushing) | at most 40 MHz/V | 0.9 | 2.9 | 6.0 | 0.3 | met |
-| supply current, core and buffer (supply_current) | at most 11 mA | 6.67 | | | | met |
+| LO frequency, mid code, VTUNE 0.8 V (main_tt) | 1550 to 1650 MHz | 1578.3 | | | | met |
+| coverage margin of 1550 to 1650 MHz (coverage) | at least 0 MHz | 4.58 | 2.76 | 4.18 | 10.15 | met, under the 10 MHz design margin at three corners |
+| phase noise at 1 MHz, estimate (pn_1m) | at most -115 dBc/Hz | | | | | not read yet |
+| 100 kHz gain over the baseline, estimate (pn_gain_100k, schematic core) | at least 4 dB | no figure | | | | unmet, pending |
+| start-up t90 from the supply step (startup) | at most 300 ns | 36.8 | 62.6 | 42.2 | 28.4 | met |
+| start-up t90, mismatch samples (startup_mismatch) | at most 300 ns | | 62.6 worst of 2 read | | | not all read |
+| LO swing at the mixer's gates (lo_swing) | at least 600 mVpp | 1449 | 1553 | 1576 | 1273 | met |
+| supply pushing, mid code (pushing) | at most 40 MHz/V | | | | | not read yet |
+| supply current, core and buffer (supply_current) | at most 11 mA | 7.64 | | | | met |
 | Verilog-A model against the core (model_agreement) | at most 1.5% | | | | | model not built, pending |
-| largest MOS terminal-pair voltage (device_voltage, own row) | at most 1.98 V | 1.800 | 1.648 | 1.731 | 1.980 | met |
-| mixer switch on-resistance at its gate peak (lo_switch_on, own row) | at most 200 ohm | 93 | 101 | 70 | 93 | met |
-| mixer switch off-resistance at its gate trough (lo_switch_off, own row) | at least 10 kohm | 2.9 M | 7.5 M | 17.5 M | 42.6 M | met |
-| core loop gain at 1.57 V (loop_gain, own row) | at least 2 | | | 2.69 | | met |
+| largest MOS terminal-pair voltage (device_voltage, own row) | at most 1.98 V | 1.804 | 1.624 | 1.721 | 1.985 | unmet at ff_cold, pending |
+| mixer switch on- and off-resistance (lo_switch_on, lo_switch_off, own rows) | at most 200 ohm, at least 10 kohm | | | | | not read yet |
+| core loop gain at 1.57 V (loop_gain, own row) | at least 2 | | | 2.19 | | met (`signoff sim` core_dc at ss_cold of the same netlist) |
+| core alone, loop gain at 1.57 V (vco_core core_loop_gain) | at least 2 | | | 2.20 | | met (`signoff run signoff/vco_core.toml` of the same netlist, outside CI) |
 
-The verdict of that run is SIGNOFF OPEN: every failing item is on `signoff/pending`. The ff_cold device voltage (1.9797 V) is the static gate of a bank inverter at the supply itself.
+At ff_cold the largest terminal-pair voltage is the bulk to gate of the bit-0 inverter's PMOS, whose gate sits on the B0 pin. The pin's drawn line couples the tank's ripple, which the bench's 1 kohm bit driver does not hold, so the pin swings a few millivolts below ground. The diagnostics of the same top runs:
+
+| figure, mid code | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| tank fundamental V1, differential peak | 0.791 V | 0.658 V | 0.850 V | 0.916 V |
+| V3/V1 of the tank voltage | 0.0157 | 0.0170 | 0.0201 | 0.0274 |
+| VREF within 10 mV of its final cycle mean after | 80.7 ns | 121.0 ns | 87.9 ns | 51.7 ns |
+| code 7 final swing at VTUNE 0.3 V (tuning bench), peak | 0.654 V | 0.458 V | 0.696 V | 0.833 V |
+
+K_tail and V3/V1 of the baseline tank have no figure on this netlist, because the baseline tank runs under the liveness floor. On the intermediate schematic netlist of the trap-ratio choice (k = 1.4, tt) K_tail was 2.89 MHz/mA for the class-F3 tank; the sweep's figures for both tanks are in the design section. vco_core alone has zero errors in the KLayout deck, an LVS match (78 devices, 11 ports), 3734 fF of extracted wiring and an area of 62744 um2; Magic's full rules report 32 licon.16 errors on the varactor fingers, listed as a tool item.
 
 ## Commands
 
-`make run` builds the gm/ID tables and simulates the whole circuit at tt, printing its results table. `make test` runs the pytest suite, prints the tank's trap sweep, runs `signoff run` on every configuration in `signoff/` and prints the CPU time of each bench. `make tank` prints the trap sweep alone, `make buffer` runs the buffer's block bench at tt, and `make tables` builds the gm/ID tables into `build/gmid/`.
+`make run` builds the gm/ID tables and simulates the whole circuit at tt, printing its results table. `make test` runs the pytest suite, prints the tank's trap sweep, draws and extracts the core, runs `signoff run` on every configuration in `signoff/` and prints the CPU time of each bench. `make layout` draws the core into `build/layout/`, writes its drawn-resistance include and its picture, and `make extracted` adds the merged extraction. `make tank` prints the trap sweep alone, `make buffer` runs the buffer's block bench at tt, and `make tables` builds the gm/ID tables into `build/gmid/`.
+
+Design runs outside CI: `make ksweep` (trap-ratio sweep, about 50 minutes on two cores), `make substitution` (third-harmonic and tail substitutions at tt), `make budget` (series resistance budget a side), `make mismatch` (phase noise with 8 seeded mismatch samples at tt) and `make crossings` (each block's shortest bench at the four crossing corners).
 
 ## Tools
 
@@ -64,13 +73,13 @@ The flow needs ngspice, OpenVAF, Magic, netgen and `signoff`, and Python 3.11 wi
 
 ### Core
 
-The pair is complementary. Both halves use the low-threshold flavours (nfet_01v8_lvt at L 0.15 um, pfet_01v8_lvt at L 0.35 um), because the standard devices need more than 1.62 V of stacked gate drive at ss and -40 C. The tail is an nfet_01v8 of L 2 um mirrored 8:1 from the 500 uA bench current (4 mA), with a 2 pF MIM on its drain. The long tail and reference keep their flicker low, because the tail current reaches the frequency through AM-to-FM conversion and is the largest slow source of the estimate. There is no gate filter in the mirror, so the bias follows the supply step within the start-up budget.
+The pair is complementary. Both halves use the low-threshold flavours (nfet_01v8_lvt at L 0.15 um, pfet_01v8_lvt at L 0.35 um), because the standard devices need more than 1.62 V of stacked gate drive at ss and -40 C. The tail is an nfet_01v8 of L 2 um mirrored 10:1 from the 500 uA bench current (5 mA) by finger count, in two devices because the kit has no model bin wider than 1000 um, with a 2 pF MIM on its drain. The reference has the tail's finger width and length. The long tail and reference keep their flicker low, because the tail current reaches the frequency through AM-to-FM conversion and is the largest slow source of the estimate. There is no gate filter in the mirror, so the bias follows the supply step within the start-up budget.
 
 VREF is the IBIAS pin seen through a small poly resistor, about 1.0 V and independent of VDD. It biases the varactor gates through 5.4 kohm and the off-state bank drains through inverters powered from VREF, so no bank switch ever sees the supply plus the tank swing. Each switch gate is driven at 0.95 of its bit level through a MIM-bypassed divider, because overlap capacitance otherwise lifts a gate tied to the pin above the supply.
 
 ### Tank and trap
 
-Each side of the tank is a main inductor in series with a trap, a second inductor in parallel with a MIM, resonating at 1.5 f0 (2.4 GHz). The inductors are the lumped model `ind_q8` with Q of 8 at both f0 and 3 f0. A lossy AC sweep of the trap from 1.3 to 2.0 f0 (`make tank`) gives these differential impedances at mid code:
+Each side of the tank is a main inductor in series with a trap, a second inductor in parallel with a MIM, resonating at 1.4 f0 (2.24 GHz). The inductors are the lumped model `ind_q8` with Q of 8 at both f0 and 3 f0. A lossy AC sweep of the trap from 1.3 to 2.0 f0 (`make tank`) gives these differential impedances at mid code:
 
 | trap at | Z(f0), differential | Z(3 f0) / Z(f0) |
 |---|---|---|
@@ -81,17 +90,47 @@ Each side of the tank is a main inductor in series with a trap, a second inducto
 | 1.8 f0 | 220 ohm | 0.11 |
 | 2.0 f0 | 239 ohm | 0.08 |
 
-With the trap at 1.5 f0, the ratio taken at three times the tank's own peak falls from 0.27 at the top of the band (4.3 pF a side) to 0.12 at the bottom (7.1 pF), because the trap does not track the bank.
+The trap ratio k is chosen on the whole circuit rather than on this sweep, by the tail current's pull on the frequency (K_tail), the slow-source terms of the estimate and the in-circuit V3/V1. Its hard limits are a loop gain of at least 2 at ss_cold and 1.57 V with the lead and drawn resistance, a final swing at ss_hot, code 7, VTUNE 0.3 V above the 0.4 V liveness floor, and coverage at every corner. `make ksweep` rebuilds vco_tank at each k with L_eff and the trap's lossless peaks kept and runs the tank probe (tt, mid code), core_dc at ss_cold and the tuning bench at ss_hot. On the first circuit's core (8:1 tail, schematic) it gives:
 
-The trap at 1.5 f0 is the lowest that the tank's budget allows. Against a trap at 2 f0 it raises the third-harmonic ratio from 0.08 to 0.21, which is what squares the tank voltage, for a Z(f0) of 177 ohm instead of 239 ohm. A trap at 1.3 f0 would give 0.39 but cut Z(f0) to 130 ohm and need a capacitance ratio of 2.2 over the band, because L_eff then rises steeply with frequency. Even at 1.5 f0 the band from 1461 to 1742 MHz needs 4.22 to 7.44 pF a side, a ratio of 1.76 rather than the 1.65 of the first estimate, so the bank and varactor are sized for that.
+| k | K_tail | V1 | V3/V1 | tail term at 100 kHz | VREF term at 100 kHz | loop gain, ss_cold | ss_hot code-7 swing |
+|---|---|---|---|---|---|---|---|
+| 1.3 | -1.59 MHz/mA | 0.516 V | 0.0147 | -108.8 dBc/Hz | -105.8 dBc/Hz | 1.74 | 0.392 V, dead |
+| 1.4 | 0.54 MHz/mA | 0.628 V | 0.0085 | -118.2 dBc/Hz | -103.5 dBc/Hz | 2.03 | 0.383 V, dead |
+| 1.5 | 3.27 MHz/mA | 0.702 V | 0.0044 | -102.5 dBc/Hz | -101.4 dBc/Hz | 2.25 | 0.388 V, dead |
+| 1.6 | 5.76 MHz/mA | 0.753 V | 0.0042 | -97.6 dBc/Hz | -99.9 dBc/Hz | 2.43 | 0.431 V |
+
+K_tail crosses zero between k = 1.3 and 1.4, and V3/V1 rises as k falls. With the lead and drawn resistance in place every k below 1.6 loses code 7 at ss_hot, so the core is re-balanced with k. K_tail also follows the amplitude: the extra tail current that the ss_hot swing needs (10:1 by W/L against a longer reference, about 9:1 in effect) and wider bank switches bring K_tail at k = 1.4 to 2.89 MHz/mA at tt, and a 20% larger L_eff to 5.78 MHz/mA. Ct moved by -10% and +10% at k = 1.4 gives 3.72 and 2.12 MHz/mA. The chosen point is k = 1.4, the lowest ratio that keeps the loop gain and the code-7 swing, with L1 0.381 nH, Lt 0.671 nH and Ct of five 27.29 um MIM units a side. The substitution runs, the whole sweep and the re-balancing runs are in the document "Trap ratio, tail path and varactor bias".
+
+The varactor loads the third harmonic most. Replaced by a linear MIM of the same value, or held in depletion, it lets V3/V1 rise about fivefold, and the tail capacitor's 2 f0 path moves it in both directions, but neither substitution removes K_tail. The class-F3 oscillator is more sensitive than the baseline to VTUNE per percent of carrier (5.33 against 3.82 %/V at k = 1.5), because the varactor's large-signal slope grows with the swing across it, which outweighs the trap's lower weight. It is more sensitive to VREF (-7.5 against -2.2 %/V) because VREF hangs from the reference diode's node, so a change of VREF also moves the tail current, which K_tail turns into frequency. Both tails stay in saturation for the whole cycle, and the tail node shows the common-mode resistance of the pair above it (14.5 ohm class-F3, 18.5 ohm baseline on the first circuit with the lead resistance); what differs is the PMOS pair, which spends 0.22 to 0.33 of each cycle in triode in the class-F3 run and none in the baseline.
 
 ### Tuning
 
-The bank steps about 40 MHz a code with a 0.45 pF LSB a side, and the varactor (cap_var_lvt behind 2.9 pF couplers, wells on VTUNE) spans 1.5 bank steps at tt but only 1.1 at ss_hot, short of the 1.4 steps that the plan budgets, so the coverage margin there is 1.8 MHz. Frequency rises with VTUNE and falls with the code. At tt the codes run from 1457 MHz (code 7, 0.3 V) to 1767 MHz (code 0, 1.3 V).
+The bank steps about 35 MHz a code with a 0.48 pF LSB a side (15.4 um squares), and the varactor (cap_var_lvt, 16 fingers a side behind 2.9 pF couplers, wells on VTUNE) spans 43 to 54 MHz of a code. Frequency rises with VTUNE and falls with the code. At tt the codes run from 1463.2 MHz (code 7, 0.3 V) to 1742.5 MHz (code 0, 1.3 V), and at ss_hot from 1387.5 to 1667.0 MHz (tuning bench, CI run of a4d2c79, extracted). Neighbouring codes overlap by too little for the 10 MHz design margin at tt, ss_hot and ss_cold, because the varactor's span shrinks against the bank step at the slow corners; a wider span raises the VTUNE and gate-resistor terms.
 
 ### Buffer and LO port
 
 The buffer is an NMOS differential pair with res_high_po loads and a 4:1 tail from NBIAS. Its inputs are AC-coupled from the tank and biased from a replica of the pair, and its outputs are AC-coupled through MIM to the mixer's switch gates. The gates are biased from VLOB, which the mixer supplies at its source level plus one threshold, because a level tied to VDD cannot both turn the switches on at 1.62 V and off at 1.98 V.
+
+### Layout
+
+![vco_core layout](layout/vco_core.png)
+
+`layout/vco_core.py` draws vco_core with gdstk from the sizes in its schematic, so a re-sized netlist is redrawn by `make layout`. Slices are stacked along the tank's axis: the tail mirror with its reference in the middle of every row, the NMOS and PMOS pairs in common centroid with dummy poly at the row ends, the varactors with their couplers, and the three bank bits with their switches, bias resistors, gate dividers and inverters. The varactor and the bank are mirrored about the axis. The MIM units sit in a column on each side under a met5 trunk (TP left, TN right) with equal spacing. Bias rails run on met3 at both sides, and every port is labelled on metal in the top cell. The core is 148.6 by 422.3 um.
+
+signoff/vco_core.toml signs off the core alone (DRC, LVS against the schematic, capacitance-only extraction and its loop gain at ss_cold), and its layout fault drops the vias between one pair drain and its tank net, which LVS must find. Magic's extraction writes each finger as its own device, so `make extracted` merges parallel fingers into one device each, with every wiring capacitor kept, and the whole circuit's rows simulate that netlist.
+
+Extraction is capacitance-only, so the series resistance of the tank paths is simulated separately. The script counts squares and vias from each tank pin (tt sheet and via values of the kit's Magic technology file) and writes the largest pin-to-device figure of each side into `cells/vco_core_drawn.spice`, which the top cell places between the core and the lead to each inductor port:
+
+| path | TP side | TN side |
+|---|---|---|
+| NMOS pair drains | 0.341 ohm | 0.331 ohm |
+| PMOS pair drains | 0.273 ohm | 0.274 ohm |
+| fixed MIM | 0.235 ohm | 0.417 ohm |
+| varactor coupler | 0.106 ohm | 0.106 ohm |
+| bank bit 2, 1, 0 MIM | 0.018, 0.067, 0.182 ohm | 0.018, 0.067, 0.182 ohm |
+| bank MIM to its switch, metal | 2.21 to 2.45 ohm | 2.37 to 2.73 ohm |
+
+The lead is 300 um of met5, 20 um wide (the kit's met5 model, 0.41 ohm at tt). `make budget` gives the series resistance a side at which the ss_cold loop gain at 1.57 V falls to 2: 0.75 ohm at k = 1.4 in all, which leaves 0.27 ohm for the core after the lead. That budget was swept on the schematic with the 8:1 tail, and the drawn core exceeds its share (0.34 and 0.42 ohm); the loop-gain row, which runs on the extracted core with the 10:1 tail, the lead and the drawn include, is in the results. The bank's MIM-to-switch metal is in series with each switch and is not simulated; it stays on the pending list.
 
 ### Phase-noise estimate
 
