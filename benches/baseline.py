@@ -15,7 +15,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import phase_noise  # noqa: E402
 import tank_diagnostics  # noqa: E402
 from baseline_tank import baseline_netlist  # noqa: E402
-from gadrect import circuit  # noqa: E402
+from gadrect import circuit, netlist  # noqa: E402
 from gadrect.isf_runner import Oscillator, run_batch, transient_deck  # noqa: E402
 from tuning import BOTTOM, TOP, wave_vector  # noqa: E402
 
@@ -36,9 +36,9 @@ def netlist_with(folder, name, cells, tank_text):
 
 
 def schematic_core(cells):
-    """The cell netlist with vco_core taken from its schematic, drawn or not."""
+    """The cell netlist with vco_core taken from its schematic, drawn or not, its varactor fingers folded."""
     block = re.compile(r"^\.subckt\s+vco_core\b.*?^\.ends\b[^\n]*\n?", re.S | re.M | re.I)
-    schematic = block.findall(SCHEMATIC.read_text())
+    schematic = block.findall(netlist.merge_varactors(SCHEMATIC.read_text())[0])
     if len(block.findall(cells)) != 1 or len(schematic) != 1:
         raise SystemExit("no single vco_core in the cell netlist or in its schematic")
     return block.sub(lambda match: schematic[0], cells)

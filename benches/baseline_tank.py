@@ -4,6 +4,10 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from gadrect.netlist import joined_lines  # noqa: E402
+
 CELL = ROOT / "cells" / "vco_tank.spice"
 INDUCTOR = "ind_q8"
 CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
@@ -11,17 +15,6 @@ CAPACITOR = "sky130_fd_pr__cap_mim_m3_1"
 
 class TrapError(ValueError):
     pass
-
-
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = raw.split(";")[0].split(" $ ")[0].strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def instance(line):
@@ -36,7 +29,7 @@ def instance(line):
 
 
 def subcircuit(text, name="vco_tank"):
-    lines = logical_lines(text)
+    lines = joined_lines(text, comments=False)
     starts = [i for i, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", name]]
     if len(starts) != 1:
         raise TrapError(f"expected one .subckt {name}, found {len(starts)}")

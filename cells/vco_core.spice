@@ -23,7 +23,7 @@ XCCP TP GP sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3 $ 2.9 pf, twice the varactor
 XCCN TN GN sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3
 XRGP VREF GP VSS sky130_fd_pr__res_high_po w=0.69 l=8.6 $ 5.4 kohm, its noise stays near -130 dbc/hz at 1 mhz
 XRGN VREF GN VSS sky130_fd_pr__res_high_po w=0.69 l=8.6
-XVARP_0 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 $ 16 fingers, 0.18 to 1.3 pf; repeated, because m on this model breaks transients
+XVARP_0 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 $ 16 fingers, 0.18 to 1.3 pf; one instance a finger for lvs; benches fold them into m
 XVARP_1 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARP_2 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARP_3 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
@@ -65,7 +65,7 @@ XCB0N TN D0N sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 m=1
 XMS0 D0P G0 D0N VSS sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=18 ad=15.7 as=15.7 pd=128 ps=128 $ ron 7.5 ohm at tt, q of the bit near 60
 XRB0P D0P H0 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5 $ 20 kohm, light against the off drain's reactance
 XRB0N D0N H0 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
-XMI0P H0 B0 VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI0P H0 B0 VREF VREF sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ body on its source, so the pin's ripple stays off the supply
 XMI0N H0 B0 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * the gate takes 0.95 of the bit through a bypassed divider, because overlap
 * capacitance lifts a gate tied to the pin above the supply
@@ -79,7 +79,7 @@ XCB1N TN D1N sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 m=2
 XMS1 D1P G1 D1N VSS sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=36 ad=31.3 as=31.3 pd=256 ps=256
 XRB1P D1P H1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XRB1N D1N H1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
-XMI1P H1 B1 VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI1P H1 B1 VREF VREF sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI1N H1 B1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRG1A B1 G1 VSS sky130_fd_pr__res_high_po w=0.35 l=4.4
 XRG1B G1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
@@ -91,7 +91,7 @@ XCB2N TN D2N sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 m=4
 XMS2 D2P G2 D2N VSS sky130_fd_pr__nfet_01v8 w=324 l=0.15 nf=54 ad=47 as=47 pd=384 ps=384
 XRB2P D2P H2 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XRB2N D2N H2 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
-XMI2P H2 B2 VREF VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI2P H2 B2 VREF VREF sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI2N H2 B2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRG2A B2 G2 VSS sky130_fd_pr__res_high_po w=0.35 l=4.4
 XRG2B G2 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100

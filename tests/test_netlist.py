@@ -87,3 +87,15 @@ def test_missing_cell_fails():
 def test_bench_stops_on_an_unknown_core():
     with pytest.raises(SystemExit):
         bench().probe_devices(FLAT.replace("sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__nfet_01v8"))
+
+
+def test_schematic_varactors_fold_into_one_a_side():
+    folded, count = netlist.merge_varactors(SCHEMATIC)
+    assert count == 32
+    varactors = [line.split() for line in folded.splitlines() if netlist.VARACTOR in line]
+    assert sorted((words[1], words[-1]) for words in varactors) == [("GN", "m=16"), ("GP", "m=16")]
+
+
+def test_varactor_with_a_multiplier_fails():
+    with pytest.raises(NetlistError):
+        netlist.merge_varactors("x1 g w 0 sky130_fd_pr__cap_var_lvt w=10 l=1 m=2\n")
