@@ -8,7 +8,7 @@ from gadrect import harmonics, measure, netlist  # noqa: E402
 CYCLES = 50
 
 # pair devices on the tp side and the tail, by model and nets inside vco_core, as drain, gate
-# and source at the top level; extraction renames the devices, so the names are looked up
+# and source at the top level
 ROLES = {
     "xmn1": (netlist.Role("sky130_fd_pr__nfet_01v8_lvt", "tp", "tail", "tn"), ("xdut.tp", "xdut.tn", "xdut.xcore.tail")),
     "xmp1": (netlist.Role("sky130_fd_pr__pfet_01v8_lvt", "tp", "vdd", "tn"), ("xdut.tp", "xdut.tn", "vdd")),
@@ -16,17 +16,18 @@ ROLES = {
 }
 
 
-def devices(cells=None):
-    """{device: (drain, gate, source, model instance)}, one finger each, named as in ``cells``.
+def devices(cells=None, names=tuple(ROLES)):
+    """{device: (drain, gate, source, model instance)} of ``names``, one finger each, named as in ``cells``.
 
-    Without ``cells`` (a plain deck, which cannot look names up) the schematic's
-    names are assumed, and a core that lacks them skips the triode part.
+    Without ``cells`` the schematic's names are assumed, and a core that
+    lacks them skips the triode part.
     """
+    roles = {name: ROLES[name] for name in names}
     if cells is None:
-        return {name: nodes + (f"xdut.xcore.{name}.m{role.model}",) for name, (role, nodes) in ROLES.items()}
-    found = netlist.find(cells, "vco_core", {name: role for name, (role, _) in ROLES.items()})
+        return {name: nodes + (f"xdut.xcore.{name}.m{role.model}",) for name, (role, nodes) in roles.items()}
+    found = netlist.find(cells, "vco_core", {name: role for name, (role, _) in roles.items()})
     return {name: nodes + (f"xdut.xcore.{found[name][0].name.lower()}.m{role.model}",)
-            for name, (role, nodes) in ROLES.items()}
+            for name, (role, nodes) in roles.items()}
 
 
 def vectors(cells=None):
@@ -37,12 +38,12 @@ def vectors(cells=None):
     return names
 
 
-def report(time, read, label, cells=None):
-    """Print V3/V1 of the tank and the triode share of each pair device and the tail.
+def report(time, read, label, cells=None, names=tuple(ROLES)):
+    """Print V3/V1 of the tank and the triode share of each device of ``names``.
 
     ``read`` returns a waveform by bare name (node, or model[parameter]), so
-    the same code serves raw files and wrdata tables. A core without the
-    schematic's device names, such as an extracted one, skips the triode part.
+    the same code serves raw files and wrdata tables. A device whose
+    parameters were not saved skips the triode part.
     """
     tank = read("xdut.tp") - read("xdut.tn")
     ratio = harmonics.third_harmonic_ratio(time, tank, "rise", CYCLES)
@@ -53,7 +54,7 @@ def report(time, read, label, cells=None):
     inside = (time >= window[0]) & (time <= window[1])
     figures = {"v1_v": amplitude, "v3_v1": ratio, "tail_min_v": float(tail[inside].min()),
                "tail_mean_v": float(tail[inside].mean())}
-    for device, (drain, gate, source, model) in devices(cells).items():
+    for device, (drain, gate, source, model) in devices(cells, names).items():
         try:
             vdsat, vth = read(f"{model}[vdsat]"), read(f"{model}[vth]")
         except KeyError:

@@ -38,6 +38,11 @@ inoisen xdut.tn 0 dc 0 trrandom(2 25p 0 1.94u 0)
 .save v(xdut.xbuffer.pg) v(xdut.xbuffer.rs) v(xdut.xbuffer.tail) v(xdut.xbuffer.vb)
 .save v(xdut.xcore.gp) v(xdut.xcore.gn)
 
+* pair parameters for the triode share; the merged extraction names its devices
+* after the schematic, so these paths hold on both views
+.save @m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt[vth]
+.save @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[vdsat] @m.xdut.xcore.xmp1.msky130_fd_pr__pfet_01v8_lvt[vth]
+
 .control
 set num_threads=1
 * 640 cycles of 625 ps, maxstep t/100

@@ -15,6 +15,8 @@ import tank_diagnostics  # noqa: E402
 
 CYCLES = 50
 VARACTOR_FEED = "xdut.vref"
+# the deck saves the parameters of these only
+PAIR = ("xmn1", "xmp1")
 
 
 def main():
@@ -49,7 +51,7 @@ def main():
     print(f"vmos_device: {device} {pair[0]}-{pair[1]}")
 
     # diagnostics with no row
-    figures = tank_diagnostics.report(time, lambda name: raw_vector(waves, name), "mid code")
+    figures = tank_diagnostics.report(time, lambda name: raw_vector(waves, name), "mid code", text, PAIR)
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 

@@ -98,3 +98,7 @@ A current injected into the tail lowered the tail's cycle-averaged level at ss_c
 Bit pin below ground at ff_cold on the extracted core
 -----------------------------------------------------
 On the extracted core the largest terminal-pair voltage at ff_cold is 1.9853 V, against 1.98 V, across the bulk and gate of the bit-0 inverter's PMOS (top at ff_cold, CI run of a4d2c79). The B0 line runs beside the tank in the drawn core and couples its ripple, which the bench's 1 kohm bit driver does not hold, so the pin swings a few millivolts below ground. On the intermediate schematic netlist the largest figure was 1.9798 V. The fix, decoupling each bit pin inside the core, is not drawn yet, and the row is on the pending list.
+
+Top bench could not name the extracted pair
+-------------------------------------------
+The merged extraction named each device after its first finger (X12, X3 and so on), and those names changed with the layout. The top bench is a plain deck, so it could not save the pair's parameters and printed V3/V1 at mid code with no triode share. layout/merge_fingers.py now names every merged MOS and varactor after the schematic instance with the same model, nets and length, and stops on a group that fits none or on a name claimed twice. The deck saves vdsat and vth of xmn1 and xmp1 by their schematic paths. The triode share at mid code is 0.102 for the NMOS and 0.336 for the PMOS at tt, and 0.175 and 0.352 at ff_cold (top, extracted), with every other figure of the bench unchanged.

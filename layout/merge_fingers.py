@@ -9,25 +9,86 @@ writes them, so a finger group keeps one mismatch draw scaled by its whole
 area. Parallel varactor fingers become one instance with m set to their
 count (see gadrect.netlist.merge_varactors). Every wiring capacitor and
 every other device is kept as extracted.
+
+Each merged MOS and varactor takes the name of the schematic instance with
+the same model, nets and length, so that a plain deck can save a device's
+parameters by the same path on both views.
 """
 
 import argparse
 import math
 import re
 import sys
+from collections import Counter
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from gadrect.netlist import joined_lines, merge_varactors  # noqa: E402
+from gadrect import netlist  # noqa: E402
+from gadrect.netlist import VARACTOR, NetlistError, joined_lines, merge_varactors  # noqa: E402
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 AREAS = ("ad", "as", "pd", "ps")
 # the kit bins no single device wider than this, so a larger group is split evenly
 MAX_WIDTH = 1000.0
+CELL = "vco_core"
+SCHEMATIC = Path(__file__).resolve().parents[1] / "cells" / f"{CELL}.spice"
 
 
-def merge(text):
+def signature(model, nodes, length):
+    """What ties an extracted device to its schematic instance, whatever either is called."""
+    nodes = [node.lower() for node in nodes]
+    if len(nodes) == 4:
+        drain, gate, source, bulk = nodes
+        nodes = [tuple(sorted((drain, source))), gate, bulk]
+    return model.lower(), tuple(nodes), round(float(length), 6)
+
+
+def schematic_names(text, cell=CELL):
+    """{signature: [instance names in netlist order]} of every MOS and varactor of ``cell``."""
+    names = {}
+    for device in netlist.devices(text, cell):
+        if MOS.fullmatch(device.model) or device.model == VARACTOR:
+            key = signature(device.model, device.nodes, device.parameters["l"])
+            names.setdefault(key, []).append(device.name.upper())
+    return names
+
+
+def describe(key):
+    model, nodes, length = key
+    if isinstance(nodes[0], tuple):
+        channel, gate, bulk = nodes
+        return f"{model}, channel {' '.join(channel)}, gate {gate}, bulk {bulk}, l={length:g}"
+    return f"{model} on {' '.join(nodes)}, l={length:g}"
+
+
+class Names:
+    """Hands out schematic names, each at most once."""
+
+    def __init__(self, names):
+        self.names = names
+        self.owner = {}
+
+    def take(self, key, pieces, finger):
+        found = self.names.get(key)
+        if not found:
+            raise NetlistError(f"{finger} and its parallel fingers fit no schematic device ({describe(key)})")
+        if key[0] == VARACTOR:
+            # the schematic's fingers fold into its first instance, as the benches fold them
+            chosen = found[:1]
+        elif len(found) == pieces:
+            chosen = found
+        else:
+            raise NetlistError(f"{finger} and its parallel fingers make {pieces} device(s), but "
+                               f"{len(found)} schematic instances fit ({', '.join(found)})")
+        for name in chosen:
+            if name in self.owner:
+                raise NetlistError(f"{self.owner[name]} and {finger} both claim {name}")
+            self.owner[name] = finger
+        return chosen
+
+
+def merge(text, names):
     kept, groups = [], {}
     for line in joined_lines(text):
         words = line.split()
@@ -51,27 +112,59 @@ def merge(text):
         members = groups[line]
         bare, values = members[0]
         pieces = math.ceil(sum(float(v["w"]) for _, v in members) / MAX_WIDTH)
-        for piece in range(pieces):
+        chosen = names.take(signature(bare[-1], bare[1:5], values["l"]), pieces, bare[0])
+        for piece, name in enumerate(chosen):
             part = members[piece::pieces]
             width = sum(float(v["w"]) for _, v in part)
             sums = {area: sum(float(v.get(area, 0.0)) for _, v in part) for area in AREAS}
-            out.append(f"{bare[0]}{'_' + str(piece) if pieces > 1 else ''} {' '.join(bare[1:5])} {bare[-1]} "
+            out.append(f"{name} {' '.join(bare[1:5])} {bare[-1]} "
                        f"w={width:.6g} l={values['l']} nf={len(part)} "
                        + " ".join(f"{area}={sums[area]:.6g}" for area in AREAS))
     return "\n".join(out) + "\n", sum(len(m) for m in groups.values()), len(groups)
+
+
+def name_varactors(text, names):
+    out = []
+    for line in joined_lines(text):
+        words = line.split()
+        if words and words[0][0] in "Xx" and VARACTOR in words:
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            words[0] = names.take(signature(VARACTOR, words[1:4], values["l"]), 1, words[0])[0]
+            line = " ".join(words)
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def rename(text, schematic):
+    """Merged fingers and varactors of ``text``, each named after its schematic instance."""
+    names = Names(schematic_names(schematic))
+    text, before, after = merge(text, names)
+    text, varactors = merge_varactors(text)
+    text = name_varactors(text, names)
+
+    # a schematic name must not meet an extracted one that was kept
+    elements = Counter(line.split()[0].lower() for line in joined_lines(text, comments=False)
+                       if line and line[0] in "XxCcRrMm")
+    twice = sorted(name for name, count in elements.items() if count > 1)
+    if twice:
+        raise NetlistError(f"instance names used twice after merging: {', '.join(twice)}")
+    return text, before, after, varactors
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("extracted", type=Path)
     parser.add_argument("merged", type=Path)
+    parser.add_argument("--schematic", type=Path, default=SCHEMATIC)
     arguments = parser.parse_args()
-    text, before, after = merge(arguments.extracted.read_text())
-    text, varactors = merge_varactors(text)
+    try:
+        text, before, after, varactors = rename(arguments.extracted.read_text(), arguments.schematic.read_text())
+    except NetlistError as error:
+        return f"{arguments.extracted}: {error}"
     arguments.merged.write_text("* generated by layout/merge_fingers.py from Magic's extraction, parallel fingers merged\n"
                                 + text)
     print(f"{before} fingers merged into {after} devices and {varactors} varactor fingers into two instances with m, "
-          f"written to {arguments.merged}")
+          f"named after the schematic, written to {arguments.merged}")
 
 
 if __name__ == "__main__":
