@@ -92,15 +92,24 @@ def main():
     print("core: schematic, for both tanks")
     netlists = {"class_f3": cells, "baseline": netlist_with(folder, "baseline", text, baseline_netlist(text))}
     with ProcessPoolExecutor(ESTIMATES_AT_ONCE, mp_context=multiprocessing.get_context("fork")) as pool:
-        estimates = dict(zip(netlists, pool.map(estimate, netlists, netlists.values())))
-    runs = {}
-    for name, (carrier, results, log) in estimates.items():
+        futures = {name: pool.submit(estimate, name, path) for name, path in netlists.items()}
+    runs, failures = {}, {}
+    for name, future in futures.items():
+        # one tank that stops must not hide the other's figures
+        try:
+            carrier, results, log = future.result()
+        except (Exception, SystemExit) as error:
+            failures[name] = f"{type(error).__name__}: {error}"
+            print(f"{name}: no estimate, {failures[name]}")
+            continue
         print(log, end="")
         floor, corner = floor_and_corner(results)
         runs[name] = (carrier, results, floor, corner)
         print(f"{name}: carrier {carrier / 1e6:.1f} MHz, 100 kHz {results['100k']:.2f} dBc/Hz, "
               f"1/f2 floor {10 * np.log10(floor):.2f} dBc/Hz at 1 MHz, 1/f3 corner {corner / 1e3:.0f} kHz")
 
+    if failures:
+        raise SystemExit("; ".join(f"{name}: {error}" for name, error in failures.items()))
     carrier, results, floor, _ = runs["class_f3"]
     base_carrier, base_results, base_floor, _ = runs["baseline"]
     referred = 20 * np.log10(carrier / base_carrier)

@@ -81,7 +81,7 @@ XRVREF had a body of 0.5 um. Magic trims each head, so the drawn body must be 0.
 
 Varactor multiplier not counted by LVS
 --------------------------------------
-The varactors were written with the kit's vm=16. The sign-off LVS sizes cap_var_lvt from w and m only, so it compared one finger of W 10 um against 16 drawn fingers. Written with m=16 instead, the varactor matched in LVS but its model stopped every transient of the whole circuit with "out of range for cosh". Each varactor is now 16 repeated instances of one finger, which LVS merges and which simulate as drawn.
+The varactors were written with the kit's vm=16. The sign-off LVS sizes cap_var_lvt from w and m only, so it compared one finger of W 10 um against 16 drawn fingers. Written with m=16 instead, the varactor matched in LVS but its model stopped every transient of the whole circuit with "out of range for cosh", in the first Newton step from a zero operating point. Each varactor is now 16 repeated instances of one finger, which LVS merges. Once the benches set a nodeset on the varactor gates and VREF, m=16 ran as well, and the benches now fold the fingers into one instance with m (see below).
 
 Tail wider than the kit bins
 ----------------------------
@@ -97,8 +97,16 @@ A current injected into the tail lowered the tail's cycle-averaged level at ss_c
 
 Bit pin below ground at ff_cold on the extracted core
 -----------------------------------------------------
-On the extracted core the largest terminal-pair voltage at ff_cold is 1.9853 V, against 1.98 V, across the bulk and gate of the bit-0 inverter's PMOS (top at ff_cold, CI run of a4d2c79). The B0 line runs beside the tank in the drawn core and couples its ripple, which the bench's 1 kohm bit driver does not hold, so the pin swings a few millivolts below ground. On the intermediate schematic netlist the largest figure was 1.9798 V. The fix, decoupling each bit pin inside the core, is not drawn yet, and the row is on the pending list.
+On the extracted core the largest terminal-pair voltage at ff_cold is 1.9853 V, against 1.98 V, across the bulk and gate of the bit-0 inverter's PMOS (top at ff_cold, CI run of a4d2c79). The B0 line runs beside the tank in the drawn core and couples its ripple, which the bench's 1 kohm bit driver does not hold, so the pin swings a few millivolts below ground. On the intermediate schematic netlist the largest figure was 1.9798 V. Each inverter PMOS now has its body on its own source, VREF, in its own well, so the pin's ripple meets about 1 V instead of the supply. The largest figure at ff_cold is then 1.9661 V, from drain to body of a buffer PMOS (top at ff_cold, extracted, commit 587aeb1).
 
 Top bench could not name the extracted pair
 -------------------------------------------
 The merged extraction named each device after its first finger (X12, X3 and so on), and those names changed with the layout. The top bench is a plain deck, so it could not save the pair's parameters and printed V3/V1 at mid code with no triode share. layout/merge_fingers.py now names every merged MOS and varactor after the schematic instance with the same model, nets and length, and stops on a group that fits none or on a name claimed twice. The deck saves vdsat and vth of xmn1 and xmp1 by their schematic paths. The triode share at mid code is 0.102 for the NMOS and 0.336 for the PMOS at tt, and 0.175 and 0.352 at ff_cold (top, extracted), with every other figure of the bench unchanged.
+
+Thirty-two varactor fingers slowed every transient fourfold
+-----------------------------------------------------------
+With the MOS fingers merged, the varactor's 32 behavioural fingers still took most of the matrix load time, and a full CI run on the extracted core lasted over an hour (phase_noise about 18 minutes of CPU a transient). The simulated netlists now fold parallel cap_var_lvt fingers into one instance with m set to their count, which scales the model's charge, gate resistance and terminal capacitors alike. The whole circuit gives 1579.769 MHz with 32 fingers and 1579.774 MHz folded (300 ns transients at tt on the extracted core), and the top bench at tt takes 58 s instead of 3.2 minutes.
+
+Third attempt on the 100 kHz row: varactor bias raised
+------------------------------------------------------
+The tail current's pull on the frequency depends on where the varactor gates sit. Raising them by 0.2 V on the extracted core at tt brought K_tail from 5.3 to 2.6 MHz/mA, and moving the off bank drains by the same step changed nothing (300 ns transients with plus and minus 100 uA into the tail). XRREF went from 6.5 to 13 um, which lifts VREF from 1.03 to 1.21 V at tt. On the extracted core at tt (phase_noise, commit after 9bba37d) K_tail fell from 4.58 to 1.75 MHz/mA and the tail term at 100 kHz from -97.7 to -106.2 dBc/Hz, the VREF term moved from -101.3 to -103.7 dBc/Hz, the 100 kHz total from -95.5 to -99.3 dBc/Hz and pn_1m from -120.25 to -121.71 dBc/Hz. On the schematic core (baseline bench at tt) the class-F3 estimate is -97.11 dBc/Hz at 100 kHz (tail -101.7, VREF -101.9 and each varactor gate -107.6 dBc/Hz), with its 1/f² floor at -120.65 dBc/Hz at 1 MHz. The baseline tank swings 0.251 V peak, under the liveness floor, so the row again has no figure. VREF's higher source resistance (1.17 kohm) slows its settling within 10 mV to 126 ns at tt and 173 ns at ss_hot (top, extracted), and the ss_cold loop gain falls from 2.19 to 2.04 (core_dc, extracted).
