@@ -109,4 +109,4 @@ With the MOS fingers merged, the varactor's 32 behavioural fingers still took mo
 
 Third attempt on the 100 kHz row: varactor bias raised
 ------------------------------------------------------
-The tail current's pull on the frequency depends on where the varactor gates sit. Raising them by 0.2 V on the extracted core at tt brought K_tail from 5.3 to 2.6 MHz/mA, and moving the off bank drains by the same step changed nothing (300 ns transients with plus and minus 100 uA into the tail). XRREF went from 6.5 to 13 um, which lifts VREF from 1.03 to 1.21 V at tt. On the extracted core at tt (phase_noise, commit after 9bba37d) K_tail fell from 4.58 to 1.75 MHz/mA and the tail term at 100 kHz from -97.7 to -106.2 dBc/Hz, the VREF term moved from -101.3 to -103.7 dBc/Hz, the 100 kHz total from -95.5 to -99.3 dBc/Hz and pn_1m from -120.25 to -121.71 dBc/Hz. On the schematic core (baseline bench at tt) the class-F3 estimate is -97.11 dBc/Hz at 100 kHz (tail -101.7, VREF -101.9 and each varactor gate -107.6 dBc/Hz), with its 1/f² floor at -120.65 dBc/Hz at 1 MHz. The baseline tank swings 0.251 V peak, under the liveness floor, so the row again has no figure. VREF's higher source resistance (1.17 kohm) slows its settling within 10 mV to 126 ns at tt and 173 ns at ss_hot (top, extracted), and the ss_cold loop gain falls from 2.19 to 2.04 (core_dc, extracted).
+The tail current's pull on the frequency depends on where the varactor gates sit. Raising them by 0.2 V on the extracted core at tt brought K_tail from 5.3 to 2.6 MHz/mA, and moving the off bank drains by the same step changed nothing (300 ns transients with plus and minus 100 uA into the tail). XRREF went from 6.5 to 13 um, which lifts VREF from 1.03 to 1.21 V at tt. On the extracted core at tt (phase_noise, netlist of commit e152488) K_tail fell from 4.58 to 1.75 MHz/mA and the tail term at 100 kHz from -97.7 to -106.2 dBc/Hz, the VREF term moved from -101.3 to -103.7 dBc/Hz, the 100 kHz total from -95.5 to -99.3 dBc/Hz and pn_1m from -120.25 to -121.71 dBc/Hz. On the schematic core (baseline bench at tt) the class-F3 estimate is -97.11 dBc/Hz at 100 kHz (tail -101.7, VREF -101.9 and each varactor gate -107.6 dBc/Hz), with its 1/f² floor at -120.65 dBc/Hz at 1 MHz. The baseline tank swings 0.251 V peak, under the liveness floor, so the row again has no figure. VREF's higher source resistance (1.17 kohm) slows its settling within 10 mV to 126 ns at tt and 173 ns at ss_hot (top, extracted), and the ss_cold loop gain falls from 2.19 to 2.04 (core_dc, extracted).
