@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import helpers
 from gadrect import harmonics
 from gadrect.measure import MeasurementError
 
@@ -8,11 +9,8 @@ F0 = 1.6e9
 PERIOD = 1 / F0
 
 
-def grid(stop, seed=2, per_cycle=200):
-    rng = np.random.default_rng(seed)
-    steps = PERIOD / per_cycle * rng.uniform(0.2, 1.0, int(2 * stop / PERIOD * per_cycle))
-    time = np.cumsum(steps)
-    return time[time < stop]
+def grid(stop):
+    return helpers.grid(stop, seed=2, per_cycle=200)
 
 
 def wave(time, first=0.8, third=0.06, shift=0.7):

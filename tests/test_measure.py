@@ -1,6 +1,7 @@
 import numpy as np
 import pytest
 
+import helpers
 from gadrect import measure
 from gadrect.measure import MeasurementError, NotOscillating
 
@@ -8,12 +9,8 @@ F0 = 1.6e9
 PERIOD = 1 / F0
 
 
-def grid(stop, seed=1, per_cycle=100):
-    # uneven steps as a transient gives, never coarser than period/per_cycle
-    rng = np.random.default_rng(seed)
-    steps = PERIOD / per_cycle * rng.uniform(0.2, 1.0, int(2 * stop / PERIOD * per_cycle))
-    time = np.cumsum(steps)
-    return time[time < stop]
+def grid(stop):
+    return helpers.grid(stop, seed=1, per_cycle=100)
 
 
 def tone(time, peak=0.9, phase=0.3, frequency=F0):

@@ -1,20 +1,14 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
+from helpers import ROOT, load
 from gadrect.netlist import NetlistError
 
-ROOT = Path(__file__).resolve().parents[1]
 FINGERS = (ROOT / "tests" / "cases" / "vco_core_fingers.spice").read_text()
 SCHEMATIC = (ROOT / "cells" / "vco_core.spice").read_text()
 
 
 def merger():
-    spec = importlib.util.spec_from_file_location("merge_fingers", ROOT / "layout" / "merge_fingers.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("layout/merge_fingers.py", "merge_fingers")
 
 
 def instances(text):

@@ -1,21 +1,15 @@
-import importlib.util
-from pathlib import Path
-
 import pytest
 
+from helpers import ROOT, load
 from gadrect import netlist
 from gadrect.netlist import NetlistError, Role
 
-ROOT = Path(__file__).resolve().parents[1]
 FLAT = (ROOT / "tests" / "cases" / "vco_core_flat.spice").read_text()
 SCHEMATIC = (ROOT / "cells" / "vco_core.spice").read_text()
 
 
 def bench():
-    spec = importlib.util.spec_from_file_location("phase_noise_bench", ROOT / "benches" / "phase_noise.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return load("benches/phase_noise.py", "phase_noise_bench")
 
 
 def roles():
