@@ -19,11 +19,11 @@ XMP1 TP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=43.5 as=43.
 XMP2 TN TP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=43.5 as=43.5 pd=330 ps=330
 
 * varactors
-XCCP TP GP sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3 $ 2.9 pf, twice the varactor's top
-XCCN TN GN sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=3
+XCCP TP GP sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ 2 pf, half the varactor's top, so the tank sees less of its accumulation loss
+XCCN TN GN sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
 XRGP VREF GP VSS sky130_fd_pr__res_high_po w=0.69 l=8.6 $ 5.4 kohm, its noise stays near -130 dbc/hz at 1 mhz
 XRGN VREF GN VSS sky130_fd_pr__res_high_po w=0.69 l=8.6
-XVARP_0 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 $ 16 fingers, 0.18 to 1.3 pf; one instance a finger for lvs; benches fold them into m
+XVARP_0 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 $ 48 fingers, 0.54 to 3.9 pf, 55 to 72 mhz a code at tt; one instance a finger for lvs; benches fold them into m
 XVARP_1 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARP_2 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARP_3 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
@@ -39,6 +39,38 @@ XVARP_12 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARP_13 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARP_14 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARP_15 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_16 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_17 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_18 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_19 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_20 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_21 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_22 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_23 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_24 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_25 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_26 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_27 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_28 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_29 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_30 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_31 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_32 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_33 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_34 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_35 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_36 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_37 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_38 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_39 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_40 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_41 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_42 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_43 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_44 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_45 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_46 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARP_47 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARN_0 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARN_1 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARN_2 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
@@ -55,13 +87,45 @@ XVARN_12 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARN_13 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARN_14 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARN_15 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_16 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_17 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_18 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_19 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_20 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_21 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_22 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_23 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_24 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_25 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_26 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_27 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_28 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_29 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_30 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_31 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_32 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_33 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_34 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_35 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_36 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_37 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_38 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_39 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_40 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_41 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_42 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_43 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_44 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_45 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_46 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
+XVARN_47 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 
 * fixed capacitance
-XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=30 l=10.2 m=1 $ sets mid code near 1.6 ghz
+XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=30 l=8 m=1 $ puts the band between the ss_hot top and the ff_cold bottom
 
 * bank bit 0
-XCB0P TP D0P sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 m=1 $ 0.48 pf lsb, about 40 mhz a step
-XCB0N TN D0N sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 m=1
+XCB0P TP D0P sky130_fd_pr__cap_mim_m3_1 w=15.25 l=15.25 m=1 $ 0.48 pf lsb, 26 to 36 mhz a step at tt, about half the varactor's span
+XCB0N TN D0N sky130_fd_pr__cap_mim_m3_1 w=15.25 l=15.25 m=1
 XMS0 D0P G0 D0N VSS sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=18 ad=15.7 as=15.7 pd=128 ps=128 $ ron 7.5 ohm at tt, q of the bit near 60
 XRB0P D0P H0 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5 $ 20 kohm, light against the off drain's reactance
 XRB0N D0N H0 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
@@ -74,8 +138,8 @@ XRG0B G0 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ 100 kohm
 XCG0 G0 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 
 * bank bit 1
-XCB1P TP D1P sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 m=2
-XCB1N TN D1N sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 m=2
+XCB1P TP D1P sky130_fd_pr__cap_mim_m3_1 w=15.25 l=15.25 m=2
+XCB1N TN D1N sky130_fd_pr__cap_mim_m3_1 w=15.25 l=15.25 m=2
 XMS1 D1P G1 D1N VSS sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=36 ad=31.3 as=31.3 pd=256 ps=256
 XRB1P D1P H1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XRB1N D1N H1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
@@ -86,8 +150,8 @@ XRG1B G1 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 
 * bank bit 2
-XCB2P TP D2P sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 m=4
-XCB2N TN D2N sky130_fd_pr__cap_mim_m3_1 w=15.4 l=15.4 m=4
+XCB2P TP D2P sky130_fd_pr__cap_mim_m3_1 w=15.25 l=15.25 m=4
+XCB2N TN D2N sky130_fd_pr__cap_mim_m3_1 w=15.25 l=15.25 m=4
 XMS2 D2P G2 D2N VSS sky130_fd_pr__nfet_01v8 w=324 l=0.15 nf=54 ad=47 as=47 pd=384 ps=384
 XRB2P D2P H2 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XRB2N D2N H2 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5

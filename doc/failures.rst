@@ -98,3 +98,11 @@ A current injected into the tail lowered the tail's cycle-averaged level at ss_c
 Bit pin below ground at ff_cold on the extracted core
 -----------------------------------------------------
 On the extracted core the largest terminal-pair voltage at ff_cold is 1.9853 V, against 1.98 V, across the bulk and gate of the bit-0 inverter's PMOS (top at ff_cold, CI run of a4d2c79). The B0 line runs beside the tank in the drawn core and couples its ripple, which the bench's 1 kohm bit driver does not hold, so the pin swings a few millivolts below ground. On the intermediate schematic netlist the largest figure was 1.9798 V. The fix, decoupling each bit pin inside the core, is not drawn yet, and the row is on the pending list.
+
+Wider varactor behind a larger coupler lost code 7
+--------------------------------------------------
+The first cut for the 10 MHz coverage margin used 24 varactor fingers a side behind 3.9 pF couplers, a 0.46 pF LSB and a 30 by 8.35 um fixed MIM. It gave a coverage margin of 14.8 MHz at ss_hot, but the code-7 swing at VTUNE 0.3 V fell from 0.458 to 0.430 V, under the 0.45 V limit (tuning at ss_hot, extracted). In the kit's model a cap_var_lvt finger of W 10 um and L 1 um has a Q near 5 in accumulation at 1.4 GHz and the high resistance corner, so at VTUNE 0.3 V the varactor carries a large share of the tank loss, and the larger coupler passed more of it to the tank. The varactor is now 48 fingers a side behind 2 pF couplers, which gives about the same span with less of the loss reaching the tank (0.464 V, same bench and corner).
+
+Coupler joint between varactor rows
+-----------------------------------
+With 48 fingers the varactor is drawn in four rows of 12. The met2 joint from the coupler plates to the gate line, placed between the two middle rows, overlapped the via2 of the rows' gate pads, which are off the common grid (via2.1a and via2.2 in the KLayout deck). Moved level with the ground tap, it shorted the gate line to VSS through the tap's via stack on the rail, and LVS failed. The joint now sits above the tap.

@@ -518,6 +518,7 @@ RAIL_PITCH = 3.0
 MIM_SPACE = 2.0     # between MIM plates in a column, so every unit sees the same neighbours
 TAB = 1.5           # bottom plate reach towards the centre, holding its via2
 OUTER = 3.0         # strip beside each column MIM for the via4 of its top plate
+VARACTOR_ROW = 12   # fingers a row, so that the row and its gate resistor stay inside the rails
 
 
 class Core:
@@ -879,7 +880,8 @@ class Core:
                 self.record_mim(side, "varactor coupler", top)
             values = device["values"]
             fingers = int(values.get("vm", 1) * values.get("m", 1))
-            rows = 2 if fingers % 2 == 0 else 1
+            rows = next(count for count in range(1, fingers + 1)
+                        if fingers % count == 0 and fingers // count <= VARACTOR_ROW)
             per_row = fingers // rows
             row_length = per_row * (values["l"] + 0.68) + 0.68
             x0 = 2.0 if side > 0 else -2.0 - row_length
@@ -918,12 +920,15 @@ class Core:
 
             # coupler bottom plates to the gate line
             spine = self.column_spine(side, tabs, gate_line[1], gate_line[1] + 1.0)
-            joint_y = (max(p[3] for p in pads) + min(p[1] for p in pads)) / 2
+            # the joint sits above the ground tap, because between two rows it would overlap the
+            # pads' own via2, which are not on the common grid
+            joint_y = tap[3] + 0.8
             edge = spine[0] if side < 0 else spine[2]
+            rect(self.cell, "met3", gate_line[0], gate_line[3], gate_line[2], joint_y + 0.5)
             rect(self.cell, "met2", min(edge, gate_line[0]), joint_y - 0.5, max(edge, gate_line[2]), joint_y + 0.5)
             via(self.cell, "via2", gate_line[0], joint_y - 0.5, gate_line[2], joint_y + 0.5)
             rect(self.cell, "met2", spine[0], min(spine[1], joint_y - 0.5), spine[2], max(spine[3], joint_y + 0.5))
-            self.y = max(self.y, y)
+            self.y = max(self.y, y, joint_y + 1.0)
         self.level()
 
     # rails, trunks and labels
