@@ -110,3 +110,11 @@ With the MOS fingers merged, the varactor's 32 behavioural fingers still took mo
 Third attempt on the 100 kHz row: varactor bias raised
 ------------------------------------------------------
 The tail current's pull on the frequency depends on where the varactor gates sit. Raising them by 0.2 V on the extracted core at tt brought K_tail from 5.3 to 2.6 MHz/mA, and moving the off bank drains by the same step changed nothing (300 ns transients with plus and minus 100 uA into the tail). XRREF went from 6.5 to 13 um, which lifts VREF from 1.03 to 1.21 V at tt. On the extracted core at tt (phase_noise, netlist of commit e152488) K_tail fell from 4.58 to 1.75 MHz/mA and the tail term at 100 kHz from -97.7 to -106.2 dBc/Hz, the VREF term moved from -101.3 to -103.7 dBc/Hz, the 100 kHz total from -95.5 to -99.3 dBc/Hz and pn_1m from -120.25 to -121.71 dBc/Hz. On the schematic core (baseline bench at tt) the class-F3 estimate is -97.11 dBc/Hz at 100 kHz (tail -101.7, VREF -101.9 and each varactor gate -107.6 dBc/Hz), with its 1/f² floor at -120.65 dBc/Hz at 1 MHz. The baseline tank swings 0.251 V peak, under the liveness floor, so the row again has no figure. VREF's higher source resistance (1.17 kohm) slows its settling within 10 mV to 126 ns at tt and 173 ns at ss_hot (top, extracted), and the ss_cold loop gain falls from 2.19 to 2.04 (core_dc, extracted).
+
+Wider varactor behind a larger coupler lost code 7
+--------------------------------------------------
+The first cut for the 10 MHz coverage margin used 24 varactor fingers a side behind 3.9 pF couplers, a 0.46 pF LSB and a 30 by 8.35 um fixed MIM. It gave a coverage margin of 14.8 MHz at ss_hot, but the code-7 swing at VTUNE 0.3 V fell from 0.458 to 0.430 V, under the 0.45 V limit (tuning at ss_hot, extracted). In the kit's model a cap_var_lvt finger of W 10 um and L 1 um has a Q near 5 in accumulation at 1.4 GHz and the high resistance corner, so at VTUNE 0.3 V the varactor carries a large share of the tank loss, and the larger coupler passed more of it to the tank. The varactor is now 48 fingers a side behind 2 pF couplers, which gives about the same span with less of the loss reaching the tank (0.464 V, same bench and corner).
+
+Coupler joint between varactor rows
+-----------------------------------
+With 48 fingers the varactor is drawn in four rows of 12. The met2 joint from the coupler plates to the gate line, placed between the two middle rows, overlapped the via2 of the rows' gate pads, which are off the common grid (via2.1a and via2.2 in the KLayout deck). Moved level with the ground tap, it shorted the gate line to VSS through the tap's via stack on the rail, and LVS failed. The joint now sits above the tap.
