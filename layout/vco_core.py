@@ -217,6 +217,23 @@ def row_width(fingers, length):
     return (fingers + 1) * SD + fingers * length
 
 
+def contacted_strip(cell, left, y0, height):
+    """A column of licon, li and mcon over diffusion or tap from y0, centred; returns its met1 box."""
+    count = int((height - 0.12 - 0.17) / 0.34) + 1
+    span = (count - 1) * 0.34 + 0.17
+    bottom_cut = y0 + (height - span) / 2
+    for row in range(count):
+        rect(cell, "licon", left, bottom_cut + row * 0.34, left + 0.17, bottom_cut + row * 0.34 + 0.17)
+    li = (left, bottom_cut - 0.08, left + 0.17, bottom_cut + span + 0.08)
+    rect(cell, "li", *li)
+    mcon_count = int((li[3] - li[1] - 0.17) / 0.36) + 1
+    mcon_span = (mcon_count - 1) * 0.36 + 0.17
+    mcon_bottom = li[1] + (li[3] - li[1] - mcon_span) / 2
+    for row in range(mcon_count):
+        rect(cell, "mcon", left, mcon_bottom + row * 0.36, left + 0.17, mcon_bottom + row * 0.36 + 0.17)
+    return rect(cell, "met1", left - 0.06, mcon_bottom - 0.06, left + 0.23, mcon_bottom + mcon_span + 0.06)
+
+
 def mos_row(cell, x0, y0, flavor, finger_width, length, strips, gates, top=None, bottom=None, dummies=True):
     """A row of fingers on one diffusion. strips holds the net of each source or drain strip,
     gates the net of each finger; gates of the net top (bottom) join in a bar above (below).
@@ -235,20 +252,7 @@ def mos_row(cell, x0, y0, flavor, finger_width, length, strips, gates, top=None,
 
     # source and drain strips
     for index, net in enumerate(strips):
-        left = x0 + index * pitch + (SD - 0.17) / 2
-        count = int((finger_width - 0.12 - 0.17) / 0.34) + 1
-        span = (count - 1) * 0.34 + 0.17
-        bottom_cut = y0 + (finger_width - span) / 2
-        for row in range(count):
-            rect(cell, "licon", left, bottom_cut + row * 0.34, left + 0.17, bottom_cut + row * 0.34 + 0.17)
-        li_box = (left, bottom_cut - 0.08, left + 0.17, bottom_cut + span + 0.08)
-        rect(cell, "li", *li_box)
-        mcon_count = int((li_box[3] - li_box[1] - 0.17) / 0.36) + 1
-        mcon_span = (mcon_count - 1) * 0.36 + 0.17
-        mcon_bottom = li_box[1] + (li_box[3] - li_box[1] - mcon_span) / 2
-        for row in range(mcon_count):
-            rect(cell, "mcon", left, mcon_bottom + row * 0.36, left + 0.17, mcon_bottom + row * 0.36 + 0.17)
-        metal = rect(cell, "met1", left - 0.06, mcon_bottom - 0.06, left + 0.23, mcon_bottom + mcon_span + 0.06)
+        metal = contacted_strip(cell, x0 + index * pitch + (SD - 0.17) / 2, y0, finger_width)
         terminals.setdefault(net, []).append(metal)
 
     # gates and their bars
@@ -365,21 +369,7 @@ def varactor(cell, x0, y0, width, length, fingers):
     rect(cell, "nsdm", x0 - 0.125, tap_y0 - 0.125, x0 + total + 0.125, tap_y1 + 0.125)
     terminals = {"gate": [], "well": []}
     for index in range(fingers + 1):
-        left = x0 + index * pitch + (strip - 0.17) / 2
-        count = int((width - 0.12 - 0.17) / 0.34) + 1
-        span = (count - 1) * 0.34 + 0.17
-        bottom_cut = tap_y0 + (width - span) / 2
-        for row in range(count):
-            rect(cell, "licon", left, bottom_cut + row * 0.34, left + 0.17, bottom_cut + row * 0.34 + 0.17)
-        li = (left, bottom_cut - 0.08, left + 0.17, bottom_cut + span + 0.08)
-        rect(cell, "li", *li)
-        mcon_count = int((li[3] - li[1] - 0.17) / 0.36) + 1
-        mcon_span = (mcon_count - 1) * 0.36 + 0.17
-        mcon_bottom = li[1] + (li[3] - li[1] - mcon_span) / 2
-        for row in range(mcon_count):
-            rect(cell, "mcon", left, mcon_bottom + row * 0.36, left + 0.17, mcon_bottom + row * 0.36 + 0.17)
-        terminals["well"].append(rect(cell, "met1", left - 0.06, mcon_bottom - 0.06, left + 0.23,
-                                      mcon_bottom + mcon_span + 0.06))
+        terminals["well"].append(contacted_strip(cell, x0 + index * pitch + (strip - 0.17) / 2, tap_y0, width))
 
     # poly fingers, contacted at both ends
     for index in range(fingers):
