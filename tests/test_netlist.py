@@ -84,10 +84,12 @@ def test_bench_stops_on_an_unknown_core():
 
 
 def test_schematic_varactors_fold_into_one_a_side():
+    fingers = sum(netlist.VARACTOR in line for line in SCHEMATIC.splitlines())
     folded, count = netlist.merge_varactors(SCHEMATIC)
-    assert count == 32
+    assert count == fingers
     varactors = [line.split() for line in folded.splitlines() if netlist.VARACTOR in line]
-    assert sorted((words[1], words[-1]) for words in varactors) == [("GN", "m=16"), ("GP", "m=16")]
+    side = f"m={fingers // 2}"
+    assert sorted((words[1], words[-1]) for words in varactors) == [("GN", side), ("GP", side)]
 
 
 def test_varactor_with_a_multiplier_fails():
