@@ -224,7 +224,9 @@ def bank_coupling(cells):
     """Series mim of each bank switch (one side), summed over its units."""
     coupling = {}
     for bit in range(3):
-        role = Role(MIM, "tp", f"d{bit}p")
+        # the merged extraction puts each plate on a node of its own behind the drawn path
+        plate = f"d{bit}p_plate" if re.search(rf"\bd{bit}p_plate\b", cells, re.I) else f"d{bit}p"
+        role = Role(MIM, "tp", plate)
         try:
             units = netlist.find(cells, "vco_core", {"mim": role})["mim"]
             coupling[f"xms{bit}"] = sum(netlist.capacitance(unit) for unit in units)

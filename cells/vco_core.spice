@@ -126,7 +126,7 @@ XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=30 l=8 m=1 $ puts the band between the 
 * bank bit 0
 XCB0P TP D0P sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 m=1 $ 0.52 pf lsb, about half the varactor's span a step
 XCB0N TN D0N sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 m=1
-XMS0 D0P G0 D0N VSS sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=18 ad=15.7 as=15.7 pd=128 ps=128 $ ron 7.5 ohm at tt, q of the bit near 60
+XMS0 D0P G0 D0N VSS sky130_fd_pr__nfet_01v8 w=108 l=0.15 nf=9 ad=17.4 as=17.4 pd=122.9 ps=122.9 $ ron 7.5 ohm at tt, q of the bit near 60; 12 um fingers for short drain bands
 XRB0P D0P H0 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5 $ 20 kohm, light against the off drain's reactance
 XRB0N D0N H0 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XMI0P H0 B0 VREF VREF sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ body on its source, so the pin's ripple stays off the supply
@@ -140,7 +140,7 @@ XCG0 G0 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 * bank bit 1
 XCB1P TP D1P sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 m=2
 XCB1N TN D1N sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 m=2
-XMS1 D1P G1 D1N VSS sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=36 ad=31.3 as=31.3 pd=256 ps=256
+XMS1 D1P G1 D1N VSS sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=18 ad=34.8 as=31.3 pd=245.8 ps=221.2
 XRB1P D1P H1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XRB1N D1N H1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XMI1P H1 B1 VREF VREF sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -152,7 +152,7 @@ XCG1 G1 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 * bank bit 2
 XCB2P TP D2P sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 m=4 $ msb a fifth short of four lsb, so code 4 at 0.8 v sits inside the band
 XCB2N TN D2N sky130_fd_pr__cap_mim_m3_1 w=14.5 l=14.5 m=4
-XMS2 D2P G2 D2N VSS sky130_fd_pr__nfet_01v8 w=324 l=0.15 nf=54 ad=47 as=47 pd=384 ps=384
+XMS2 D2P G2 D2N VSS sky130_fd_pr__nfet_01v8 w=324 l=0.15 nf=27 ad=48.7 as=48.7 pd=344.1 ps=344.1
 XRB2P D2P H2 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XRB2N D2N H2 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XMI2P H2 B2 VREF VREF sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

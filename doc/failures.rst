@@ -118,3 +118,11 @@ The first cut for the 10 MHz coverage margin used 24 varactor fingers a side beh
 Coupler joint between varactor rows
 -----------------------------------
 With 48 fingers the varactor is drawn in four rows of 12. The met2 joint from the coupler plates to the gate line, placed between the two middle rows, overlapped the via2 of the rows' gate pads, which are off the common grid (via2.1a and via2.2 in the KLayout deck). Moved level with the ground tap, it shorted the gate line to VSS through the tap's via stack on the rail, and LVS failed. The joint now sits above the tap.
+
+Mid code on the band edge after the bias and coverage changes
+-------------------------------------------------------------
+The raised varactor bias moves VTUNE 0.8 V into the lower part of each code's range, and with the wider varactor the mid code landed at 1550.0 MHz at tt, on the edge of main_tt (top at tt, extracted). The band as a whole could not move, because the ss_hot top and the ff_cold bottom each had under 10 MHz to spare. The MSB is now four 14.5 um units and the LSB a 16.2 um unit, so the MSB is a fifth short of four LSB. Code 4 rose by 13.6 MHz to 1563.6 MHz, codes 0 and 7 stayed within 0.2 MHz, and the coverage margin is 11.96, 12.54, 12.14 and 10.4 MHz at tt, ss_hot, ss_cold and ff_cold (top and tuning, extracted, commit 1d6d826).
+
+Bank plate paths took the loop gain under 2
+-------------------------------------------
+The metal and contacts from each bank MIM's bottom plate to its switch (2.6 to 4.0 ohm a side with 6 um switch fingers) were printed by the layout script but not simulated. Put in series with each switch in the merged extraction, they took the ss_cold loop gain from 2.046 to 1.995 and the ss_hot code-7 swing from 0.489 to 0.445 V (core_dc at ss_cold and tuning at ss_hot, extracted). The switches now have 12 um fingers, half as many, so the drain bands are twice as tall and half as long, which brings the paths to 1.7 to 2.9 ohm. With them simulated, the loop gain is 2.008 and the code-7 swing 0.458 V (same runs). Fingers of 18 um gained under 0.15 ohm more, because the plate vias and spines then dominate.

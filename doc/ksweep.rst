@@ -284,3 +284,49 @@ Quiet varactor bias
 -------------------
 
 VREF feeds the varactor gates through their 5.4 kohm resistors and the off bank drains through the bank inverters. A separate node for the off drains, hung from VREF through 2.2 kohm and a 1 pF MIM, was tried in the intermediate netlist and dropped, because at 100 kHz it follows VREF. A reference of W 360 um and L 6 um (nine times the area) brought the tank probe's VREF density at 100 kHz from 10.2 to 4.9 nV/sqrt(Hz) at k = 1.4, but it was dropped with the long reference. The white part is the thermal noise of the 810 ohm that VREF presents, and on its own it holds the term near -111 dBc/Hz at 100 kHz at -92 MHz/V. The -112 dBc/Hz aim therefore needs a lower reference impedance or a smaller VREF sensitivity as well.
+
+Varactor bias
+-------------
+
+Once the core was drawn, K_tail on the extracted core at tt was 4.58 MHz/mA, and the tail current was again the largest term at 100 kHz. Short transients of the whole circuit with plus and minus 100 uA into the tail show that the pull depends on the varactor's gate bias and not on the off bank drains:
+
+.. list-table::
+   :header-rows: 1
+
+   * - VREF moved by
+     - VREF (V)
+     - K_tail, varactor gates and off drains moved (MHz/mA)
+     - K_tail, varactor gates only
+     - K_tail, off drains only
+   * - -0.2 V
+     - 0.83
+     - 7.35
+     - not run
+     - not run
+   * - 0
+     - 1.03
+     - 5.32
+     - 5.32
+     - 5.32
+   * - +0.2 V
+     - 1.23
+     - 2.56
+     - 2.63
+     - 5.32
+   * - +0.3 V
+     - 1.33
+     - 2.20
+     - not run
+     - not run
+   * - +0.4 V
+     - 1.43
+     - 2.59
+     - 2.60
+     - 5.31
+   * - +0.5 V
+     - 1.53
+     - 3.09
+     - not run
+     - not run
+
+These runs took the extracted core of commit 587aeb1 at tt, mid code, 400 ns from the supply step, with the frequency over cycles 450 to 600 and VREF, or the feed of the gates or of the off drains alone, moved by an ideal source in a scratch deck. The drawn core lifts VREF by 0.2 V with a 0.8 kohm reference resistor instead of 0.4 kohm (the third attempt on the 100 kHz row, in "Design failures"). A larger step gains little and costs more of the IBIAS pin's headroom under the supply and of the varactor couplers' settling.

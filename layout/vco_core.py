@@ -2,6 +2,7 @@
 """Layout of vco_core on sky130A, drawn from the sizes in cells/vco_core.spice."""
 
 import argparse
+import json
 import math
 import os
 import pathlib
@@ -524,6 +525,7 @@ class Core:
         self.labels = []
         self.sheet, self.contact = tech_resistance()
         self.branches = []
+        self.bank_paths = {}
 
         widths = [self.tail_width(), self.pair_width("XMN1"), self.pair_width("XMP1")]
         for bit in self.bits():
@@ -1051,6 +1053,7 @@ class Core:
             metal, contacts = self.strip_ohm(width, "nfet", switch_cuts[net] / strips)
             self.branch(f"bank bit {bit} MIM to switch", side, 0.0, ohm + metal / strips, trunk=False)
             self.branch(f"bank bit {bit} MIM to switch (contacts)", side, 0.0, contacts / strips, trunk=False)
+            self.bank_paths[net.lower()] = ohm + (metal + contacts) / strips
         bar = terminals["top"]
 
         # bias resistors, gate divider and inverter
@@ -1167,6 +1170,8 @@ def main():
     print(f"\nper side, the largest tank path: TP {tank[-1]:.3f} ohm, TN {tank[+1]:.3f} ohm")
     print(f"core {bbox[1][0] - bbox[0][0]:.1f} x {bbox[1][1] - bbox[0][1]:.1f} um")
     write_drawn(pathlib.Path(arguments.drawn), tank, core.ports)
+    # the bank's plate-to-switch paths, which the merged extraction puts in series with each switch
+    (out / "vco_core_bank.json").write_text(json.dumps(core.bank_paths, indent=1) + "\n")
     plot(core.cell, pathlib.Path(arguments.png))
 
 

@@ -51,3 +51,17 @@ def test_split_needs_as_many_schematic_instances():
     narrow = FINGERS.replace("w=300 l=2", "w=200 l=2")
     with pytest.raises(NetlistError, match="1 device.*2 schematic instances"):
         merger().rename(narrow, SCHEMATIC)
+
+
+def test_bank_plate_joins_its_switch_through_the_drawn_path():
+    text = ("X1 TP d0p sky130_fd_pr__cap_mim_m3_1 l=16 w=16\nX2 d0n g0 d0p VSS sky130_fd_pr__nfet_01v8 w=108 l=0.15\n"
+            "C0 d0p VSS 1f\n.ends vco_core\n")
+    lines = merger().bank_paths(text, {"d0p": 2.5}).splitlines()
+    assert lines[0].split()[:3] == ["X1", "TP", "d0p_plate"]
+    assert lines[1].split()[3] == "d0p" and lines[2] == "C0 d0p VSS 1f"
+    assert lines[3] == "Rplate_d0p d0p_plate d0p 2.5000"
+
+
+def test_bank_path_without_its_mim_fails():
+    with pytest.raises(NetlistError, match="no bank MIM on d1n"):
+        merger().bank_paths("X1 TP d0p sky130_fd_pr__cap_mim_m3_1 l=16 w=16\n.ends vco_core\n", {"d0p": 2.5, "d1n": 2.0})

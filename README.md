@@ -75,7 +75,9 @@ The flow needs ngspice, OpenVAF, Magic, netgen and `signoff`, and Python 3.11 wi
 
 The pair is complementary. Both halves use the low-threshold flavours (nfet_01v8_lvt at L 0.15 um, pfet_01v8_lvt at L 0.35 um), because the standard devices need more than 1.62 V of stacked gate drive at ss and -40 C. The tail is an nfet_01v8 of L 2 um mirrored 10:1 from the 500 uA bench current (5 mA) by finger count, in two devices because the kit has no model bin wider than 1000 um, with a 2 pF MIM on its drain. The reference has the tail's finger width and length. The long tail and reference keep their flicker low, because the tail current reaches the frequency through AM-to-FM conversion and is the largest slow source of the estimate. There is no gate filter in the mirror, so the bias follows the supply step within the start-up budget.
 
-VREF is the IBIAS pin seen through a small poly resistor, about 1.0 V and independent of VDD. It biases the varactor gates through 5.4 kohm and the off-state bank drains through inverters powered from VREF, so no bank switch ever sees the supply plus the tank swing. Each switch gate is driven at 0.95 of its bit level through a MIM-bypassed divider, because overlap capacitance otherwise lifts a gate tied to the pin above the supply.
+VREF is the IBIAS pin seen through a small poly resistor. A 0.8 kohm res_high_po in series with the reference diode lifts it 0.4 V above the diode, to about 1.2 V, independent of VDD. It biases the varactor gates through 5.4 kohm and the off-state bank drains through inverters powered from VREF, so no bank switch ever sees the supply plus the tank swing. The inverters' PMOS sit in their own wells on VREF, because a bit pin that dips a few millivolts below ground would otherwise put more than the supply across the gate and body at ff_cold. Each switch gate is driven at 0.95 of its bit level through a MIM-bypassed divider, because overlap capacitance otherwise lifts a gate tied to the pin above the supply.
+
+The varactor bias sets how strongly the tail current pulls the frequency. With the gates 0.2 V higher than in the first drawn core, K_tail at tt falls from 4.58 to 1.75 MHz/mA and the tail term at 100 kHz from -97.7 to -106.2 dBc/Hz, while moving the off bank drains by the same step changes nothing (phase_noise at tt, extracted). The price is a slower VREF, which charges the varactor couplers through a higher source resistance (1.17 kohm), and a tuning curve whose mid-code point at VTUNE 0.8 V lies in the lower part of each code's range.
 
 ### Tank and trap
 
@@ -105,7 +107,7 @@ The varactor loads the third harmonic most. Replaced by a linear MIM of the same
 
 ### Tuning
 
-The bank steps about 35 MHz a code with a 0.48 pF LSB a side (15.4 um squares), and the varactor (cap_var_lvt, 16 fingers a side behind 2.9 pF couplers, wells on VTUNE) spans 43 to 54 MHz of a code. Frequency rises with VTUNE and falls with the code. At tt the codes run from 1463.2 MHz (code 7, 0.3 V) to 1742.5 MHz (code 0, 1.3 V), and at ss_hot from 1387.5 to 1667.0 MHz (tuning bench, CI run of a4d2c79, extracted). Neighbouring codes overlap by too little for the 10 MHz design margin at tt, ss_hot and ss_cold, because the varactor's span shrinks against the bank step at the slow corners; a wider span raises the VTUNE and gate-resistor terms.
+The varactor is 48 cap_var_lvt fingers a side (W 10 um, L 1 um, wells on VTUNE) behind 2 pF couplers. In the kit's model a finger has a Q near 5 in accumulation, so many fingers behind a small coupler give the span with less of the varactor's loss reaching the tank. The bank has an LSB of 0.52 pF a side (16.2 um squares, two for bit 1) and an MSB of four 14.5 um squares, a fifth short of four LSB. The shorter MSB lifts code 4 at VTUNE 0.8 V into the band and widens the overlap of codes 3 and 4, while codes 0 and 7, which set the band's ends at ss_hot and ff_cold, stay where they were. Frequency rises with VTUNE and falls with the code. Each code spans 50 to 69 MHz of VTUNE, and neighbouring codes overlap by at least 20 MHz at every corner.
 
 ### Buffer and LO port
 
@@ -115,22 +117,22 @@ The buffer is an NMOS differential pair with res_high_po loads and a 4:1 tail fr
 
 ![vco_core layout](layout/vco_core.png)
 
-`layout/vco_core.py` draws vco_core with gdstk from the sizes in its schematic, so a re-sized netlist is redrawn by `make layout`. Slices are stacked along the tank's axis: the tail mirror with its reference in the middle of every row, the NMOS and PMOS pairs in common centroid with dummy poly at the row ends, the varactors with their couplers, and the three bank bits with their switches, bias resistors, gate dividers and inverters. The varactor and the bank are mirrored about the axis. The MIM units sit in a column on each side under a met5 trunk (TP left, TN right) with equal spacing. Bias rails run on met3 at both sides, and every port is labelled on metal in the top cell. The core is 148.6 by 422.3 um.
+`layout/vco_core.py` draws vco_core with gdstk from the sizes in its schematic, so a re-sized netlist is redrawn by `make layout`. Slices are stacked along the tank's axis: the tail mirror with its reference in the middle of every row, the NMOS and PMOS pairs in common centroid with dummy poly at the row ends, the varactors with their couplers, and the three bank bits with their switches, bias resistors, gate dividers and inverters. The varactor and the bank are mirrored about the axis. The MIM units sit in a column on each side under a met5 trunk (TP left, TN right) with equal spacing. Bias rails run on met3 at both sides, and every port is labelled on metal in the top cell. The varactor is drawn in rows of at most 12 fingers, four a side. The core is 148.6 by 405.8 um.
 
-signoff/vco_core.toml signs off the core alone (DRC, LVS against the schematic, capacitance-only extraction and its loop gain at ss_cold), and its layout fault drops the vias between one pair drain and its tank net, which LVS must find. Magic's extraction writes each finger as its own device, so `make extracted` merges parallel fingers into one device each, with every wiring capacitor kept, and the whole circuit's rows simulate that netlist.
+signoff/vco_core.toml signs off the core alone (DRC, LVS against the schematic, capacitance-only extraction and its loop gain at ss_cold), and its layout fault drops the vias between one pair drain and its tank net, which LVS must find. Magic's extraction writes each finger as its own device, so `make extracted` merges parallel MOS fingers into one device each and the varactor fingers of each side into one instance with m, names each merged device after its schematic instance, and keeps every wiring capacitor. The whole circuit's rows simulate that netlist. Folding the varactor matters most: its behavioural fingers took most of each transient's time, and one instance with m gives the same frequency within 5 kHz.
 
 Extraction is capacitance-only, so the series resistance of the tank paths is simulated separately. The script counts squares and vias from each tank pin (tt sheet and via values of the kit's Magic technology file) and writes the largest pin-to-device figure of each side into `cells/vco_core_drawn.spice`, which the top cell places between the core and the lead to each inductor port:
 
 | path | TP side | TN side |
 |---|---|---|
-| NMOS pair drains | 0.341 ohm | 0.331 ohm |
-| PMOS pair drains | 0.273 ohm | 0.274 ohm |
-| fixed MIM | 0.235 ohm | 0.417 ohm |
-| varactor coupler | 0.106 ohm | 0.106 ohm |
-| bank bit 2, 1, 0 MIM | 0.018, 0.067, 0.182 ohm | 0.018, 0.067, 0.182 ohm |
-| bank MIM to its switch, metal | 2.21 to 2.45 ohm | 2.37 to 2.73 ohm |
+| NMOS pair drains | 0.333 ohm | 0.331 ohm |
+| PMOS pair drains | 0.273 ohm | 0.277 ohm |
+| fixed MIM | 0.231 ohm | 0.413 ohm |
+| varactor coupler | 0.151 ohm | 0.151 ohm |
+| bank bit 2, 1, 0 MIM | 0.018, 0.064, 0.178 ohm | 0.018, 0.065, 0.180 ohm |
+| bank MIM to its switch, metal and contacts | 1.77 to 2.81 ohm | 1.74 to 2.86 ohm |
 
-The lead is 300 um of met5, 20 um wide (the kit's met5 model, 0.41 ohm at tt). `make budget` gives the series resistance a side at which the ss_cold loop gain at 1.57 V falls to 2: 0.75 ohm at k = 1.4 in all, which leaves 0.27 ohm for the core after the lead. That budget was swept on the schematic with the 8:1 tail, and the drawn core exceeds its share (0.34 and 0.42 ohm); the loop-gain row, which runs on the extracted core with the 10:1 tail, the lead and the drawn include, is in the results. The bank's MIM-to-switch metal is in series with each switch and is not simulated; it stays on the pending list.
+The lead is 300 um of met5, 20 um wide (the kit's met5 model, 0.41 ohm at tt). `make budget` gives the series resistance a side at which the ss_cold loop gain at 1.57 V falls to 2: 0.75 ohm at k = 1.4 in all, which leaves 0.27 ohm for the core after the lead. That budget was swept on the schematic with the 8:1 tail, and the drawn core exceeds its share (0.33 and 0.41 ohm); the loop-gain row, which runs on the extracted core with the 10:1 tail, the lead and the drawn include, is in the results. The bank's plate-to-switch paths are put in series with each switch in the merged extraction, each as one resistor of its drawn value at tt (`build/layout/vco_core_bank.json`, written by the layout script).
 
 ### Phase-noise estimate
 
