@@ -90,7 +90,7 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
      - high
      - The layout script must add the series resistance of the tank, bank and pair paths from drawn squares and via counts, and every extracted row runs with it.
      - layout/vco_core.py prints the squares and vias of each path and writes the largest pin-to-device figure a side into the top cell's drawn include; loop_gain row and every extracted row
-     - TP 0.34 ohm and TN 0.42 ohm drawn, with the 0.41 ohm lead; the bank MIM-to-switch metal (2.2 to 2.7 ohm) is printed but not simulated and stays on the pending list
+     - TP 0.33 ohm and TN 0.43 ohm drawn, with the 0.41 ohm lead; the bank's plate-to-switch paths (1.7 to 2.9 ohm) are in series with each switch in the merged extraction; loop gain 2.008 at ss_cold (core_dc, extracted, commit ed23622)
    * - R2-3
      - The NMOS pair lies between a tank node and the tail, so taking Γ_tail as zero draws a flicker current from the tank with no return.
      - high
@@ -102,19 +102,19 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
      - high
      - V3/V1 and the triode share printed as diagnostics; the third-harmonic load split by substitution before any re-sizing.
      - top bench (V3/V1 at mid code), tuning bench (both at the band ends), ``make substitution``
-     - the varactor carries most of the third-harmonic load (V3/V1 five times higher with a linear MIM); V3/V1 0.0128 at tt, mid code (``signoff sim`` top at tt, extracted)
+     - the varactor carries most of the third-harmonic load (V3/V1 five times higher with a linear MIM); V3/V1 0.0244 at tt, mid code, and 0.0195 to 0.0331 over the corners, with the PMOS pair in triode for 0.13 to 0.35 of each cycle (top, extracted, CI run of commit ed23622)
    * - R3-2
      - Tail AM-to-FM dominates the estimate (K_tail 7.07 MHz/mA against 2.42 in the baseline).
      - high
      - Trap ratio chosen on the whole circuit by K_tail and the estimate within the hard limits; the tail path where k cannot go lower.
      - ``make ksweep``, phase_noise bench (K_tail and each term)
-     - k = 1.4; K_tail crosses zero between 1.3 and 1.4 on the first core but is 2.89 MHz/mA once the tail is raised for the ss_hot swing (schematic); the row pn_gain_100k stays unmet
+     - k = 1.4; K_tail crosses zero between 1.3 and 1.4 on the first core but is 2.89 MHz/mA once the tail is raised for the ss_hot swing (schematic); the varactor bias raised by 0.2 V brings it from 4.58 to 1.75 MHz/mA on the extracted core (phase_noise at tt); pn_gain_100k stays unmet after three attempts
    * - R3-3
      - Lowering k alone breaks the loop gain, the ss_hot code-7 swing and the band.
      - high
      - Loop gain, code-7 swing and coverage are hard limits on k; L_eff, tail and bank re-balanced.
      - loop_gain and coverage rows; tuning bench prints each code's final swing
-     - 10:1 tail and wider bank switches at k = 1.4; loop gain 2.19 at ss_cold and 1.57 V (core_dc, extracted, ``signoff sim`` at ss_cold)
+     - 10:1 tail, wider bank switches and a 48-finger varactor behind 2 pF couplers at k = 1.4; loop gain 2.008 at ss_cold and 1.57 V, code-7 swing 0.458 V at ss_hot, coverage margin at least 10.4 MHz at every corner (core_dc and tuning, extracted, commits 1d6d826 and ed23622)
    * - R3-4
      - The lead from each tank pin to its inductor was 45 fF only; its resistance takes the ss_cold loop gain under 2 while every row passes.
      - high
@@ -126,13 +126,13 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
      - high
      - A low-impedance, low-flicker source for the varactor gates, the off drains from another node.
      - phase_noise VREF term; top bench prints the feed's settling
-     - not met: VREF term -108.0 dBc/Hz at 100 kHz against -112 (intermediate netlist, schematic); off drains still on VREF; the feed settles within 10 mV after 75.2 ns at tt (top, extracted); on the pending list
+     - not met: VREF term -103.9 dBc/Hz at 100 kHz against -112, and VREF settles within 10 mV after 143 ns at tt (phase_noise and top at tt, extracted); the off drains stay on VREF, because their bias moves the frequency by under 1 MHz/V; on the pending list
    * - R3-6
      - The plan's floor formula predicted a deficit that the measurement does not show; the 4 dB must come from removing the tail and VREF terms and more.
      - medium
      - Each attempt reports both benches and the terms that moved.
      - baseline bench prints both term lists
-     - attempt 2 gave no figure, because the baseline tank at k = 1.4 runs under the liveness floor; on the pending list
+     - attempts 2 and 3 gave no figure, because the baseline tank at k = 1.4 runs under the liveness floor (0.251 V peak at tt); the best figure stays -7.4 dB from attempt 1; on the pending list
    * - R3-7
      - The class-F3 oscillator is more sensitive to VTUNE and VREF per percent of carrier than the baseline, and its tail node shows 38 ohm against under 1 ohm.
      - medium

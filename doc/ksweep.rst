@@ -223,7 +223,7 @@ A larger L_eff or tail current buys loop gain and ss_hot swing but moves the K_t
 Choice
 ------
 
-The sweep chose k = 1.4 with L_eff 1.75 nH, a 10:1 tail (W/L) against a reference of W 360 um and L 6 um, bank switches twice (bits 0 and 1) and 1.5 times (bit 2) as wide as before, a bank LSB of 15.4 um squares and a fixed MIM of 30 by 18.36 um. The extra tail current that the ss_hot swing needs raises the amplitude, so K_tail at tt rises from the 0.65 MHz/mA of the 9:1 tail to 2.89 MHz/mA, against 3.29 for the first circuit. The table below is that intermediate netlist on the schematic (commit e178673). The netlist that was drawn differs from it in three ways, and its figures are in the README's results: the reference is back at the tail's finger and length with a 10:1 ratio by finger count, because the long reference settled too slowly and could not sit in the tail's rows; the off bank drains hang from VREF again, because the separate node followed VREF and removed none of its noise; and the fixed MIM is 30 by 10.2 um, which offsets the drawn wiring.
+The sweep chose k = 1.4 with L_eff 1.75 nH, a 10:1 tail (W/L) against a reference of W 360 um and L 6 um, bank switches twice (bits 0 and 1) and 1.5 times (bit 2) as wide as before, a bank LSB of 15.4 um squares and a fixed MIM of 30 by 18.36 um. The extra tail current that the ss_hot swing needs raises the amplitude, so K_tail at tt rises from the 0.65 MHz/mA of the 9:1 tail to 2.89 MHz/mA, against 3.29 for the first circuit. The table below is that intermediate netlist on the schematic (commit e178673). The netlist that was drawn differs from it in three ways, and its figures are in the README's results: the reference is back at the tail's finger and length with a 10:1 ratio by finger count, because the long reference settled too slowly and could not sit in the tail's rows; the off bank drains hang from VREF again, because the separate node followed VREF and removed none of its noise; and the fixed MIM is 30 by 10.2 um, which offsets the drawn wiring. The core has since changed again (the varactor bias below, a 48-finger varactor behind 2 pF couplers, a shorter MSB and wider switch fingers, each with its note in "Design failures"), and the README's results are from that core.
 
 .. list-table::
    :header-rows: 1

@@ -29,35 +29,41 @@ The IP has no logic. The bank bits are static pins, so there is no SystemVerilog
 
 ## Results
 
-The figures come from the `signoff run signoff/gadrect_vco.toml` that CI made of commit a4d2c79 on a clean clone, read from its run folders while it was still running, and from the extracted core unless the row says otherwise. That run had not finished when this table was written, so the phase-noise, pushing and mixer-switch rows have no figure of this netlist yet, and its verdict is not known. Phase noise is an estimate from ISFs and .noise (see the design section), never a measurement.
+The figures come from the `signoff run signoff/gadrect_vco.toml` and `signoff run signoff/vco_core.toml` that CI made of commit ed23622 on a clean clone with an empty HOME, which ended SIGNOFF OPEN on both in 22 minutes on 8 cores. Every figure is on the extracted core unless its row says otherwise. Phase noise is an estimate from ISFs and .noise (see the design section), never a measurement.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| LO frequency, mid code, VTUNE 0.8 V (main_tt) | 1550 to 1650 MHz | 1578.3 | | | | met |
-| coverage margin of 1550 to 1650 MHz (coverage) | at least 0 MHz | 4.58 | 2.76 | 4.18 | 10.15 | met, under the 10 MHz design margin at three corners |
-| phase noise at 1 MHz, estimate (pn_1m) | at most -115 dBc/Hz | | | | | not read yet |
-| 100 kHz gain over the baseline, estimate (pn_gain_100k, schematic core) | at least 4 dB | no figure | | | | unmet, pending |
-| start-up t90 from the supply step (startup) | at most 300 ns | 36.8 | 62.6 | 42.2 | 28.4 | met |
-| start-up t90, mismatch samples (startup_mismatch) | at most 300 ns | | 62.6 worst of 2 read | | | not all read |
-| LO swing at the mixer's gates (lo_swing) | at least 600 mVpp | 1449 | 1553 | 1576 | 1273 | met |
-| supply pushing, mid code (pushing) | at most 40 MHz/V | | | | | not read yet |
-| supply current, core and buffer (supply_current) | at most 11 mA | 7.64 | | | | met |
+| LO frequency, mid code, VTUNE 0.8 V (main_tt) | 1550 to 1650 MHz | 1562.9 | | | | met |
+| coverage margin of 1550 to 1650 MHz (coverage) | at least 0 MHz | 12.52 | 12.89 | 12.50 | 10.86 | met, with the 10 MHz design margin |
+| phase noise at 1 MHz, estimate (pn_1m) | at most -115 dBc/Hz | -121.86 | -119.25 | -122.41 | -118.54 | met, with the 3 dB design margin |
+| phase noise at 1 MHz, stretch (pn_1m_stretch) | at most -122 dBc/Hz | -121.86 | | | | missed by 0.14 dB |
+| 100 kHz gain over the baseline, estimate (pn_gain_100k, schematic core) | at least 4 dB | no figure | | | | unmet after three attempts, pending |
+| start-up t90 from the supply step (startup) | at most 300 ns | 40.1 | 52.9 | 44.3 | 32.5 | met |
+| start-up t90, worst of 8 mismatch samples (startup_mismatch) | at most 300 ns | | 53.4 | 45.4 | | met |
+| LO swing at the mixer's gates (lo_swing) | at least 600 mVpp | 1421 | 1493 | 1551 | 1261 | met |
+| supply pushing, mid code (pushing) | at most 40 MHz/V | 2.81 | 12.85 | 22.41 | 1.00 | met |
+| supply current, core and buffer (supply_current) | at most 11 mA | 7.63 | | | | met |
 | Verilog-A model against the core (model_agreement) | at most 1.5% | | | | | model not built, pending |
-| largest MOS terminal-pair voltage (device_voltage, own row) | at most 1.98 V | 1.804 | 1.624 | 1.721 | 1.985 | unmet at ff_cold, pending |
-| mixer switch on- and off-resistance (lo_switch_on, lo_switch_off, own rows) | at most 200 ohm, at least 10 kohm | | | | | not read yet |
-| core loop gain at 1.57 V (loop_gain, own row) | at least 2 | | | 2.19 | | met (`signoff sim` core_dc at ss_cold of the same netlist) |
-| core alone, loop gain at 1.57 V (vco_core core_loop_gain) | at least 2 | | | 2.20 | | met (`signoff run signoff/vco_core.toml` of the same netlist, outside CI) |
+| largest MOS terminal-pair voltage (device_voltage, own row) | at most 1.98 V | 1.790 | 1.612 | 1.676 | 1.967 | met |
+| mixer switch on-resistance (lo_switch_on, own row) | at most 200 ohm | 94.8 | 106.7 | 71.3 | 93.6 | met |
+| mixer switch off-resistance (lo_switch_off, own row) | at least 10 kohm | 3.97 M | 4.28 M | 31.7 M | 10.1 M | met |
+| core loop gain at 1.57 V (loop_gain, own row) | at least 2 | | | 2.008 | | met |
+| core alone, loop gain at 1.57 V (vco_core core_loop_gain) | at least 2 | | | 2.044 | | met, without the bank's plate paths |
 
-At ff_cold the largest terminal-pair voltage is the bulk to gate of the bit-0 inverter's PMOS, whose gate sits on the B0 pin. The pin's drawn line couples the tank's ripple, which the bench's 1 kohm bit driver does not hold, so the pin swings a few millivolts below ground. The diagnostics of the same top runs:
+The baseline bench stops because the baseline tank, with its traps shorted, swings 0.221 V peak at tt, under the liveness floor. Its class-F3 side on the schematic core gives -96.67 dBc/Hz at 100 kHz at a carrier of 1635.8 MHz, with the 1/f² floor at -120.47 dBc/Hz at 1 MHz and the 1/f³ corner at 140 kHz. The diagnostics of the same runs:
 
 | figure, mid code | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| tank fundamental V1, differential peak | 0.791 V | 0.658 V | 0.850 V | 0.916 V |
-| V3/V1 of the tank voltage | 0.0157 | 0.0170 | 0.0201 | 0.0274 |
-| VREF within 10 mV of its final cycle mean after | 80.7 ns | 121.0 ns | 87.9 ns | 51.7 ns |
-| code 7 final swing at VTUNE 0.3 V (tuning bench), peak | 0.654 V | 0.458 V | 0.696 V | 0.833 V |
+| tank fundamental V1, differential peak | 0.703 V | 0.516 V | 0.741 V | 0.887 V |
+| V3/V1 of the tank voltage | 0.0244 | 0.0195 | 0.0268 | 0.0331 |
+| share of each cycle in triode, NMOS / PMOS pair device | 0 / 0.311 | 0 / 0.228 | 0 / 0.134 | 0.156 / 0.347 |
+| K_tail, dc current into the tail (phase_noise) | 1.35 MHz/mA | -1.50 MHz/mA | -0.73 MHz/mA | 6.73 MHz/mA |
+| VREF within 10 mV of its final cycle mean after | 143.1 ns | 182.0 ns | 171.8 ns | 110.6 ns |
+| code 7 final swing at VTUNE 0.3 V (tuning bench), peak | 0.662 V | 0.458 V | 0.688 V | 0.839 V |
 
-K_tail and V3/V1 of the baseline tank have no figure on this netlist, because the baseline tank runs under the liveness floor. On the intermediate schematic netlist of the trap-ratio choice (k = 1.4, tt) K_tail was 2.89 MHz/mA for the class-F3 tank; the sweep's figures for both tanks are in the design section. vco_core alone has zero errors in the KLayout deck, an LVS match (78 devices, 11 ports), 3734 fF of extracted wiring and an area of 62744 um2; Magic's full rules report 32 licon.16 errors on the varactor fingers, listed as a tool item.
+K_tail and V3/V1 of the baseline tank have no figure on this netlist, because the baseline tank runs under the liveness floor; the trap-ratio sweep's figures for both tanks are in the design section. vco_core alone has zero errors in the KLayout deck, an LVS match (142 devices, 11 ports), 3863 fF of extracted wiring and an area of 62084 um2. Magic's full rules report 96 licon.16 errors, one on each varactor finger, listed as a tool item.
+
+The CPU time of each bench in that run, over its corners: phase_noise 4910 s, top 1982 s (with the 16 mismatch samples), tuning 1126 s, lo_switch 179 s, pushing 154 s, core_dc and core_alone under 3 s. The baseline bench's time is not recorded, because it stops before it prints it.
 
 ## Commands
 
@@ -77,7 +83,7 @@ The pair is complementary. Both halves use the low-threshold flavours (nfet_01v8
 
 VREF is the IBIAS pin seen through a small poly resistor. A 0.8 kohm res_high_po in series with the reference diode lifts it 0.4 V above the diode, to about 1.2 V, independent of VDD. It biases the varactor gates through 5.4 kohm and the off-state bank drains through inverters powered from VREF, so no bank switch ever sees the supply plus the tank swing. The inverters' PMOS sit in their own wells on VREF, because a bit pin that dips a few millivolts below ground would otherwise put more than the supply across the gate and body at ff_cold. Each switch gate is driven at 0.95 of its bit level through a MIM-bypassed divider, because overlap capacitance otherwise lifts a gate tied to the pin above the supply.
 
-The varactor bias sets how strongly the tail current pulls the frequency. With the gates 0.2 V higher than in the first drawn core, K_tail at tt falls from 4.58 to 1.75 MHz/mA and the tail term at 100 kHz from -97.7 to -106.2 dBc/Hz, while moving the off bank drains by the same step changes nothing (phase_noise at tt, extracted). The price is a slower VREF, which charges the varactor couplers through a higher source resistance (1.17 kohm), and a tuning curve whose mid-code point at VTUNE 0.8 V lies in the lower part of each code's range.
+The varactor bias sets how strongly the tail current pulls the frequency. With the gates 0.2 V higher than in the first drawn core, K_tail at tt falls from 4.58 to 1.75 MHz/mA and the tail term at 100 kHz from -97.7 to -106.2 dBc/Hz, while moving the off bank drains by the same step changes nothing (phase_noise at tt, extracted, netlist of commit e152488). The null holds near tt and at the slow corners only. At ff_cold, where the swing is largest, K_tail is 6.73 MHz/mA and the tail current is the largest term at 100 kHz. The price is a slower VREF, which charges the varactor couplers through a higher source resistance (1.17 kohm), and a tuning curve whose mid-code point at VTUNE 0.8 V lies in the lower part of each code's range.
 
 ### Tank and trap
 
@@ -107,7 +113,7 @@ The varactor loads the third harmonic most. Replaced by a linear MIM of the same
 
 ### Tuning
 
-The varactor is 48 cap_var_lvt fingers a side (W 10 um, L 1 um, wells on VTUNE) behind 2 pF couplers. In the kit's model a finger has a Q near 5 in accumulation, so many fingers behind a small coupler give the span with less of the varactor's loss reaching the tank. The bank has an LSB of 0.52 pF a side (16.2 um squares, two for bit 1) and an MSB of four 14.5 um squares, a fifth short of four LSB. The shorter MSB lifts code 4 at VTUNE 0.8 V into the band and widens the overlap of codes 3 and 4, while codes 0 and 7, which set the band's ends at ss_hot and ff_cold, stay where they were. Frequency rises with VTUNE and falls with the code. Each code spans 50 to 69 MHz of VTUNE, and neighbouring codes overlap by at least 20 MHz at every corner.
+The varactor is 48 cap_var_lvt fingers a side (W 10 um, L 1 um, wells on VTUNE) behind 2 pF couplers. In the kit's model a finger has a Q near 5 in accumulation, so many fingers behind a small coupler give the span with less of the varactor's loss reaching the tank. The bank has an LSB of 0.52 pF a side (16.2 um squares, two for bit 1) and an MSB of four 14.5 um squares, a fifth short of four LSB. The shorter MSB lifts code 4 at VTUNE 0.8 V into the band and widens the overlap of codes 3 and 4, while codes 0 and 7, which set the band's ends at ss_hot and ff_cold, stay where they were. Frequency rises with VTUNE and falls with the code. Each code spans 50 to 70 MHz of VTUNE, and neighbouring codes overlap by at least 20 MHz at every corner.
 
 ### Buffer and LO port
 
@@ -117,7 +123,7 @@ The buffer is an NMOS differential pair with res_high_po loads and a 4:1 tail fr
 
 ![vco_core layout](layout/vco_core.png)
 
-`layout/vco_core.py` draws vco_core with gdstk from the sizes in its schematic, so a re-sized netlist is redrawn by `make layout`. Slices are stacked along the tank's axis: the tail mirror with its reference in the middle of every row, the NMOS and PMOS pairs in common centroid with dummy poly at the row ends, the varactors with their couplers, and the three bank bits with their switches, bias resistors, gate dividers and inverters. The varactor and the bank are mirrored about the axis. The MIM units sit in a column on each side under a met5 trunk (TP left, TN right) with equal spacing. Bias rails run on met3 at both sides, and every port is labelled on metal in the top cell. The varactor is drawn in rows of at most 12 fingers, four a side. The core is 148.6 by 405.8 um.
+`layout/vco_core.py` draws vco_core with gdstk from the sizes in its schematic, so a re-sized netlist is redrawn by `make layout`. Slices are stacked along the tank's axis: the tail mirror with its reference in the middle of every row, the NMOS and PMOS pairs in common centroid with dummy poly at the row ends, the varactors with their couplers, and the three bank bits with their switches, bias resistors, gate dividers and inverters. The varactor and the bank are mirrored about the axis. The MIM units sit in a column on each side under a met5 trunk (TP left, TN right) with equal spacing. Bias rails run on met3 at both sides, and every port is labelled on metal in the top cell. The varactor is drawn in rows of at most 12 fingers, four a side. The bank switches have 12 um fingers, so that the met2 bands from their drains to the MIM columns are short and tall. The core is 148.6 by 405.8 um.
 
 signoff/vco_core.toml signs off the core alone (DRC, LVS against the schematic, capacitance-only extraction and its loop gain at ss_cold), and its layout fault drops the vias between one pair drain and its tank net, which LVS must find. Magic's extraction writes each finger as its own device, so `make extracted` merges parallel MOS fingers into one device each and the varactor fingers of each side into one instance with m, names each merged device after its schematic instance, and keeps every wiring capacitor. The whole circuit's rows simulate that netlist. Folding the varactor matters most: its behavioural fingers took most of each transient's time, and one instance with m gives the same frequency within 5 kHz.
 
