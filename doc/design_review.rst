@@ -144,4 +144,4 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
      - medium
      - ``make crossings`` from a configuration outside signoff/; ``make mismatch`` with 8 seeded samples at tt.
      - documents "Crossing corners" and "Phase noise under mismatch"
-     - run on the first circuit (838d0d6, schematic): every block works at every crossing, device voltage reaches 1.9797 V at ss 1.98 V -40 C; mismatch spread 0.10 dB at 1 MHz; not rerun on the drawn core, on the pending list
+     - run at commit ed23622 on the extracted core: every block works at every crossing, the loop gain is at least 2.30 and the device voltage at most 1.970 V; over 8 mismatch samples at tt pn_1m is worst at -121.83 dBc/Hz with a spread of 0.11 dB
