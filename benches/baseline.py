@@ -2,7 +2,6 @@ import contextlib
 import io
 import multiprocessing
 import os
-import re
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
@@ -37,11 +36,13 @@ def netlist_with(folder, name, cells, tank_text):
 
 def schematic_core(cells):
     """The cell netlist with vco_core taken from its schematic, drawn or not, its varactor fingers folded."""
-    block = re.compile(r"^\.subckt\s+vco_core\b.*?^\.ends\b[^\n]*\n?", re.S | re.M | re.I)
-    schematic = block.findall(netlist.merge_varactors(SCHEMATIC.read_text())[0])
-    if len(block.findall(cells)) != 1 or len(schematic) != 1:
-        raise SystemExit("no single vco_core in the cell netlist or in its schematic")
-    return block.sub(lambda match: schematic[0], cells)
+    schematic = netlist.merge_varactors(SCHEMATIC.read_text())[0]
+    try:
+        start, end = netlist.subcircuit_block(cells, "vco_core")
+        first, last = netlist.subcircuit_block(schematic, "vco_core")
+    except netlist.NetlistError as error:
+        raise SystemExit(f"vco_core in the cell netlist or its schematic: {error}") from None
+    return cells[:start] + schematic[first:last] + cells[end:]
 
 
 def floor_and_corner(results):
