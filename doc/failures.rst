@@ -105,7 +105,7 @@ The merged extraction named each device after its first finger (X12, X3 and so o
 
 Thirty-two varactor fingers slowed every transient fourfold
 -----------------------------------------------------------
-With the MOS fingers merged, the varactor's 32 behavioural fingers still took most of the matrix load time, and a full CI run on the extracted core lasted over an hour (phase_noise about 18 minutes of CPU a transient). The simulated netlists now fold parallel cap_var_lvt fingers into one instance with m set to their count, which scales the model's charge, gate resistance and terminal capacitors alike. The whole circuit gives 1579.769 MHz with 32 fingers and 1579.774 MHz folded (300 ns transients at tt on the extracted core), and the top bench at tt takes 58 s instead of 3.2 minutes.
+With the MOS fingers merged, the varactor's 32 behavioural fingers still took most of the matrix load time, and a full CI run on the extracted core lasted over an hour (phase_noise about 18 minutes of CPU a transient). The simulated netlists now fold parallel cap_var_lvt fingers into one instance with m set to their count, which scales the model's charge, gate resistance and terminal capacitors alike. The whole circuit gives 1579.769 MHz with 32 fingers and 1579.774 MHz folded (300 ns scratch transients at tt on the extracted core of commit 59294f4), and the top bench at tt takes 58 s instead of 3.2 minutes.
 
 Third attempt on the 100 kHz row: varactor bias raised
 ------------------------------------------------------
