@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables run tank buffer layout extracted test pytest signoff clean budget mismatch crossings ksweep substitution
+.PHONY: all tables model model-records run tank buffer layout extracted test pytest signoff clean budget mismatch crossings ksweep substitution
 
 all: tables
 
@@ -11,7 +11,13 @@ build/gmid/.done: tools/gmid.py
 	$(PYTHON) tools/gmid.py
 	touch $@
 
-run: tables
+model: build/model/gadrect_vco.osdi
+
+build/model/gadrect_vco.osdi: model/gadrect_vco.va
+	mkdir -p build/model
+	openvaf $< -o $@
+
+run: tables model
 	signoff sim signoff/gadrect_vco.toml top --corner tt
 
 tank:
@@ -22,7 +28,7 @@ test: pytest tank signoff
 pytest: tables
 	$(PYTHON) -m pytest -q -rP tests
 
-signoff: tables extracted
+signoff: tables model extracted
 	@for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "signoff run $$config"; \
@@ -51,6 +57,11 @@ mismatch:
 crossings:
 	signoff sim -j 2 --out build/crossings crossings/gadrect_vco.toml core_dc top lo_buffer_block \
 	  --corner $(CROSSINGS) --samples 0
+
+# the model bench at every corner, then the model's tuning curves, Kvco and supply step
+model-records: tables model extracted
+	signoff sim -j 2 --out build/model_records signoff/gadrect_vco.toml model --corner tt,ss_hot,ss_cold,ff_cold --samples 0
+	$(PYTHON) tools/model_records.py build/model_records --commit $$(git rev-parse --short HEAD)
 
 # the core's GDS into build/, its drawn series resistance into cells/ and its picture into layout/
 layout:

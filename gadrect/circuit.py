@@ -7,6 +7,8 @@ MID_CODE = 4
 STEP = PERIOD / 100
 
 TANK = ("xdut.tp", "xdut.tn")
+IBIAS = 500e-6
+MODEL_CARD = "gadrect_vco_card"
 
 
 def bits(code):
@@ -20,25 +22,39 @@ def bits(code):
 NODESET = ".nodeset v(xdut.xcore.gp)=1 v(xdut.xcore.gn)=1 v(xdut.vref)=1"
 
 
-def stimuli(vdd, code, vtune, noise=True):
+def stimuli(vdd, code, vtune, noise=True, card=None):
     """The whole circuit with its bench stimuli, no analysis.
 
     Supply and bench current are DC, so the run starts from the operating
-    point, and the seeded tank noise starts the oscillator.
+    point, and the seeded tank noise starts the oscillator. With ``card``,
+    a model card file, the Verilog-A model stands in for the transistors.
+    ``vdd`` and ``vtune`` are DC levels, or source values such as a pwl.
     """
-    lines = [f".include {ROOT / 'cells' / 'gadrect_vco.spice'}",
-             f".include {ROOT / 'benches' / 'mixer_lo_load.spice'}",
-             f"vsupply supply 0 dc {vdd}", "rsupply supply vdd 0.2", "ibias vdd ibias dc 500u"]
+    if card is None:
+        lines = [f".include {ROOT / 'cells' / 'gadrect_vco.spice'}"]
+        dut = "xdut vdd 0 ibias vtune b2 b1 b0 lop lon vlob gadrect_vco"
+    else:
+        lines = [f".include {card}"]
+        dut = f"ndut vdd 0 ibias vtune b2 b1 b0 lop lon vlob {MODEL_CARD}"
+    lines += [f".include {ROOT / 'benches' / 'mixer_lo_load.spice'}",
+              f"vsupply supply 0 {_source(vdd)}", "rsupply supply vdd 0.2", f"ibias vdd ibias dc {IBIAS}"]
     for name, value in zip(("b2", "b1", "b0"), bits(code)):
-        lines += [f"vbit_{name} bit_{name} 0 dc {vdd * value}", f"rbit_{name} bit_{name} {name} 1k"]
-    lines += [f"vtune tune 0 dc {vtune}", "rtune tune vtune 1k",
-              "xdut vdd 0 ibias vtune b2 b1 b0 lop lon vlob gadrect_vco",
-              f"vmixer mixer 0 dc {vdd}", "xmixer lop lon vlob mixer 0 mixer_lo_load", NODESET]
-    if noise:
+        lines += [f"vbit_{name} bit_{name} 0 {_source(vdd, value)}", f"rbit_{name} bit_{name} {name} 1k"]
+    lines += [f"vtune tune 0 {_source(vtune)}", "rtune tune vtune 1k", dut,
+              f"vmixer mixer 0 {_source(vdd)}", "xmixer lop lon vlob mixer 0 mixer_lo_load"]
+    if card is None:
+        lines.append(NODESET)
+    if noise and card is None:
         # tank loss noise, 4kT/88 ohm a side sampled every 25 ps
         lines += ["inoisep xdut.tp 0 dc 0 trrandom(2 25p 0 1.94u 0)",
                   "inoisen xdut.tn 0 dc 0 trrandom(2 25p 0 1.94u 0)"]
     return "\n".join(lines)
+
+
+def _source(value, scale=1):
+    if isinstance(value, str):
+        return value if scale == 1 else "dc 0"
+    return f"dc {value * scale}"
 
 
 def signoff_header():

@@ -77,18 +77,19 @@ def check_alive(time, signal, edge, min_peak=LIVE_PEAK, cycles=LIVE_CYCLES, max_
     return final
 
 
-def frequency(time, signal, edge, cycles):
-    """Mean frequency over the last ``cycles`` whole cycles of a live oscillation."""
-    check_alive(time, signal, edge)
+def frequency(time, signal, edge, cycles, live_cycles=LIVE_CYCLES):
+    """Mean frequency over the last ``cycles`` whole cycles of a live oscillation,
+    whose last ``live_cycles`` cycles are checked by check_alive."""
+    check_alive(time, signal, edge, cycles=live_cycles)
     edges = crossings(time, signal, edge)
     if cycles < 1 or len(edges) < cycles + 1:
         raise MeasurementError(f"{len(edges)} crossings, {cycles} whole cycles asked")
     return cycles / (edges[-1] - edges[-1 - cycles])
 
 
-def final_swing(time, signal, edge):
+def final_swing(time, signal, edge, live_cycles=LIVE_CYCLES):
     """Mean peak-to-peak swing over the settled cycles checked by check_alive."""
-    return check_alive(time, signal, edge)
+    return check_alive(time, signal, edge, cycles=live_cycles)
 
 
 def t90(time, signal, edge, start, fraction=0.9):

@@ -219,3 +219,15 @@ def test_max_terminal_voltage_bad_input_fails():
         measure.max_terminal_voltage(time, {"m1": {"d": time, "s": time}}, (2e-9, 3e-9))
     with pytest.raises(MeasurementError):
         measure.max_terminal_voltage(time, {"m1": {"d": time[:5], "s": time}}, (0, 1e-9))
+
+
+def test_frequency_of_a_short_run_checks_its_own_window():
+    time = grid(30 * PERIOD)
+    signal = tone(time, frequency=1.55e9)
+    assert measure.frequency(time, signal, "rise", 20, live_cycles=20) == pytest.approx(1.55e9, rel=1e-6)
+    assert measure.final_swing(time, signal, "rise", live_cycles=20) == pytest.approx(1.8, rel=1e-3)
+    with pytest.raises(NotOscillating):
+        measure.frequency(time, signal, "rise", 20)
+    growing = signal * np.minimum(1.0, time / (25 * PERIOD))
+    with pytest.raises(NotOscillating):
+        measure.frequency(time, growing, "rise", 20, live_cycles=20)
