@@ -6,7 +6,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from gadrect import circuit, measure, model_fit  # noqa: E402
 from gadrect.isf_runner import Oscillator, run_batch, transient_deck  # noqa: E402
 
-CYCLES = 40
+CYCLES = 50
 WINDOW = 20
 PUSH_STEP = 0.05
 PUSH_VTUNE = 0.55
