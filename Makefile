@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables run tank buffer layout extracted test pytest signoff clean budget mismatch crossings ksweep substitution
+.PHONY: all tables run tank buffer layout extracted test pytest signoff clean budget mismatch crossings ksweep substitution plots
 
 all: tables
 
@@ -71,3 +71,10 @@ ksweep:
 # third-harmonic and tail substitution runs at tt, mid code
 substitution:
 	$(PYTHON) tools/substitution.py
+
+PN_LOG ?= build/pn_tt/spec/phase_noise/tt/command.log
+
+# datasheet plots into doc/plots/, from the log of a phase_noise run at tt on the extracted core:
+# signoff sim signoff/gadrect_vco.toml phase_noise --corner tt --samples 0 -j 1 --out build/pn_tt
+plots:
+	$(PYTHON) tools/datasheet_plots.py $(PN_LOG)
