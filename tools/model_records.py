@@ -16,6 +16,8 @@ CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 LO = ("lop", "lon")
 
 RAMP_CYCLES = 2000
+HOLD_CYCLES = 40
+START_CYCLES = 20
 GRID = np.round(np.arange(0.30, 1.3001, 0.01), 2)
 
 STEP_VOLTS = 0.1
@@ -67,12 +69,12 @@ def tuning_curves(run, folder):
     period = circuit.PERIOD
     stop = RAMP_CYCLES * period
     low, high = model_fit.TUNE_RANGE
-    ramp = f"pwl(0 {low} {10 * period:.6e} {low} {stop - 10 * period:.6e} {high} {stop:.6e} {high})"
+    ramp = f"pwl(0 {low} {HOLD_CYCLES * period:.6e} {low} {stop - 10 * period:.6e} {high} {stop:.6e} {high})"
     decks = {}
     for code in model_fit.CODES:
         netlist = circuit.stimuli(vdd, code, ramp, card=run / "gadrect_vco_card.spice")
         oscillator = Oscillator(netlist, model_header(run), LO, 0.0, period)
-        decks[f"code{code}"] = transient_deck(f"model ramp, code {code}", oscillator, "", stop, period / 50,
+        decks[f"code{code}"] = transient_deck(f"model ramp, code {code}", oscillator, "", stop, circuit.STEP,
                                               ["v(lop)", "v(lon)", "v(vtune)"])
     waves, _ = run_batch(folder, decks, jobs=2, stop=stop)
 
@@ -83,8 +85,14 @@ def tuning_curves(run, folder):
         middles = 0.5 * (edges[1:] + edges[:-1])
         frequency = 1 / np.diff(edges)
         vtune = np.interp(middles, wave["time"], wave["v(vtune)"])
-        inside = (vtune > low + 1e-6) & (vtune < high - 1e-6)
-        curve = np.interp(GRID, vtune[inside], frequency[inside])
+        settled = middles > START_CYCLES * period
+        frequency, vtune = frequency[settled], vtune[settled]
+        # each grid point is the mean of the cycles within half a grid step, which
+        # averages out the crossing quantisation of single cycles
+        half = 0.5 * (GRID[1] - GRID[0])
+        curve = np.array([np.mean(frequency[np.abs(vtune - point) <= half]) for point in GRID])
+        if not np.all(np.isfinite(curve)):
+            raise SystemExit(f"code {code}: the ramp leaves a grid point without a cycle")
         curves[code] = (curve, np.gradient(curve, GRID))
     return curves
 
@@ -165,9 +173,11 @@ def plot_step(steps, path):
 
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
     for name, (time, frequency) in steps.items():
-        axis.plot(time * 1e9, frequency / 1e6, linewidth=1, label=name)
+        before = np.mean(frequency[(time < 0) & (time > -20 * circuit.PERIOD)])
+        shown = time > -30e-9
+        axis.plot(time[shown] * 1e9, (frequency[shown] - before) / 1e6, linewidth=1, label=name)
     axis.set_xlabel(f"time from the {STEP_VOLTS * 1e3:.0f} mV supply step (ns)")
-    axis.set_ylabel("frequency (MHz)")
+    axis.set_ylabel("frequency change (MHz)")
     axis.set_title("tt, mid code, VTUNE 0.8 V", fontsize=9)
     axis.legend(fontsize=8)
     axis.grid(True, linewidth=0.3)
