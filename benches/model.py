@@ -13,15 +13,11 @@ PUSH_VTUNE = 0.55
 LO = ("lop", "lon")
 VECTORS = ["v(lop)", "v(lon)", "i(vsupply)", "v(ibias)"]
 
-# A differential charge of 1.5 pC starts every short run near its final swing, the
-# same way at every point, so that the settled window comes early.
-KICK = "ikick xdut.tp xdut.tn pwl(0 0 10p 5m 310p 5m 320p 0)"
-
 
 def deck(title, vdd, code, vtune, card=None):
     netlist = circuit.stimuli(vdd, code, vtune, noise=False, card=card)
     oscillator = Oscillator(netlist, circuit.signoff_header(), LO, 0.0, circuit.PERIOD)
-    extra = KICK if card is None else ""
+    extra = circuit.KICK if card is None else ""
     return transient_deck(title, oscillator, extra, CYCLES * circuit.PERIOD, circuit.STEP, VECTORS)
 
 

@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import tank_diagnostics  # noqa: E402
 
-CYCLES = 200
+CYCLES = 100
 ENDS = (0.3, 1.3)
 
 # band ends, where the diagnostics are printed
@@ -26,10 +26,11 @@ def main():
     decks = {}
     for code in range(8):
         for vtune in ENDS:
-            oscillator = Oscillator(circuit.stimuli(vdd, code, vtune), header, circuit.TANK, 0.0, circuit.PERIOD)
+            oscillator = Oscillator(circuit.stimuli(vdd, code, vtune, noise=False), header, circuit.TANK, 0.0,
+                                    circuit.PERIOD)
             vectors = tank_diagnostics.vectors(cells) if (code, vtune) in (BOTTOM, TOP) else oscillator.vectors()
-            decks[f"code{code}_vtune{vtune}"] = transient_deck(f"code {code} vtune {vtune}", oscillator, "", stop,
-                                                               circuit.STEP, vectors)
+            decks[f"code{code}_vtune{vtune}"] = transient_deck(f"code {code} vtune {vtune}", oscillator,
+                                                               circuit.KICK, stop, circuit.STEP, vectors)
     waves, _ = run_batch(folder / "tuning", decks, jobs=2, stop=stop)
 
     ranges = {}

@@ -126,3 +126,7 @@ The raised varactor bias moves VTUNE 0.8 V into the lower part of each code's ra
 Bank plate paths took the loop gain under 2
 -------------------------------------------
 The metal and contacts from each bank MIM's bottom plate to its switch (2.6 to 4.0 ohm a side with 6 um switch fingers) were printed by the layout script but not simulated. Put in series with each switch in the merged extraction, they took the ss_cold loop gain from 2.046 to 1.995 and the ss_hot code-7 swing from 0.489 to 0.445 V (core_dc at ss_cold and tuning at ss_hot, extracted). The switches now have 12 um fingers, half as many, so the drain bands are twice as tall and half as long, which brings the paths to 1.7 to 2.9 ohm. With them simulated, the loop gain is 2.008 and the code-7 swing 0.458 V (same runs). Fingers of 18 um gained under 0.15 ohm more, because the plate vias and spines then dominate.
+
+Short model-bench runs did not settle at the slow cold corner
+-------------------------------------------------------------
+The model bench first ran each transistor point for 40 nominal periods and measured the last 20 cycles of the LO. At ss_cold the LO envelope still fell by 2.02 to 3.98% over that window at codes 3 to 7, over the 2% that the liveness check allows, and the bench stopped (model bench at ss_cold, extracted, commit 690b581). A differential kick of 1.5 pC into the tank starts each run, and the envelope then overshoots its final value by about 10% and settles over some 30 cycles, at the tank as at the LO. The runs are now 50 nominal periods long, so the window starts 25 to 30 cycles after the kick, and every corner passes the check. The bench's CPU time rose from about 137 to 165 s a corner.

@@ -17,6 +17,10 @@ def bits(code):
     return [(code >> bit) & 1 for bit in (2, 1, 0)]
 
 
+# A differential charge of 1.5 pC starts a short run near its final swing, the same
+# way at every point, so that its settled window comes early.
+KICK = "ikick xdut.tp xdut.tn pwl(0 0 10p 5m 310p 5m 320p 0)"
+
 # the varactor model's first newton step on the extracted core can leave the range of cosh
 # (seen at ss_hot); a start near vref on its gates and feed avoids it
 NODESET = ".nodeset v(xdut.xcore.gp)=1 v(xdut.xcore.gn)=1 v(xdut.vref)=1"

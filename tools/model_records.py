@@ -20,10 +20,14 @@ HOLD_CYCLES = 40
 START_CYCLES = 20
 GRID = np.round(np.arange(0.30, 1.3001, 0.01), 2)
 
+SHAPE_CODE = 4
+SHAPE_GRID = np.round(np.arange(0.30, 1.3001, 0.05), 2)
+SHAPE_CYCLES = 50
+SHAPE_WINDOW = 20
+
 STEP_VOLTS = 0.1
 STEP_AT_CYCLES = 100
 STEP_CYCLES = 400
-KICK = "ikick xdut.tp xdut.tn pwl(0 0 10p 5m 310p 5m 320p 0)"
 
 
 def corner_runs(folder):
@@ -110,7 +114,7 @@ def supply_step(run, folder, card):
     else:
         netlist = circuit.stimuli(supply, circuit.MID_CODE, model_fit.CHECK_VTUNE, noise=False)
         header = f"{model_header(run)}\n.include {run / 'cells.spice'}"
-        extra = KICK
+        extra = circuit.KICK
     oscillator = Oscillator(netlist, header, LO, 0.0, period)
     name = "model" if card else "transistors"
     deck = transient_deck(f"supply step, {name}", oscillator, extra, stop, circuit.STEP, ["v(lop)", "v(lon)"])
@@ -118,6 +122,25 @@ def supply_step(run, folder, card):
     wave = waves[name]
     edges = measure.crossings(wave["time"], wave["v(lop)"] - wave["v(lon)"], "rise")
     return 0.5 * (edges[1:] + edges[:-1]) - start, 1 / np.diff(edges)
+
+
+def curve_shape(run, folder):
+    """Transistor frequency of one code on a 50 mV grid, the curve that the quadratic must follow."""
+    vdd = supply_of(run)
+    header = f"{model_header(run)}\n.include {run / 'cells.spice'}"
+    decks = {}
+    for vtune in SHAPE_GRID:
+        netlist = circuit.stimuli(vdd, SHAPE_CODE, float(vtune), noise=False)
+        oscillator = Oscillator(netlist, header, LO, 0.0, circuit.PERIOD)
+        decks[f"vtune{vtune}"] = transient_deck(f"code {SHAPE_CODE} vtune {vtune}", oscillator, circuit.KICK,
+                                                SHAPE_CYCLES * circuit.PERIOD, circuit.STEP, ["v(lop)", "v(lon)"])
+    waves, _ = run_batch(folder, decks, jobs=2, stop=SHAPE_CYCLES * circuit.PERIOD)
+    frequency = []
+    for vtune in SHAPE_GRID:
+        wave = waves[f"vtune{vtune}"]
+        lo = wave["v(lop)"] - wave["v(lon)"]
+        frequency.append(measure.frequency(wave["time"], lo, "rise", SHAPE_WINDOW, live_cycles=SHAPE_WINDOW))
+    return np.array(frequency)
 
 
 def settle(time, frequency, window=20):
@@ -138,7 +161,7 @@ def write_card(run, corner, commit):
     return path
 
 
-def plot(curves, points, path):
+def plot(curves, points, shape, path):
     import matplotlib
 
     matplotlib.use("Agg")
@@ -150,14 +173,20 @@ def plot(curves, points, path):
         line, = left.plot(GRID, curve / 1e6, linewidth=1.2, label=f"code {code}")
         left.plot(model_fit.FIT_VTUNE, np.array(points["tt"][code]) / 1e6, "o", markersize=3, color=line.get_color())
         right.plot(GRID, kvco / 1e6, linewidth=1.2, color=line.get_color())
+        if code == SHAPE_CODE:
+            left.plot(SHAPE_GRID, shape / 1e6, "x", markersize=4, color="black", label=f"code {code}, transistors")
+            middles = 0.5 * (SHAPE_GRID[1:] + SHAPE_GRID[:-1])
+            right.plot(middles, np.diff(shape) / np.diff(SHAPE_GRID) / 1e6, "x", markersize=4, color="black",
+                       label=f"code {code}, transistors")
     left.axhspan(1550, 1650, color="0.9", zorder=0)
     left.set_xlabel("VTUNE (V)")
     left.set_ylabel("frequency (MHz)")
     left.set_title("tt: model curves, block runs as dots", fontsize=9)
+    right.legend(fontsize=6)
     left.legend(fontsize=6, ncol=2)
     right.set_xlabel("VTUNE (V)")
     right.set_ylabel("Kvco (MHz/V)")
-    right.set_title("tt: model Kvco", fontsize=9)
+    right.set_title("tt: model Kvco, transistor slopes as crosses", fontsize=9)
     for axis in (left, right):
         axis.grid(True, linewidth=0.3)
     figure.tight_layout()
@@ -211,6 +240,15 @@ def main():
                   f"Kvco {kvco.min() / 1e6:.1f} to {kvco.max() / 1e6:.1f} MHz/V, "
                   f"{kvco[np.flatnonzero(GRID == 0.8)[0]] / 1e6:.1f} MHz/V at 0.8 V")
 
+    shape = curve_shape(runs["tt"], work / "shape")
+    model_shape = curves["tt"][SHAPE_CODE][0][np.searchsorted(GRID, SHAPE_GRID)]
+    error = model_shape - shape
+    print(f"tt code {SHAPE_CODE}, transistors against the model on a 50 mV grid: the model is "
+          f"{error.min() / 1e6:.2f} to {error.max() / 1e6:.2f} MHz off; transistor slope "
+          f"{np.max(np.diff(shape) / np.diff(SHAPE_GRID)) / 1e6:.1f} MHz/V at most")
+    for vtune, value, off in zip(SHAPE_GRID, shape, error):
+        print(f"  {vtune:.2f} V: {value / 1e6:.2f} MHz, model {off / 1e6:+.2f} MHz")
+
     steps = {}
     for name, card in (("model", True), ("transistors, extracted core", False)):
         time, frequency = supply_step(runs["tt"], work / "step", card)
@@ -222,7 +260,7 @@ def main():
 
     plots = ROOT / "doc" / "plots"
     plots.mkdir(parents=True, exist_ok=True)
-    plot(curves, points, plots / "tuning_curves.png")
+    plot(curves, points, shape, plots / "tuning_curves.png")
     plot_step(steps, plots / "supply_step.png")
     print(f"wrote {plots / 'tuning_curves.png'} and {plots / 'supply_step.png'}")
 
