@@ -62,10 +62,10 @@ def main():
     for code in model_fit.CODES:
         model[code] = block_run(model_waves[f"code{code}"]).frequency
         transistors[code] = runs[f"code{code}_vtune{model_fit.CHECK_VTUNE}"].frequency
-        fa, fb, fc = parameters.polynomials[code]
+        middle, span, centre, width = parameters.curves[code]
         points = " ".join(f"{fit_runs[code, vtune].frequency / 1e6:.2f}" for vtune in model_fit.FIT_VTUNE)
         print(f"code {code} block runs: {points} MHz at VTUNE {' '.join(map(str, model_fit.FIT_VTUNE))} V")
-        print(f"code {code}: {fa / 1e6:.2f} + {fb / 1e6:.2f} x + {fc / 1e6:.2f} x^2 MHz, "
+        print(f"code {code}: {middle / 1e6:.2f} + {span / 1e6:.2f} tanh((VTUNE - {centre:.3f}) / {width:.3f}) MHz, "
               f"amplitude {parameters.amplitudes[code]:.3f} V, at {model_fit.CHECK_VTUNE} V "
               f"transistors {transistors[code] / 1e6:.2f} MHz, model {model[code] / 1e6:.2f} MHz")
 

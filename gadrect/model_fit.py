@@ -1,16 +1,19 @@
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from gadrect import measure
 
 CODES = tuple(range(8))
 FIT_VTUNE = (0.3, 0.55, 1.05, 1.3)
 CHECK_VTUNE = 0.8
-VTUNE_MID = 0.8
 TUNE_RANGE = (0.3, 1.3)
-ORDER = 2
 F_NOM = 1.6e9
+
+# bounds of an s-curve's centre and width (V); the width keeps tanh from a step
+CENTRE_BOUNDS = (-1.0, 3.0)
+WIDTH_BOUNDS = (0.05, 3.0)
 
 
 class FitError(ValueError):
@@ -36,33 +39,69 @@ class BlockRun:
 class Parameters:
     vdd_nom: float
     pushing: float
-    polynomials: dict
+    curves: dict
     amplitudes: dict
     idd: float
     r_ibias: float
     residual: float
     f_nom: float = F_NOM
-    vtune_mid: float = VTUNE_MID
 
     def frequency(self, code, vtune, vdd=None):
         """The model's frequency, the same expression as in the Verilog-A."""
-        offset = np.asarray(vtune, dtype=float) - self.vtune_mid
-        value = np.polynomial.polynomial.polyval(offset, self.polynomials[code])
+        middle, span, centre, width = self.curves[code]
+        value = middle + span * np.tanh((np.asarray(vtune, dtype=float) - centre) / width)
         if vdd is not None:
             value = value + self.pushing * (vdd - self.vdd_nom)
         return value
 
+    def kvco(self, code, vtune):
+        middle, span, centre, width = self.curves[code]
+        return span / width / np.cosh((np.asarray(vtune, dtype=float) - centre) / width) ** 2
+
     def card(self, name, title):
         """An ngspice model card for the gadrect_vco Verilog-A module."""
         lines = [f"* {title}", f".model {name} gadrect_vco",
-                 f"+ f_nom={self.f_nom:.9e} vdd_nom={self.vdd_nom:.6f} vtune_mid={self.vtune_mid:.6f}",
-                 f"+ pushing={self.pushing:.9e} idd={self.idd:.9e} r_ibias={self.r_ibias:.9e}"]
+                 f"+ f_nom={self.f_nom:.9e} vdd_nom={self.vdd_nom:.6f} pushing={self.pushing:.9e}",
+                 f"+ idd={self.idd:.9e} r_ibias={self.r_ibias:.9e}"]
         for code in CODES:
-            coefficients = list(self.polynomials[code]) + [0.0] * (3 - len(self.polynomials[code]))
-            fa, fb, fc = coefficients
-            lines.append(f"+ fa{code}={fa:.9e} fb{code}={fb:.9e} fc{code}={fc:.9e} "
-                         f"amp{code}={self.amplitudes[code]:.9e}")
+            middle, span, centre, width = self.curves[code]
+            lines.append(f"+ f_mid{code}={middle:.9e} f_span{code}={span:.9e} v_mid{code}={centre:.9e} "
+                         f"v_width{code}={width:.9e} amp{code}={self.amplitudes[code]:.9e}")
         return "\n".join(lines) + "\n"
+
+
+def fit_curve(vtunes, frequencies):
+    """The s-curve middle + span tanh((VTUNE - centre) / width) through one code's points.
+
+    Frequency must rise with VTUNE. Returns the four parameters and the
+    largest distance of a point from the curve.
+    """
+    vtunes = np.asarray(vtunes, dtype=float)
+    frequencies = np.asarray(frequencies, dtype=float)
+    if len(vtunes) < 4 or len(set(vtunes)) != len(vtunes):
+        raise FitError(f"an s-curve needs four distinct points, not VTUNE {list(vtunes)}")
+    order = np.argsort(vtunes)
+    vtunes, frequencies = vtunes[order], frequencies[order]
+    rise = frequencies[-1] - frequencies[0]
+    if rise <= 0:
+        raise FitError(f"frequency does not rise with VTUNE: {frequencies[0]:.6g} to {frequencies[-1]:.6g} Hz")
+
+    scale = rise
+    start = [(frequencies.mean() - frequencies[0]) / scale, 0.6, float(vtunes.mean()), 0.3]
+    lower = [-np.inf, 1e-3, CENTRE_BOUNDS[0], WIDTH_BOUNDS[0]]
+    upper = [np.inf, np.inf, CENTRE_BOUNDS[1], WIDTH_BOUNDS[1]]
+
+    def misfit(values):
+        middle, span, centre, width = values
+        return middle + span * np.tanh((vtunes - centre) / width) - (frequencies - frequencies[0]) / scale
+
+    result = least_squares(misfit, start, bounds=(lower, upper), xtol=1e-14, ftol=1e-14, gtol=1e-14, max_nfev=2000)
+    if not result.success:
+        raise FitError(f"s-curve fit did not converge: {result.message}")
+    middle, span, centre, width = result.x
+    curve = (frequencies[0] + middle * scale, span * scale, centre, width)
+    residual = float(np.max(np.abs(result.fun))) * scale
+    return tuple(float(value) for value in curve), residual
 
 
 def fit(runs, vdd, push_low, push_high, push_step, ibias):
@@ -88,20 +127,20 @@ def fit(runs, vdd, push_low, push_high, push_step, ibias):
     if push_step <= 0 or ibias <= 0:
         raise FitError("pushing step and bench current must be positive")
 
-    polynomials, amplitudes, residual = {}, {}, 0.0
+    curves, amplitudes, residual = {}, {}, 0.0
     for code in CODES:
-        vtunes = np.array(FIT_VTUNE)
-        frequencies = np.array([runs[code, vtune].frequency for vtune in FIT_VTUNE])
-        coefficients = np.polynomial.polynomial.polyfit(vtunes - VTUNE_MID, frequencies, ORDER)
-        polynomials[code] = tuple(float(value) for value in coefficients)
-        fitted = np.polynomial.polynomial.polyval(vtunes - VTUNE_MID, coefficients)
-        residual = max(residual, float(np.max(np.abs(fitted - frequencies))))
+        frequencies = [runs[code, vtune].frequency for vtune in FIT_VTUNE]
+        try:
+            curves[code], distance = fit_curve(FIT_VTUNE, frequencies)
+        except FitError as error:
+            raise FitError(f"code {code}: {error}") from None
+        residual = max(residual, distance)
         amplitudes[code] = float(np.mean([runs[code, vtune].amplitude for vtune in FIT_VTUNE]))
 
     pushing = (push_high.frequency - push_low.frequency) / (2 * push_step)
     idd = float(np.mean([run.supply for run in runs.values()])) - ibias
     r_ibias = float(np.mean([run.ibias_volts for run in runs.values()])) / ibias
-    return Parameters(vdd, pushing, polynomials, amplitudes, idd, r_ibias, residual)
+    return Parameters(vdd, pushing, curves, amplitudes, idd, r_ibias, residual)
 
 
 def coverage(parameters, points=201, band=(1.55e9, 1.65e9)):

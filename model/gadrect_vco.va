@@ -8,19 +8,18 @@ module gadrect_vco(VDD, VSS, IBIAS, VTUNE, B2, B1, B0, LOP, LON, VLOB);
 
   parameter real f_nom = 1.6e9 from (0:inf);
   parameter real vdd_nom = 1.8 from (0:inf);
-  parameter real vtune_mid = 0.8;
   parameter real pushing = 0.0;
   parameter real bit_width = 0.02 from (0:inf);
 
-  // frequency of each code, f = fa + fb x + fc x^2 with x = VTUNE - vtune_mid
-  parameter real fa0 = 1.70e9, fb0 = 0.0, fc0 = 0.0;
-  parameter real fa1 = 1.66e9, fb1 = 0.0, fc1 = 0.0;
-  parameter real fa2 = 1.62e9, fb2 = 0.0, fc2 = 0.0;
-  parameter real fa3 = 1.58e9, fb3 = 0.0, fc3 = 0.0;
-  parameter real fa4 = 1.58e9, fb4 = 0.0, fc4 = 0.0;
-  parameter real fa5 = 1.54e9, fb5 = 0.0, fc5 = 0.0;
-  parameter real fa6 = 1.50e9, fb6 = 0.0, fc6 = 0.0;
-  parameter real fa7 = 1.46e9, fb7 = 0.0, fc7 = 0.0;
+  // frequency of each code, the varactor's s-curve in VTUNE
+  parameter real f_mid0 = 1.70e9, f_span0 = 35e6, v_mid0 = 0.95, v_width0 = 0.28 from (0:inf);
+  parameter real f_mid1 = 1.66e9, f_span1 = 35e6, v_mid1 = 0.95, v_width1 = 0.28 from (0:inf);
+  parameter real f_mid2 = 1.62e9, f_span2 = 35e6, v_mid2 = 0.95, v_width2 = 0.28 from (0:inf);
+  parameter real f_mid3 = 1.58e9, f_span3 = 35e6, v_mid3 = 0.95, v_width3 = 0.28 from (0:inf);
+  parameter real f_mid4 = 1.58e9, f_span4 = 35e6, v_mid4 = 0.95, v_width4 = 0.28 from (0:inf);
+  parameter real f_mid5 = 1.54e9, f_span5 = 35e6, v_mid5 = 0.95, v_width5 = 0.28 from (0:inf);
+  parameter real f_mid6 = 1.50e9, f_span6 = 35e6, v_mid6 = 0.95, v_width6 = 0.28 from (0:inf);
+  parameter real f_mid7 = 1.46e9, f_span7 = 35e6, v_mid7 = 0.95, v_width7 = 0.28 from (0:inf);
 
   // lo amplitude of each code, differential peak
   parameter real amp0 = 0.7 from [0:inf), amp1 = 0.7 from [0:inf), amp2 = 0.7 from [0:inf), amp3 = 0.7 from [0:inf);
@@ -31,7 +30,7 @@ module gadrect_vco(VDD, VSS, IBIAS, VTUNE, B2, B1, B0, LOP, LON, VLOB);
 
   real high2, high1, high0, low2, low1, low0;
   real w0, w1, w2, w3, w4, w5, w6, w7;
-  real x, frequency, amplitude, theta;
+  real vtune, frequency, amplitude, theta;
 
   analog begin
     // bank code, smooth in the bit voltages
@@ -51,11 +50,15 @@ module gadrect_vco(VDD, VSS, IBIAS, VTUNE, B2, B1, B0, LOP, LON, VLOB);
     w7 = high2 * high1 * high0;
 
     // frequency and amplitude
-    x = V(VTUNE, VSS) - vtune_mid;
-    frequency = w0 * (fa0 + x * (fb0 + x * fc0)) + w1 * (fa1 + x * (fb1 + x * fc1))
-              + w2 * (fa2 + x * (fb2 + x * fc2)) + w3 * (fa3 + x * (fb3 + x * fc3))
-              + w4 * (fa4 + x * (fb4 + x * fc4)) + w5 * (fa5 + x * (fb5 + x * fc5))
-              + w6 * (fa6 + x * (fb6 + x * fc6)) + w7 * (fa7 + x * (fb7 + x * fc7))
+    vtune = V(VTUNE, VSS);
+    frequency = w0 * (f_mid0 + f_span0 * tanh((vtune - v_mid0) / v_width0))
+              + w1 * (f_mid1 + f_span1 * tanh((vtune - v_mid1) / v_width1))
+              + w2 * (f_mid2 + f_span2 * tanh((vtune - v_mid2) / v_width2))
+              + w3 * (f_mid3 + f_span3 * tanh((vtune - v_mid3) / v_width3))
+              + w4 * (f_mid4 + f_span4 * tanh((vtune - v_mid4) / v_width4))
+              + w5 * (f_mid5 + f_span5 * tanh((vtune - v_mid5) / v_width5))
+              + w6 * (f_mid6 + f_span6 * tanh((vtune - v_mid6) / v_width6))
+              + w7 * (f_mid7 + f_span7 * tanh((vtune - v_mid7) / v_width7))
               + pushing * (V(VDD, VSS) - vdd_nom);
     amplitude = w0 * amp0 + w1 * amp1 + w2 * amp2 + w3 * amp3
               + w4 * amp4 + w5 * amp5 + w6 * amp6 + w7 * amp7;

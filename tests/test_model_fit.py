@@ -11,16 +11,16 @@ from gadrect.model_fit import BlockRun, FitError
 VDD = 1.8
 IBIAS = 500e-6
 
-# a made-up bank: each code its own curve, so a swapped order or a factor shows
-TRUE = {code: (1.70e9 - 38e6 * code, 60e6 + 2e6 * code, 40e6 - 3e6 * code) for code in model_fit.CODES}
+# a made-up bank: each code its own s-curve, so a swapped order or a factor shows
+TRUE = {code: (1.70e9 - 38e6 * code, 30e6 + 1e6 * code, 0.9 + 0.01 * code, 0.25 + 0.01 * code)
+        for code in model_fit.CODES}
 AMPLITUDE = {code: 0.74 - 0.004 * code for code in model_fit.CODES}
 PUSHING = -12.5e6
 
 
 def curve(code, vtune):
-    fa, fb, fc = TRUE[code]
-    x = vtune - model_fit.VTUNE_MID
-    return fa + fb * x + fc * x * x
+    middle, span, centre, width = TRUE[code]
+    return middle + span * np.tanh((vtune - centre) / width)
 
 
 def synthetic_runs():
@@ -41,10 +41,12 @@ def fitted():
 def test_fit_returns_each_code_its_own_curve():
     parameters = fitted()
     for code in model_fit.CODES:
-        assert np.allclose(parameters.polynomials[code], TRUE[code], rtol=1e-6, atol=1.0)
+        assert np.allclose(parameters.curves[code], TRUE[code], rtol=1e-5, atol=0)
         assert parameters.amplitudes[code] == pytest.approx(AMPLITUDE[code], rel=1e-12)
-        assert parameters.frequency(code, 0.8) == pytest.approx(TRUE[code][0], rel=1e-9)
-    assert parameters.residual < 1.0
+        assert parameters.frequency(code, 0.8) == pytest.approx(curve(code, 0.8), abs=1e3)
+        middle, span, centre, width = TRUE[code]
+        assert parameters.kvco(code, centre) == pytest.approx(span / width, rel=1e-5)
+    assert parameters.residual < 1e3
 
 
 def test_fit_pushing_supply_and_bias_pin():
@@ -55,11 +57,20 @@ def test_fit_pushing_supply_and_bias_pin():
     assert parameters.r_ibias == pytest.approx((1.2 + 0.035) / IBIAS, rel=1e-9)
 
 
-def test_fit_residual_shows_a_curve_the_quadratic_cannot_follow():
-    runs, low, high = synthetic_runs()
-    runs[3, 0.55] = BlockRun(runs[3, 0.55].frequency + 4e6, 0.73, 7.7e-3, 1.2)
-    parameters = model_fit.fit(runs, VDD, low, high, 0.05, IBIAS)
-    assert 0.5e6 < parameters.residual < 4e6
+def test_s_curve_through_points_in_any_order_and_its_limits():
+    vtunes = [1.3, 0.3, 1.05, 0.55]
+    values = [1.6e9 + 20e6 * np.tanh((vtune - 0.95) / 0.3) for vtune in vtunes]
+    found, residual = model_fit.fit_curve(vtunes, values)
+    assert np.allclose(found, (1.6e9, 20e6, 0.95, 0.3), rtol=1e-6)
+    assert residual < 1e3
+
+    # a falling code, and a bump no s-curve passes through
+    with pytest.raises(FitError, match="does not rise"):
+        model_fit.fit_curve(vtunes, values[::-1])
+    _, residual = model_fit.fit_curve([0.3, 0.55, 1.05, 1.3], [1.60e9, 1.64e9, 1.61e9, 1.62e9])
+    assert residual > 1e6
+    with pytest.raises(FitError, match="four distinct"):
+        model_fit.fit_curve([0.3, 0.3, 1.05, 1.3], values)
 
 
 def test_fit_refuses_missing_extra_garbled_and_check_point_runs():
@@ -90,10 +101,10 @@ def test_card_holds_every_parameter_of_the_verilog_a():
     values = dict(re.findall(r"(\w+)=(\S+)", card))
     source = (helpers.ROOT / "model" / "gadrect_vco.va").read_text()
     declared = set(re.findall(r"(\w+)\s*=\s*[-\d.]+(?:e[-+]?\d+)?(?:\s+from\s+[\[(][^\])]*[\])])?\s*[,;]", source))
-    fitted_names = set(values) - {"bit_width"}
+    fitted_names = set(values)
     assert fitted_names <= declared
-    assert {f"fa{code}" for code in model_fit.CODES} <= fitted_names
-    assert float(values["fb6"]) == pytest.approx(TRUE[6][1], rel=1e-6)
+    assert {f"v_width{code}" for code in model_fit.CODES} <= fitted_names
+    assert float(values["f_span6"]) == pytest.approx(TRUE[6][1], rel=1e-5)
     assert float(values["amp2"]) == pytest.approx(AMPLITUDE[2], rel=1e-6)
 
 
@@ -105,10 +116,9 @@ def test_coverage_of_fitted_curves():
     assert margin == pytest.approx(expected, abs=1e3)
     assert 1.55e9 <= where <= 1.65e9
 
-    # halve the top code's span: its gap to the next code shows as a loss
-    parameters.polynomials[0] = (1.74e9, 10e6, 0.0)
-    parameters.polynomials[1] = (1.66e9, 10e6, 0.0)
-    parameters.polynomials[2] = (1.58e9, 10e6, 0.0)
+    # narrow codes leave gaps between them, which show as a loss
+    for code in (0, 1, 2):
+        parameters.curves[code] = (1.74e9 - 80e6 * code, 5e6, 0.9, 0.3)
     assert model_fit.coverage(parameters)[0] < 0
 
 
