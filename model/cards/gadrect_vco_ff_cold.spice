@@ -1,12 +1,12 @@
-* gadrect_vco model card, corner ff_cold, written by tools/model_records.py from the model bench's fit on the extracted core at commit e8a9b7b
+* gadrect_vco model card, corner ff_cold, written by tools/model_records.py from the model bench's fit on the extracted core at commit c4a2ded
 .model gadrect_vco_card gadrect_vco
-+ f_nom=1.600000000e+09 vdd_nom=1.980000 vtune_mid=0.800000
-+ pushing=8.348651427e+05 idd=7.276001767e-03 r_ibias=2.289718398e+03
-+ fa0=1.761710418e+09 fb0=6.973921478e+07 fc0=5.730532565e+07 amp0=6.427505030e-01
-+ fa1=1.723041324e+09 fb1=6.584649529e+07 fc1=5.625851255e+07 amp1=6.432790059e-01
-+ fa2=1.685507835e+09 fb2=6.233944218e+07 fc2=5.552872344e+07 amp2=6.427823702e-01
-+ fa3=1.651136455e+09 fb3=5.926590898e+07 fc3=5.426334476e+07 amp3=6.413818431e-01
-+ fa4=1.641972695e+09 fb4=5.856176426e+07 fc4=5.458810773e+07 amp4=6.408774033e-01
-+ fa5=1.609820406e+09 fb5=5.582189032e+07 fc5=5.316967116e+07 amp5=6.387257616e-01
-+ fa6=1.578319084e+09 fb6=5.323240147e+07 fc6=5.194883124e+07 amp6=6.361865977e-01
-+ fa7=1.549248718e+09 fb7=5.091918262e+07 fc7=5.053645196e+07 amp7=6.332638841e-01
++ f_nom=1.600000000e+09 vdd_nom=1.980000 pushing=8.348651427e+05
++ idd=7.276001767e-03 r_ibias=2.289718398e+03
++ f_mid0=1.780939512e+09 f_span0=3.918733982e+07 v_mid0=1.015850397e+00 v_width0=3.047473454e-01 amp0=6.427505030e-01
++ f_mid1=1.741852191e+09 f_span1=3.713107868e+07 v_mid1=1.021929957e+00 v_width1=3.007667768e-01 amp1=6.432790059e-01
++ f_mid2=1.704006383e+09 f_span2=3.530160674e+07 v_mid2=1.028511511e+00 v_width2=2.964568440e-01 amp2=6.427823702e-01
++ f_mid3=1.669125485e+09 f_span3=3.360350971e+07 v_mid3=1.032434297e+00 v_width3=2.924547714e-01 amp3=6.413818431e-01
++ f_mid4=1.660051825e+09 f_span4=3.328585650e+07 v_mid4=1.035406740e+00 v_width4=2.908147150e-01 amp4=6.408774033e-01
++ f_mid5=1.627321533e+09 f_span5=3.171340558e+07 v_mid5=1.038056813e+00 v_width5=2.865845878e-01 amp5=6.387257616e-01
++ f_mid6=1.595301667e+09 f_span6=3.023065281e+07 v_mid6=1.041046469e+00 v_width6=2.818433160e-01 amp6=6.361865977e-01
++ f_mid7=1.565652692e+09 f_span7=2.886283149e+07 v_mid7=1.042676013e+00 v_width7=2.774872811e-01 amp7=6.332638841e-01

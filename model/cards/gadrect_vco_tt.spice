@@ -1,12 +1,12 @@
-* gadrect_vco model card, corner tt, written by tools/model_records.py from the model bench's fit on the extracted core at commit e8a9b7b
+* gadrect_vco model card, corner tt, written by tools/model_records.py from the model bench's fit on the extracted core at commit c4a2ded
 .model gadrect_vco_card gadrect_vco
-+ f_nom=1.600000000e+09 vdd_nom=1.800000 vtune_mid=0.800000
-+ pushing=2.418444436e+06 idd=7.199047849e-03 r_ibias=2.426754473e+03
-+ fa0=1.691748525e+09 fb0=7.261475508e+07 fc0=3.987427592e+07 amp0=7.395226429e-01
-+ fa1=1.652247195e+09 fb1=6.892333464e+07 fc1=3.990211401e+07 amp1=7.381130707e-01
-+ fa2=1.613740212e+09 fb2=6.576603217e+07 fc2=4.066294513e+07 amp2=7.351456617e-01
-+ fa3=1.578306819e+09 fb3=6.300588489e+07 fc3=4.105155528e+07 amp3=7.314805429e-01
-+ fa4=1.568630410e+09 fb4=6.256220479e+07 fc4=4.210773125e+07 amp4=7.295823667e-01
-+ fa5=1.535265704e+09 fb5=6.015851633e+07 fc5=4.245664024e+07 amp5=7.253223500e-01
-+ fa6=1.502394888e+09 fb6=5.796301542e+07 fc6=4.307216158e+07 amp6=7.206492569e-01
-+ fa7=1.472044217e+09 fb7=5.587691740e+07 fc7=4.310058919e+07 amp7=7.159888821e-01
++ f_nom=1.600000000e+09 vdd_nom=1.800000 pushing=2.418444436e+06
++ idd=7.199047849e-03 r_ibias=2.426754473e+03
++ f_mid0=1.704666068e+09 f_span0=3.812304744e+07 v_mid0=9.496997697e-01 v_width0=3.047873149e-01 amp0=7.395226429e-01
++ f_mid1=1.665041928e+09 f_span1=3.609344873e+07 v_mid1=9.557895879e-01 v_width1=2.978582873e-01 amp1=7.381130707e-01
++ f_mid2=1.626608928e+09 f_span2=3.434082041e+07 v_mid2=9.635768102e-01 v_width2=2.888460615e-01 amp2=7.351456617e-01
++ f_mid3=1.591112922e+09 f_span3=3.275268009e+07 v_mid3=9.695787013e-01 v_width3=2.794097882e-01 amp3=7.314805429e-01
++ f_mid4=1.581674191e+09 f_span4=3.247963146e+07 v_mid4=9.735611498e-01 v_width4=2.744883212e-01 amp4=7.295823667e-01
++ f_mid5=1.548218869e+09 f_span5=3.107883259e+07 v_mid5=9.790168634e-01 v_width5=2.644771199e-01 amp5=7.253223500e-01
++ f_mid6=1.515337010e+09 f_span6=2.982357776e+07 v_mid6=9.852085345e-01 v_width6=2.540804824e-01 amp6=7.206492569e-01
++ f_mid7=1.484840666e+09 f_span7=2.865635227e+07 v_mid7=9.896892657e-01 v_width7=2.458747182e-01 amp7=7.159888821e-01
