@@ -130,3 +130,7 @@ The metal and contacts from each bank MIM's bottom plate to its switch (2.6 to 4
 Short model-bench runs did not settle at the slow cold corner
 -------------------------------------------------------------
 The model bench first ran each transistor point for 40 nominal periods and measured the last 20 cycles of the LO. At ss_cold the LO envelope still fell by 2.02 to 3.98% over that window at codes 3 to 7, over the 2% that the liveness check allows, and the bench stopped (model bench at ss_cold, extracted, commit 690b581). A differential kick of 1.5 pC into the tank starts each run, and the envelope then overshoots its final value by about 10% and settles over some 30 cycles, at the tank as at the LO. The runs are now 50 nominal periods long, so the window starts 25 to 30 cycles after the kick, and every corner passes the check. The bench's CPU time rose from about 137 to 165 s a corner.
+
+A quadratic model could not follow the varactor's curve
+-------------------------------------------------------
+The model first gave each code's frequency as a quadratic in VTUNE, least-squares fitted to the four block runs. It agreed with the transistors at VTUNE 0.8 V within 0.461, 0.466, 0.475 and 0.369% at tt, ss_hot, ss_cold and ff_cold (model bench, extracted, commit e8a9b7b), but the tuning curve is S-shaped: flat below 0.5 V, steepest near 0.95 V and flattening again towards 1.3 V. On a 50 mV grid of transistor runs at tt, code 4, the quadratic was 4.06 MHz low to 6.83 MHz high, and its Kvco rose in a straight line from 20 to 104 MHz/V while the circuit's rises from 5 to 129 MHz/V and falls to 48 MHz/V (make model-records at commit b1fc3d4). A synthesizer loop designed on that Kvco would be off by up to a factor of 2. Each code's frequency is now middle + span tanh((VTUNE - centre) / width), whose four parameters pass exactly through the four block runs. The same grid then shows errors of -0.23 to +1.35 MHz and a Kvco that follows the circuit's, and err_pct is 0.087, 0.033, 0.039 and 0.104% (model bench, extracted, commit c4a2ded).
