@@ -65,12 +65,16 @@ module gadrect_vco(VDD, VSS, IBIAS, VTUNE, B2, B1, B0, LOP, LON, VLOB);
 
     // phase deviation from f_nom, in radians
     // The operating point holds it at zero, because ddt vanishes there and the node
-    // would otherwise have no dc solution.
-    if (analysis("static"))
+    // would otherwise have no dc solution. It is told by the time, because ngspice's
+    // transient operating point does not report itself as static to the model.
+    if ($abstime <= 0)
       I(phase) <+ V(phase);
     else
       I(phase) <+ ddt(V(phase)) - `M_TWO_PI * (frequency - f_nom);
     theta = `M_TWO_PI * f_nom * $abstime + V(phase);
+
+    // a twentieth of a period at most, so a coarse tstep cannot alias the carrier
+    $bound_step(0.05 / f_nom);
 
     // lo outputs about the mixer's level
     V(LOP, VLOB) <+ 0.5 * amplitude * cos(theta);

@@ -137,27 +137,40 @@ def test_agreement_picks_the_worst_code_in_either_order():
         model_fit.agreement(transistors | {3: float("nan")}, transistors)
 
 
-def test_verilog_a_follows_its_card(tmp_path):
-    osdi = tmp_path / "gadrect_vco.osdi"
+def run_model(folder, supply, stop, step, vtune=0.55):
+    """The model alone, code 3, its outputs on 10 kohm; returns the waveform rows and the log."""
+    osdi = folder / "gadrect_vco.osdi"
     subprocess.run(["openvaf", str(helpers.ROOT / "model" / "gadrect_vco.va"), "-o", str(osdi)], check=True,
                    capture_output=True)
-    parameters = fitted()
-    (tmp_path / "card.spice").write_text(parameters.card("card", "test card"))
-    supply = VDD + 0.1
-    stop = 30 / 1.6e9
+    (folder / "card.spice").write_text(fitted().card("card", "test card"))
     deck = ["* model alone", ".include card.spice", f"vdd vdd 0 dc {supply}", "ibias vdd ibias dc 500u",
-            "vtune vtune 0 dc 0.55", "vb2 b2 0 dc 0", f"vb1 b1 0 dc {supply}", f"vb0 b0 0 dc {supply}",
+            f"vtune vtune 0 dc {vtune}", "vb2 b2 0 dc 0", f"vb1 b1 0 dc {supply}", f"vb0 b0 0 dc {supply}",
             "vlob vlob 0 dc 0.5", "rlop lop vlob 10k", "rlon lon vlob 10k",
             "ndut vdd 0 ibias vtune b2 b1 b0 lop lon vlob card",
             ".control", f"pre_osdi {osdi}", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
-            "set numdgt=15", f"tran {stop / 3000:.6e} {stop:.6e} 0 {stop / 3000:.6e}",
+            "set numdgt=15", f"tran {step:.6e} {stop:.6e}",
             "wrdata wave.txt v(lop) v(lon) v(ibias) i(vdd)", ".endc", ".end", ""]
-    (tmp_path / "model.cir").write_text("\n".join(deck))
-    subprocess.run(["ngspice", "-b", "model.cir"], cwd=tmp_path, check=True, capture_output=True)
-    rows = np.loadtxt(tmp_path / "wave.txt", skiprows=1)
+    (folder / "model.cir").write_text("\n".join(deck))
+    log = subprocess.run(["ngspice", "-b", "model.cir"], cwd=folder, check=True, capture_output=True, text=True)
+    return np.loadtxt(folder / "wave.txt", skiprows=1), log.stdout + log.stderr
+
+
+def test_verilog_a_follows_its_card(tmp_path):
+    parameters = fitted()
+    supply = VDD + 0.1
+    stop = 30 / 1.6e9
+    rows, log = run_model(tmp_path, supply, stop, stop / 3000)
+    assert "singular" not in log.lower()
     time, lo = rows[:, 0], rows[:, 1] - rows[:, 2]
     expected = parameters.frequency(3, 0.55, supply)
     assert measure.frequency(time, lo, "rise", 20, live_cycles=20) == pytest.approx(expected, rel=1e-5)
     assert measure.final_swing(time, lo, "rise", live_cycles=20) / 2 == pytest.approx(AMPLITUDE[3], rel=1e-3)
     assert rows[-1, 3] == pytest.approx(IBIAS * parameters.r_ibias, rel=1e-6)
     assert -rows[-1, 4] == pytest.approx(parameters.idd + IBIAS, rel=1e-6)
+
+
+def test_verilog_a_holds_its_carrier_with_a_coarse_step(tmp_path):
+    rows, _ = run_model(tmp_path, VDD, 100e-9, 1e-9, vtune=1.3)
+    time, lo = rows[:, 0], rows[:, 1] - rows[:, 2]
+    expected = fitted().frequency(3, 1.3)
+    assert measure.frequency(time, lo, "rise", 100, live_cycles=100) == pytest.approx(expected, rel=1e-3)
