@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who worked concrete cases through it by hand. A second review of the plan added three cases (R2-1 to R2-3), and a review of the first whole circuit eight more (R3-1 to R3-8). Each row gives the failing case, its severity, the fix and the test or run that covers it, with that test's present result. Results name the run that made them and whether they come from the schematic or the extracted core.
+The plan was reviewed before any design work by reviewers who worked concrete cases through it by hand. A second review of the plan added three cases (R2-1 to R2-3), a review of the first whole circuit eight more (R3-1 to R3-8), and a review of the behavioural model, once its frequency had become an S-curve in VTUNE instead of the planned quadratic, four more (R4-1 to R4-4). Each row gives the failing case, its severity, the fix and the test or run that covers it, with that test's present result. Results name the run that made them and whether they come from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -145,3 +145,28 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
      - ``make crossings`` from a configuration outside signoff/; ``make mismatch`` with 8 seeded samples at tt.
      - documents "Crossing corners" and "Phase noise under mismatch"
      - run at commit ed23622 on the extracted core: every block works at every crossing, the loop gain is at least 2.30 and the device voltage at most 1.970 V; over 8 mismatch samples at tt pn_1m is worst at -121.83 dBc/Hz with a spread of 0.11 dB
+   * - R4-1
+     - The model's pushing comes from one point (code 4, VTUNE 0.55 V) and no check runs off the corner's own VDD, so a wrong pushing term would pass every row.
+     - high
+     - None in CI. The pushing bench judges the transistors, and the datasheet sets the model's fitted figure beside the pushing bench's; a pushing term in VTUNE would need more block runs at every corner and in both model faults.
+     - pushing bench and model bench, compared in the datasheet
+     - the model's pushing is 2.42, 11.91, 19.33 and 0.83 MHz/V against 2.81, 12.85, 22.41 and 1.00 MHz/V on the transistors at VTUNE 0.8 V, 7 to 17% low at every corner (release run); not judged by a row
+   * - R4-2
+     - The check at VTUNE 0.8 V alone cannot see the curve's shape: the quadratic passed it at 0.37 to 0.48% with its Kvco wrong by up to a factor of 2.
+     - medium
+     - S-curve per code; the shape is recorded outside CI against a 50 mV grid of transistor runs, because eight more runs at every corner and in both faults do not fit the CI time.
+     - ``make model-records`` (tt, code 4)
+     - the model is within -0.23 and +1.35 MHz of the transistors on the grid, and its Kvco follows their slope, which peaks at 129.1 MHz/V (commit c4a2ded)
+   * - R4-3
+     - The model bench's CPU time was not shown; it runs at four corners and again at four corners in each of two faults.
+     - medium
+     - Runs of 50 nominal periods from a fixed kick, measured over 20 cycles; the tuning bench shortened to 100 cycles from the same kick to make room.
+     - CPU report printed by CI
+     - CPU_RESULT
+   * - R4-4
+     - The model's only ddt is the phase ramp, so nothing bounds its time step, and a model run with a coarse tstep samples the carrier too seldom and reads a false frequency.
+     - low
+     - $bound_step of a twentieth of a period.
+     - tests/test_model_fit.py, a 100 ns model run with tstep 1 ns
+     - passes within 0.1% (pytest); without the bound the same run fails
+

@@ -134,3 +134,7 @@ The model bench first ran each transistor point for 40 nominal periods and measu
 A quadratic model could not follow the varactor's curve
 -------------------------------------------------------
 The model first gave each code's frequency as a quadratic in VTUNE, least-squares fitted to the four block runs. It agreed with the transistors at VTUNE 0.8 V within 0.461, 0.466, 0.475 and 0.369% at tt, ss_hot, ss_cold and ff_cold (model bench, extracted, commit e8a9b7b), but the tuning curve is S-shaped: flat below 0.5 V, steepest near 0.95 V and flattening again towards 1.3 V. On a 50 mV grid of transistor runs at tt, code 4, the quadratic was 4.06 MHz low to 6.83 MHz high, and its Kvco rose in a straight line from 20 to 104 MHz/V while the circuit's rises from 5 to 129 MHz/V and falls to 48 MHz/V (make model-records at commit b1fc3d4). A synthesizer loop designed on that Kvco would be off by up to a factor of 2. Each code's frequency is now middle + span tanh((VTUNE - centre) / width), whose four parameters pass exactly through the four block runs. The same grid then shows errors of -0.23 to +1.35 MHz and a Kvco that follows the circuit's, and err_pct is 0.087, 0.033, 0.039 and 0.104% (model bench, extracted, commit c4a2ded).
+
+Model operating point fell back to gmin and source stepping
+-----------------------------------------------------------
+The model held its phase node at zero in the operating point through analysis("static"). Every model run of the model bench still logged a singular matrix at that node and reached its operating point only after gmin and source stepping had failed, because ngspice's transient operating point does not report itself as static to an OSDI model (model bench, all corners, commit c4a2ded). The frequencies were right, but the start rested on a fallback. The model now tells the operating point by the time ($abstime at zero), and its runs log no singular matrix. err_pct at tt stayed 0.087% (model bench at tt, extracted, commit ac40bed).

@@ -13,67 +13,43 @@ The core (vco_core) is drawn, and every row except pn_gain_100k simulates its ca
                                                                  VLOB ─ bias ─┘
 ```
 
-## Ports
+## Pins and results
 
-| port | direction | range | notes |
-|---|---|---|---|
-| VDD | supply | 1.62 to 1.98 V | core and buffer |
-| VSS | ground | 0 V | |
-| IBIAS | input | 500 uA | bench current into a diode-connected NMOS, drawn from VDD |
-| VTUNE | input | 0.3 to 1.3 V | varactor wells, high impedance; frequency rises with VTUNE |
-| B2 B1 B0 | input | 0 or VDD | static bank code, B2 is the MSB; a set bit adds capacitance; each pin draws 17 uA when high |
-| LOP LON | output | at least 600 mVpp differential | AC-coupled through MIM to the mixer's switch gates |
-| VLOB | input | mixer source level plus one threshold | DC level of LOP and LON, supplied by the mixer through 11 kohm per side |
+The pins, operating conditions, results at every corner, tuning curves, model figures and plots are in the document "gadrect-vco datasheet". The IP has no logic. The bank bits are static pins, so there is no SystemVerilog, no digital flow and no logic fault.
 
-The IP has no logic. The bank bits are static pins, so there is no SystemVerilog, no digital flow and no logic fault.
+## Sign-off
 
-## Results
+CI (`.ci/run`) installs the Python packages and calls `make test`, which runs the pytest suite, prints the tank's trap sweep, builds the gm/ID tables, the Verilog-A model and the drawn core with its merged extraction, and runs `signoff run` on `signoff/gadrect_vco.toml` and `signoff/vco_core.toml`. The first holds the whole circuit and the model to the locked limits at tt, ss_hot, ss_cold and ff_cold, with eight mismatch samples at each slow corner for start-up. The second checks the drawn core alone (DRC, LVS, extraction and its loop gain). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
 
-The figures come from the `signoff run signoff/gadrect_vco.toml` and `signoff run signoff/vco_core.toml` that CI made of commit ed23622 on a clean clone with an empty HOME, which ended SIGNOFF OPEN on both in 22 minutes on 8 cores. Every figure is on the extracted core unless its row says otherwise. Phase noise is an estimate from ISFs and .noise (see the design section), never a measurement.
+`signoff run --release` was run once on each configuration, at commit c38da8b on a clean clone with an empty HOME, after `make tables model extracted`. It took 25.6 minutes on 8 cores, and both configurations ended SIGNOFF FAIL, because a release allows nothing open:
 
-| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
-|---|---|---|---|---|---|---|
-| LO frequency, mid code, VTUNE 0.8 V (main_tt) | 1550 to 1650 MHz | 1562.9 | | | | met |
-| coverage margin of 1550 to 1650 MHz (coverage) | at least 0 MHz | 12.52 | 12.89 | 12.50 | 10.86 | met, with the 10 MHz design margin |
-| phase noise at 1 MHz, estimate (pn_1m) | at most -115 dBc/Hz | -121.86 | -119.25 | -122.41 | -118.54 | met, with the 3 dB design margin |
-| phase noise at 1 MHz, stretch (pn_1m_stretch) | at most -122 dBc/Hz | -121.86 | | | | missed by 0.14 dB |
-| 100 kHz gain over the baseline, estimate (pn_gain_100k, schematic core) | at least 4 dB | no figure | | | | unmet after three attempts, pending |
-| start-up t90 from the supply step (startup) | at most 300 ns | 40.1 | 52.9 | 44.3 | 32.5 | met |
-| start-up t90, worst of 8 mismatch samples (startup_mismatch) | at most 300 ns | | 53.4 | 45.4 | | met |
-| LO swing at the mixer's gates (lo_swing) | at least 600 mVpp | 1421 | 1493 | 1551 | 1261 | met |
-| supply pushing, mid code (pushing) | at most 40 MHz/V | 2.81 | 12.85 | 22.41 | 1.00 | met |
-| supply current, core and buffer (supply_current) | at most 11 mA | 7.63 | | | | met |
-| Verilog-A model against the core (model_agreement) | at most 1.5% | | | | | model not built, pending |
-| largest MOS terminal-pair voltage (device_voltage, own row) | at most 1.98 V | 1.790 | 1.612 | 1.676 | 1.967 | met |
-| mixer switch on-resistance (lo_switch_on, own row) | at most 200 ohm | 94.8 | 106.7 | 71.3 | 93.6 | met |
-| mixer switch off-resistance (lo_switch_off, own row) | at least 10 kohm | 3.97 M | 4.28 M | 31.7 M | 10.1 M | met |
-| core loop gain at 1.57 V (loop_gain, own row) | at least 2 | | | 2.008 | | met |
-| core alone, loop gain at 1.57 V (vco_core core_loop_gain) | at least 2 | | | 2.044 | | met, without the bank's plate paths |
+| configuration | passed | open, and so failed at the release |
+|---|---|---|
+| gadrect_vco | 14 of 15 rows, each at all of its corners, and 3 of 3 faults | pn_gain_100k, which has no figure because the baseline tank runs under the liveness floor (unmet after three attempts, on the pending list with its best figure of -7.4 dB) |
+| vco_core | LVS, extraction, its loop-gain row and its layout fault | Magic's licon.16 on the 96 varactor fingers, a tool row on the pending list |
 
-The baseline bench stops because the baseline tank, with its traps shorted, swings 0.221 V peak at tt, under the liveness floor. Its class-F3 side on the schematic core gives -96.67 dBc/Hz at 100 kHz at a carrier of 1635.8 MHz, with the 1/f² floor at -120.47 dBc/Hz at 1 MHz and the 1/f³ corner at 140 kHz. The diagnostics of the same runs:
+The pending list also holds the varactor-bias aims (the VREF term at 100 kHz and VREF's settling), which are no rows of the specification and are unmet after three recorded attempts. The stretch row pn_1m_stretch is missed by 0.14 dB at tt.
 
-| figure, mid code | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| tank fundamental V1, differential peak | 0.703 V | 0.516 V | 0.741 V | 0.887 V |
-| V3/V1 of the tank voltage | 0.0244 | 0.0195 | 0.0268 | 0.0331 |
-| share of each cycle in triode, NMOS / PMOS pair device | 0 / 0.311 | 0 / 0.228 | 0 / 0.134 | 0.156 / 0.347 |
-| K_tail, dc current into the tail (phase_noise) | 1.35 MHz/mA | -1.50 MHz/mA | -0.73 MHz/mA | 6.73 MHz/mA |
-| VREF within 10 mV of its final cycle mean after | 143.1 ns | 182.0 ns | 171.8 ns | 110.6 ns |
-| code 7 final swing at VTUNE 0.3 V (tuning bench), peak | 0.662 V | 0.458 V | 0.688 V | 0.839 V |
+The planted faults, each a patch that signoff applies to a copy:
 
-K_tail and V3/V1 of the baseline tank have no figure on this netlist, because the baseline tank runs under the liveness floor; the trap-ratio sweep's figures for both tanks are in the design section. vco_core alone has zero errors in the KLayout deck, an LVS match (142 devices, 11 ports), 3863 fF of extracted wiring and an area of 62084 um2. Magic's full rules report 96 licon.16 errors, one on each varactor finger, listed as a tool item.
+| fault | patch | must fail |
+|---|---|---|
+| bank bits 1 and 2 swapped at the switch gates | tests/faults/swap_bank_bits.patch | main_tt |
+| bank bits decoded in reversed order in the model | tests/faults/reversed_model_bits.patch | model_agreement |
+| the MSB capacitors at half their size, two MIM units a side | tests/faults/half_msb_mim.patch | model_coverage |
+| no vias between one pair drain and its tank net | tests/faults/drop_pair_drain_vias.patch | LVS of vco_core |
 
-The CPU time of each bench in that run, over its corners: phase_noise 4910 s, top 1982 s (with the 16 mismatch samples), tuning 1126 s, lo_switch 179 s, pushing 154 s, core_dc and core_alone under 3 s. The baseline bench's time is not recorded, because it stops before it prints it.
+In the release run every fault was caught: main_tt read 1683.46 MHz, model_agreement 5.02 to 5.985% at the four corners, model_coverage -44.88 MHz at ff_cold (the other corners still covered the band), and LVS found the unconnected drain. The CPU time of each bench over its corners in that run: phase_noise 5392 s, top 2324 s (with the 16 mismatch samples), model 594 s, tuning 396 s, lo_switch 180 s, pushing 160 s, core_dc and core_alone under 3 s. The baseline bench's time is not recorded, because it stops before it prints it. The faults took 185 s of wall time after the rows.
 
 ## Commands
 
-`make run` builds the gm/ID tables and simulates the whole circuit at tt, printing its results table. `make test` runs the pytest suite, prints the tank's trap sweep, draws and extracts the core, runs `signoff run` on every configuration in `signoff/` and prints the CPU time of each bench. `make layout` draws the core into `build/layout/`, writes its drawn-resistance include and its picture, and `make extracted` adds the merged extraction. `make tank` prints the trap sweep alone, `make buffer` runs the buffer's block bench at tt, and `make tables` builds the gm/ID tables into `build/gmid/`.
+`make run` builds the gm/ID tables and simulates the whole circuit at tt, printing its results table. `make test` runs the pytest suite, prints the tank's trap sweep, draws and extracts the core, runs `signoff run` on every configuration in `signoff/` and prints the CPU time of each bench. `make layout` draws the core into `build/layout/`, writes its drawn-resistance include and its picture, and `make extracted` adds the merged extraction. `make tank` prints the trap sweep alone, `make buffer` runs the buffer's block bench at tt, `make tables` builds the gm/ID tables into `build/gmid/` and `make model` compiles the Verilog-A model into `build/model/`.
 
-Design runs outside CI: `make ksweep` (trap-ratio sweep, about 50 minutes on two cores), `make substitution` (third-harmonic and tail substitutions at tt), `make budget` (series resistance budget a side), `make mismatch` (phase noise with 8 seeded mismatch samples at tt) and `make crossings` (each block's shortest bench at the four crossing corners).
+Design runs outside CI: `make ksweep` (trap-ratio sweep, about 50 minutes on two cores), `make substitution` (third-harmonic and tail substitutions at tt), `make budget` (series resistance budget a side), `make mismatch` (phase noise with 8 seeded mismatch samples at tt), `make crossings` (each block's shortest bench at the four crossing corners), `make model-records` (the model bench at every corner, then the model's tuning curves and Kvco on a fine VTUNE grid, a 50 mV grid of transistor runs at tt and code 4, and a supply step, about 8 minutes on two cores; it rewrites `model/cards/` and two plots) and `make plots` (the tank waveforms and the phase-noise terms, from the log of a phase_noise run at tt named by PN_LOG).
 
 ## Tools
 
-The flow needs ngspice, OpenVAF, Magic, netgen and `signoff`, and Python 3.11 with the packages in `requirements.txt` (installed by `.ci/run`). `signoff` is the project's sign-off tool: it runs the benches of `signoff/gadrect_vco.toml` at every corner and holds each figure to the locked limits. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
+The flow needs ngspice, OpenVAF, Magic, netgen and `signoff`, and Python 3.11 with the packages in `requirements.txt` (installed by `.ci/run`). `signoff` is the project's sign-off tool: it runs the benches at every corner, holds each figure to the locked limits, and plants the faults. OpenVAF compiles the model, which signoff loads into every ngspice run through the `[spice] osdi` key.
 
 ## Design
 
@@ -113,7 +89,7 @@ The varactor loads the third harmonic most. Replaced by a linear MIM of the same
 
 ### Tuning
 
-The varactor is 48 cap_var_lvt fingers a side (W 10 um, L 1 um, wells on VTUNE) behind 2 pF couplers. In the kit's model a finger has a Q near 5 in accumulation, so many fingers behind a small coupler give the span with less of the varactor's loss reaching the tank. The bank has an LSB of 0.52 pF a side (16.2 um squares, two for bit 1) and an MSB of four 14.5 um squares, a fifth short of four LSB. The shorter MSB lifts code 4 at VTUNE 0.8 V into the band and widens the overlap of codes 3 and 4, while codes 0 and 7, which set the band's ends at ss_hot and ff_cold, stay where they were. Frequency rises with VTUNE and falls with the code. Each code spans 50 to 70 MHz of VTUNE, and neighbouring codes overlap by at least 20 MHz at every corner (tuning, extracted, CI run of commit ed23622).
+The varactor is 48 cap_var_lvt fingers a side (W 10 um, L 1 um, wells on VTUNE) behind 2 pF couplers. In the kit's model a finger has a Q near 5 in accumulation, so many fingers behind a small coupler give the span with less of the varactor's loss reaching the tank. The bank has an LSB of 0.52 pF a side (16.2 um squares, two for bit 1) and an MSB of four 14.5 um squares, a fifth short of four LSB. The shorter MSB lifts code 4 at VTUNE 0.8 V into the band and widens the overlap of codes 3 and 4, while codes 0 and 7, which set the band's ends at ss_hot and ff_cold, stay where they were. Frequency rises with VTUNE and falls with the code. Each code spans 49 to 69 MHz of VTUNE, and neighbouring codes overlap by at least 21 MHz at every corner (model records, cards of commit c4a2ded, whose model is within 0.104% of the extracted core).
 
 ### Buffer and LO port
 
@@ -123,7 +99,7 @@ The buffer is an NMOS differential pair with res_high_po loads and a 4:1 tail fr
 
 ![vco_core layout](layout/vco_core.png)
 
-`layout/vco_core.py` draws vco_core with gdstk from the sizes in its schematic, so a re-sized netlist is redrawn by `make layout`. Slices are stacked along the tank's axis: the tail mirror with its reference in the middle of every row, the NMOS and PMOS pairs in common centroid with dummy poly at the row ends, the varactors with their couplers, and the three bank bits with their switches, bias resistors, gate dividers and inverters. The varactor and the bank are mirrored about the axis. The MIM units sit in a column on each side under a met5 trunk (TP left, TN right) with equal spacing. Bias rails run on met3 at both sides, and every port is labelled on metal in the top cell. The varactor is drawn in rows of at most 12 fingers, four a side. The bank switches have 12 um fingers, so that the met2 bands from their drains to the MIM columns are short and tall. The core is 148.6 by 405.8 um.
+`layout/vco_core.py` draws vco_core with gdstk from the sizes in its schematic, so a re-sized netlist is redrawn by `make layout`. Slices are stacked along the tank's axis: the tail mirror with its reference in the middle of every row, the NMOS and PMOS pairs in common centroid with dummy poly at the row ends, the varactors with their couplers, and the three bank bits with their switches, bias resistors, gate dividers and inverters. The varactor and the bank are mirrored about the axis. The MIM units sit in a column on each side under a met5 trunk (TP left, TN right) with equal spacing. Bias rails run on met3 at both sides, and every port is labelled on metal in the top cell. The varactor is drawn in rows of at most 12 fingers, four a side. The bank switches have 12 um fingers, so that the met2 bands from their drains to the MIM columns are short and tall.
 
 signoff/vco_core.toml signs off the core alone (DRC, LVS against the schematic, capacitance-only extraction and its loop gain at ss_cold), and its layout fault drops the vias between one pair drain and its tank net, which LVS must find. Magic's extraction writes each finger as its own device, so `make extracted` merges parallel MOS fingers into one device each and the varactor fingers of each side into one instance with m, names each merged device after its schematic instance, and keeps every wiring capacitor. The whole circuit's rows simulate that netlist. Folding the varactor matters most: its behavioural fingers took most of each transient's time, and one instance with m gives the same frequency within 5 kHz.
 
@@ -139,6 +115,10 @@ Extraction is capacitance-only, so the series resistance of the tank paths is si
 | bank MIM to its switch, metal and contacts | 1.77 to 2.81 ohm | 1.74 to 2.86 ohm |
 
 The lead is 300 um of met5, 20 um wide (the kit's met5 model, 0.41 ohm at tt). `make budget` gives the series resistance a side at which the ss_cold loop gain at 1.57 V falls to 2: 0.75 ohm at k = 1.4 in all, which leaves 0.27 ohm for the core after the lead. That budget was swept on the schematic with the 8:1 tail, and the drawn core exceeds its share (0.33 and 0.41 ohm); the loop-gain row, which runs on the extracted core with the 10:1 tail, the lead and the drawn include, is in the results. The bank's plate-to-switch paths are put in series with each switch in the merged extraction, each as one resistor of its drawn value at tt (`build/layout/vco_core_bank.json`, written by the layout script).
+
+### Behavioural model
+
+`model/gadrect_vco.va` gives the LO of every code as a phase integrated from the varactor's S-curve in VTUNE, with static pushing, a per-code LO amplitude and the supply current. Its parameters are fitted at each corner by the model bench from block runs of the whole circuit, and it is held to fresh transistor runs at VTUNE 0.8 V within 1.5%. The equations, the fit and the model's limits are in the datasheet, section "Behavioural model". A per-code quadratic, as first planned, missed the curve's shape and its Kvco by up to a factor of 2 (document "Design failures").
 
 ### Phase-noise estimate
 
