@@ -66,7 +66,7 @@ Operating conditions
 Results
 -------
 
-Every figure comes from ``signoff run --release`` on each configuration at commit c38da8b (the release run in the document "gadrect-vco", section "Sign-off"), on the extracted core unless its view says otherwise. The model has since changed only in how it holds its phase in the operating point and in a bound on its time step, which leave the model bench's figures unchanged (model bench at tt, commit ac40bed). Phase noise is an estimate from impulse-sensitivity functions and .noise, never a measurement. The model rows compare the Verilog-A model with fresh transistor runs at the same corner.
+Every figure comes from ``signoff run --release`` on each configuration at commit c38da8b (the release run in the document "gadrect-vco", section "Sign-off"), on the extracted core unless its view says otherwise. The model has since changed only in how it holds its phase in the operating point and in a bound on its time step, and the CI run of commit db47555 reproduced every figure of the table. Phase noise is an estimate from impulse-sensitivity functions and .noise, never a measurement. The model rows compare the Verilog-A model with fresh transistor runs at the same corner.
 
 .. list-table::
    :header-rows: 1

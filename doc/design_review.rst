@@ -162,7 +162,7 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
      - medium
      - Runs of 50 nominal periods from a fixed kick, measured over 20 cycles; the tuning bench shortened to 100 cycles from the same kick to make room.
      - CPU report printed by CI
-     - the model bench takes 146.5 to 150.8 s of CPU a corner and the tuning bench 97 to 102 s instead of about 330 s; the release run of commit c38da8b took 25.6 minutes on 8 cores, of which the three faults of gadrect_vco took 185 s
+     - the model bench takes 146.5 to 150.8 s of CPU a corner and the tuning bench 97 to 102 s instead of about 330 s; the release run of commit c38da8b took 25.6 minutes on 8 cores, of which the three faults of gadrect_vco took 185 s, and CI of commit db47555 took 24.6 minutes
    * - R4-4
      - The model's only ddt is the phase ramp, so nothing bounds its time step, and a model run with a coarse tstep samples the carrier too seldom and reads a false frequency.
      - low

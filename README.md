@@ -28,6 +28,8 @@ CI (`.ci/run`) installs the Python packages and calls `make test`, which runs th
 | gadrect_vco | 14 of 15 rows, each at all of its corners, and 3 of 3 faults | pn_gain_100k, which has no figure because the baseline tank runs under the liveness floor (unmet after three attempts, on the pending list with its best figure of -7.4 dB) |
 | vco_core | LVS, extraction, its loop-gain row and its layout fault | Magic's licon.16 on the 96 varactor fingers, a tool row on the pending list |
 
+CI then ran on a clean clone of commit db47555 with an empty HOME, which differs from c38da8b in the model's operating point and time-step bound and in documents. It ended with exit 0 in 24.6 minutes on 8 cores, both configurations SIGNOFF OPEN with only pending items open, and every figure equal to the release run's.
+
 The pending list also holds the varactor-bias aims (the VREF term at 100 kHz and VREF's settling), which are no rows of the specification and are unmet after three recorded attempts. The stretch row pn_1m_stretch is missed by 0.14 dB at tt.
 
 The planted faults, each a patch that signoff applies to a copy:
