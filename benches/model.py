@@ -14,9 +14,9 @@ LO = ("lop", "lon")
 VECTORS = ["v(lop)", "v(lon)", "i(vsupply)", "v(ibias)"]
 
 
-def deck(title, vdd, code, vtune, card=None):
+def deck(title, vdd, code, vtune, card=None, header=None):
     netlist = circuit.stimuli(vdd, code, vtune, noise=False, card=card)
-    oscillator = Oscillator(netlist, circuit.signoff_header(), LO, 0.0, circuit.PERIOD)
+    oscillator = Oscillator(netlist, header or circuit.signoff_header(), LO, 0.0, circuit.PERIOD)
     extra = circuit.KICK if card is None else ""
     return transient_deck(title, oscillator, extra, CYCLES * circuit.PERIOD, circuit.STEP, VECTORS)
 

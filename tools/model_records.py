@@ -11,6 +11,10 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from gadrect import circuit, measure, model_fit  # noqa: E402
 from gadrect.isf_runner import Oscillator, run_batch, transient_deck  # noqa: E402
 
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+
+import model as bench  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 LO = ("lop", "lon")
@@ -22,8 +26,6 @@ GRID = np.round(np.arange(0.30, 1.3001, 0.01), 2)
 
 SHAPE_CODE = 4
 SHAPE_GRID = np.round(np.arange(0.30, 1.3001, 0.05), 2)
-SHAPE_CYCLES = 50
-SHAPE_WINDOW = 20
 
 STEP_VOLTS = 0.1
 STEP_AT_CYCLES = 100
@@ -67,6 +69,12 @@ def model_header(run):
     return f".include {run / 'header.spice'}\n.options reltol=1e-4"
 
 
+def cycle_frequency(wave):
+    """Middle and frequency of every whole cycle at the mixer's gates."""
+    edges = measure.crossings(wave["time"], wave["v(lop)"] - wave["v(lon)"], "rise")
+    return 0.5 * (edges[1:] + edges[:-1]), 1 / np.diff(edges)
+
+
 def tuning_curves(run, folder):
     """Frequency and Kvco of every code on GRID, from one model run a code with VTUNE ramped."""
     vdd = supply_of(run)
@@ -85,9 +93,7 @@ def tuning_curves(run, folder):
     curves = {}
     for code in model_fit.CODES:
         wave = waves[f"code{code}"]
-        edges = measure.crossings(wave["time"], wave["v(lop)"] - wave["v(lon)"], "rise")
-        middles = 0.5 * (edges[1:] + edges[:-1])
-        frequency = 1 / np.diff(edges)
+        middles, frequency = cycle_frequency(wave)
         vtune = np.interp(middles, wave["time"], wave["v(vtune)"])
         settled = middles > START_CYCLES * period
         frequency, vtune = frequency[settled], vtune[settled]
@@ -119,28 +125,18 @@ def supply_step(run, folder, card):
     name = "model" if card else "transistors"
     deck = transient_deck(f"supply step, {name}", oscillator, extra, stop, circuit.STEP, ["v(lop)", "v(lon)"])
     waves, _ = run_batch(folder, {name: deck}, jobs=1, stop=stop)
-    wave = waves[name]
-    edges = measure.crossings(wave["time"], wave["v(lop)"] - wave["v(lon)"], "rise")
-    return 0.5 * (edges[1:] + edges[:-1]) - start, 1 / np.diff(edges)
+    middles, frequency = cycle_frequency(waves[name])
+    return middles - start, frequency
 
 
 def curve_shape(run, folder):
-    """Transistor frequency of one code on a 50 mV grid, the curve that the quadratic must follow."""
+    """Transistor frequency of one code on a 50 mV grid, run and measured as the model bench's block runs."""
     vdd = supply_of(run)
     header = f"{model_header(run)}\n.include {run / 'cells.spice'}"
-    decks = {}
-    for vtune in SHAPE_GRID:
-        netlist = circuit.stimuli(vdd, SHAPE_CODE, float(vtune), noise=False)
-        oscillator = Oscillator(netlist, header, LO, 0.0, circuit.PERIOD)
-        decks[f"vtune{vtune}"] = transient_deck(f"code {SHAPE_CODE} vtune {vtune}", oscillator, circuit.KICK,
-                                                SHAPE_CYCLES * circuit.PERIOD, circuit.STEP, ["v(lop)", "v(lon)"])
-    waves, _ = run_batch(folder, decks, jobs=2, stop=SHAPE_CYCLES * circuit.PERIOD)
-    frequency = []
-    for vtune in SHAPE_GRID:
-        wave = waves[f"vtune{vtune}"]
-        lo = wave["v(lop)"] - wave["v(lon)"]
-        frequency.append(measure.frequency(wave["time"], lo, "rise", SHAPE_WINDOW, live_cycles=SHAPE_WINDOW))
-    return np.array(frequency)
+    decks = {f"vtune{vtune}": bench.deck(f"code {SHAPE_CODE} vtune {vtune}", vdd, SHAPE_CODE, float(vtune),
+                                         header=header) for vtune in SHAPE_GRID}
+    waves, _ = run_batch(folder, decks, jobs=2, stop=bench.CYCLES * circuit.PERIOD)
+    return np.array([bench.block_run(waves[f"vtune{vtune}"]).frequency for vtune in SHAPE_GRID])
 
 
 def settle(time, frequency, window=20):
