@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables model model-records run tank buffer layout extracted test pytest signoff clean budget mismatch crossings ksweep substitution plots
+.PHONY: all tables model model-records run tank buffer layout extracted test pytest signoff clean budget mismatch crossings ksweep substitution plots tail-current
 
 all: tables
 
@@ -71,6 +71,10 @@ layout:
 extracted: layout
 	signoff extract signoff/vco_core.toml vco_core
 	$(PYTHON) layout/merge_fingers.py --bank build/layout/vco_core_bank.json build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
+
+# tail fingers against loop gain at ss_cold and coverage at ss_hot and ff_cold, on the extracted core
+tail-current: tables model extracted
+	$(PYTHON) tools/tail_current.py
 
 KSWEEP_CHOICE ?= 1.4
 
