@@ -70,7 +70,7 @@ layout:
 # magic's extraction with its parallel fingers merged, the core that the whole circuit's rows simulate
 extracted: layout
 	signoff extract signoff/vco_core.toml vco_core
-	$(PYTHON) layout/merge_fingers.py --bank build/layout/vco_core_bank.json build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
+	$(PYTHON) layout/merge_fingers.py --tree build/layout/vco_core_tree.json build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
 
 KSWEEP_CHOICE ?= 1.4
 

@@ -121,7 +121,10 @@ XVARN_46 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARN_47 GN VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 
 * fixed capacitance
-XCFIX TP TN sky130_fd_pr__cap_mim_m3_1 w=30 l=8 m=1 $ puts the band between the ss_hot top and the ff_cold bottom
+* two halves in anti-parallel, one in each mim column, so that each side sees one top plate
+* and one bottom plate; 7.95 um keeps the area of the single 30 x 8 um plate
+XCFIXA TP TN sky130_fd_pr__cap_mim_m3_1 w=15 l=7.95 $ puts the band between the ss_hot top and the ff_cold bottom
+XCFIXB TN TP sky130_fd_pr__cap_mim_m3_1 w=15 l=7.95
 
 * bank bit 0
 XCB0P TP D0P sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 m=1 $ 0.52 pf lsb, about half the varactor's span a step
@@ -140,7 +143,7 @@ XCG0 G0 VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=1
 * bank bit 1
 XCB1P TP D1P sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 m=2
 XCB1N TN D1N sky130_fd_pr__cap_mim_m3_1 w=16.2 l=16.2 m=2
-XMS1 D1P G1 D1N VSS sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=18 ad=34.8 as=31.3 pd=245.8 ps=221.2
+XMS1 D1P G1 D1N VSS sky130_fd_pr__nfet_01v8 w=216 l=0.15 nf=18 ad=34.8 as=34.8 pd=245.8 ps=245.8 $ two rows of 9, ten drain strips a side
 XRB1P D1P H1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XRB1N D1N H1 VSS sky130_fd_pr__res_high_po w=0.69 l=40.5
 XMI1P H1 B1 VREF VREF sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

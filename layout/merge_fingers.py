@@ -7,9 +7,16 @@ gate, bulk and channel nets become one instance with the summed width,
 diffusion areas and perimeters and nf set to their count, as the schematic
 writes them, so a finger group keeps one mismatch draw scaled by its whole
 area. Parallel varactor fingers become one instance with m set to their
-count (see gadrect.netlist.merge_varactors). With --bank, each bank MIM's
-bottom plate is joined to its switch through the drawn path resistance. Every
-wiring capacitor and every other device is kept as extracted.
+count (see gadrect.netlist.merge_varactors). With --tree, the drawn tank
+path of each side, from layout/vco_core.py, is put between the tank pins and
+the devices: each pair drain and gate and each MIM plate of the tank moves to
+its own branch node, and the bank MIMs' bottom plates reach their switch
+through the drawn plate path. Every wiring capacitor and every other device is
+kept as extracted.
+
+A MOS finger with a parameter that merging does not carry stops the merge,
+and each merged device must have the width and finger count of its schematic
+instance.
 
 Each merged MOS and varactor takes the name of the schematic instance with
 the same model, nets and length, so that a plain deck can save a device's
@@ -31,6 +38,7 @@ from gadrect.netlist import VARACTOR, NetlistError, joined_lines, merge_varactor
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 AREAS = ("ad", "as", "pd", "ps")
+CARRIED = {"w", "l", *AREAS}
 # the kit bins no single device wider than this, so a larger group is split evenly
 MAX_WIDTH = 1000.0
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -55,6 +63,38 @@ def schematic_names(text, cell=CELL):
             key = signature(device.model, device.nodes, device.parameters["l"])
             names.setdefault(key, []).append(device.name.upper())
     return names
+
+
+def schematic_sizes(text, cell=CELL):
+    """{instance name: (total width, finger count)} of every MOS; a varactor's fingers fold into
+    its first instance, as the merge folds them, so it gets the width of one and their count."""
+    sizes, first = {}, {}
+    for device in netlist.devices(text, cell):
+        if MOS.fullmatch(device.model):
+            sizes[device.name.upper()] = (float(device.parameters["w"]), int(float(device.parameters.get("nf", 1))))
+        elif device.model == VARACTOR:
+            key = signature(device.model, device.nodes, device.parameters["l"])
+            name = first.setdefault(key, device.name.upper())
+            width, count = sizes.get(name, (float(device.parameters["w"]), 0))
+            if width != float(device.parameters["w"]):
+                raise NetlistError(f"{device.name} differs in width from {name}")
+            sizes[name] = (width, count + int(float(device.parameters.get("m", 1))))
+    return sizes
+
+
+def check_sizes(text, sizes):
+    """Each merged MOS and varactor against its schematic instance."""
+    for line in joined_lines(text):
+        words = line.split()
+        if not words or words[0].upper() not in sizes:
+            continue
+        values = dict(word.lower().split("=", 1) for word in words if "=" in word)
+        width, count = sizes[words[0].upper()]
+        found = (float(values["w"]), int(values.get("nf", values.get("m", 1))))
+        wanted = (width, count)
+        if abs(found[0] - wanted[0]) > 1e-6 * wanted[0] or found[1] != wanted[1]:
+            raise NetlistError(f"{words[0]} is merged as w={found[0]:g} with {found[1]} fingers, "
+                               f"but its schematic instance has w={wanted[0]:g} and {wanted[1]}")
 
 
 def describe(key):
@@ -100,6 +140,10 @@ def merge(text, names):
             kept.append(line)
             continue
         values = dict(word.split("=", 1) for word in words if "=" in word)
+        dropped = sorted(set(map(str.lower, values)) - CARRIED)
+        if dropped:
+            raise NetlistError(f"{words[0]} has {', '.join(dropped)}, which merging does not carry over")
+        values = {key.lower(): value for key, value in values.items()}
         drain, gate, source, bulk = bare[1:5]
         key = (bare[-1], tuple(sorted((drain, source))), gate, bulk, values["w"], values["l"])
         if key not in groups:
@@ -138,38 +182,61 @@ def name_varactors(text, names):
     return "\n".join(out) + "\n"
 
 
-def bank_paths(text, paths):
-    """Each bank MIM's bottom plate on a node of its own, joined to its switch through the drawn path.
+def tank_tree(text, tree):
+    """The drawn tank path of each side put between its pin and the devices.
 
-    Extraction is capacitance-only, so the metal and contacts from a plate to its switch,
-    which the layout script counts at tt sheet and via values, are added as one resistor
-    a net. The wiring capacitors stay on the switch's node.
+    Extraction is capacitance-only, so the layout script writes each side's path as a tree of
+    resistors with the kit's values. Each pair drain and gate named in the tree moves to its
+    branch node, and each MIM of the tank to the nodes of its unit, in the order that the
+    extraction lists units of the same nets; the wiring capacitors stay on the extracted nets.
     """
-    found = set()
-    out = []
+    attached = {name.upper(): {net.lower(): node for net, node in nets.items()} for name, nets in tree["attached"].items()}
+    units = {}
+    for mim in tree["mims"]:
+        units.setdefault((mim["top"].lower(), mim["bottom"].lower()), []).append(mim["nodes"])
+    seen, out = set(), []
     for line in joined_lines(text):
         words = line.split()
-        if words and words[0][0] in "Xx" and MIM in words and len(words) > 2 and words[2].lower() in paths:
-            found.add(words[2].lower())
-            words[2] = f"{words[2]}_plate"
+        if words and words[0].upper() in attached:
+            nets = attached[words[0].upper()]
+            bare = [index for index, word in enumerate(words[1:5], 1) if "=" not in word]
+            moved = set()
+            for index in bare:
+                if words[index].lower() in nets:
+                    moved.add(words[index].lower())
+                    words[index] = nets[words[index].lower()]
+            if moved != set(nets):
+                raise NetlistError(f"{words[0]} has no terminal on {', '.join(sorted(set(nets) - moved))}")
+            seen.add(words[0].upper())
             line = " ".join(words)
+        elif words and words[0][0] in "Xx" and MIM in words and len(words) > 3:
+            key = (words[1].lower(), words[2].lower())
+            if key in units:
+                if not units[key]:
+                    raise NetlistError(f"more MIMs from {key[0]} to {key[1]} than the drawn tree has units")
+                words[1:3] = units[key].pop(0)
+                line = " ".join(words)
         if line.lower().startswith(f".ends {CELL}"):
-            out += [f"Rplate_{net} {net}_plate {net} {ohm:.4f}" for net, ohm in sorted(paths.items())]
+            out += tree["lines"]
         out.append(line)
-    missing = sorted(set(paths) - found)
-    if missing:
-        raise NetlistError(f"no bank MIM on {', '.join(missing)}")
+    missing = sorted(set(attached) - seen)
+    left = sorted(f"{top} to {bottom}" for (top, bottom), nodes in units.items() if nodes)
+    if missing or left:
+        raise NetlistError("the drawn tree names " + "; ".join(
+            ([f"devices that are not in the merged netlist ({', '.join(missing)})"] if missing else [])
+            + ([f"more MIM units than extracted ({', '.join(left)})"] if left else [])))
     return "\n".join(out) + "\n"
 
 
-def rename(text, schematic, paths=None):
+def rename(text, schematic, tree=None):
     """Merged fingers and varactors of ``text``, each named after its schematic instance."""
     names = Names(schematic_names(schematic))
     text, before, after = merge(text, names)
     text, varactors = merge_varactors(text)
     text = name_varactors(text, names)
-    if paths:
-        text = bank_paths(text, paths)
+    check_sizes(text, schematic_sizes(schematic))
+    if tree:
+        text = tank_tree(text, tree)
 
     # a schematic name must not meet an extracted one that was kept
     elements = Counter(line.split()[0].lower() for line in joined_lines(text, comments=False)
@@ -185,11 +252,11 @@ def main():
     parser.add_argument("extracted", type=Path)
     parser.add_argument("merged", type=Path)
     parser.add_argument("--schematic", type=Path, default=SCHEMATIC)
-    parser.add_argument("--bank", type=Path, help="bank plate-to-switch resistance by net, from layout/vco_core.py")
+    parser.add_argument("--tree", type=Path, help="drawn tank path of each side, from layout/vco_core.py")
     arguments = parser.parse_args()
     try:
-        paths = json.loads(arguments.bank.read_text()) if arguments.bank else None
-        text, before, after, varactors = rename(arguments.extracted.read_text(), arguments.schematic.read_text(), paths)
+        tree = json.loads(arguments.tree.read_text()) if arguments.tree else None
+        text, before, after, varactors = rename(arguments.extracted.read_text(), arguments.schematic.read_text(), tree)
     except NetlistError as error:
         return f"{arguments.extracted}: {error}"
     arguments.merged.write_text("* generated by layout/merge_fingers.py from Magic's extraction, parallel fingers merged\n"

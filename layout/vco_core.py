@@ -11,6 +11,8 @@ import sys
 
 import gdstk
 
+from wires import Kit
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 GRID = 0.005
 
@@ -281,7 +283,8 @@ def mos_row(cell, x0, y0, flavor, finger_width, length, strips, gates, top=None,
         assert count
         rect(cell, "npc", left - 0.02, bar_bottom - 0.02, right + 0.02, bar_bottom + BAR + 0.02)
         rect(cell, "li", left, bar_bottom, right, bar_bottom + BAR)
-        cut_array(cell, "mcon", left, bar_bottom, right, bar_bottom + BAR, 0.17, 0.19, 0.08)
+        mcons = cut_array(cell, "mcon", left, bar_bottom, right, bar_bottom + BAR, 0.17, 0.19, 0.08)
+        terminals[side + "_cuts"] = (count, mcons)
         metal = rect(cell, "met1", left, bar_bottom + 0.02, right, bar_bottom + BAR - 0.02)
 
         # a strip on the bar's own net (a diode) joins the bar on met1
@@ -311,12 +314,13 @@ def tap_strip(cell, x0, y0, x1, y1, kind):
 
 
 def mim(cell, x0, y0, width, length):
-    """cap_mim_m3_1 with capm at (x0, y0); returns the top plate on met4 and the bottom plate on met3."""
+    """cap_mim_m3_1 with capm at (x0, y0); returns the top plate on met4, the bottom plate on met3
+    and the via3 count of the top plate."""
     rect(cell, "capm", x0, y0, x0 + width, y0 + length)
     bottom = rect(cell, "met3", x0 - 0.2, y0 - 0.2, x0 + width + 0.2, y0 + length + 0.2)
     top = rect(cell, "met4", x0 + 0.2, y0 + 0.2, x0 + width - 0.2, y0 + length - 0.2)
-    cut_array(cell, "via3", *top, 0.2, 0.2, 0.1)
-    return top, bottom
+    cuts = cut_array(cell, "via3", *top, 0.2, 0.2, 0.1)
+    return top, bottom, cuts
 
 
 SHORTEST_RESISTOR = 0.51    # Magic trims 0.08 of each head from the body, leaving 0.35
@@ -447,7 +451,7 @@ def draw_bank_unit(cell, capacitor_p, capacitor_n, switch, x0, y0):
     for net, plate_x in ((drain_p, x0), (drain_n, row_right + 3.0)):
         tops, bottoms = [], []
         for unit in range(units):
-            top, bottom = mim(cell, plate_x, y0 + unit * (side + 2.0), side, side)
+            top, bottom, _ = mim(cell, plate_x, y0 + unit * (side + 2.0), side, side)
             tops.append(top)
             bottoms.append(bottom)
         plates[net] = (tops, bottoms)
@@ -462,6 +466,41 @@ def draw_bank_unit(cell, capacitor_p, capacitor_n, switch, x0, y0):
         rect(cell, "met3", tab[0] - (0.2 if net == drain_n else 0), low, tab[2] + (0.2 if net == drain_p else 0), high)
     tap = tap_strip(cell, switch_x, switch_y - 1.5, row_right, switch_y - 0.9, "p")
     return {"plates": plates, "gate": [terminals["top"]], "tap": tap, "extent": extent}
+
+
+def switch_parts(switch):
+    """Finger counts of the rows that a bank switch is drawn in: one row if its count is odd, else
+    two rows of odd counts side by side, so that both drains get the same number of strips."""
+    fingers = int(switch["values"].get("nf", 1))
+    if fingers % 2:
+        return [fingers]
+    half = fingers // 2
+    return [half, half] if half % 2 else [half - 1, half + 1]
+
+
+SWITCH_GAP = 1.0    # between the diffusions of a split switch, room for both rows' dummy poly
+
+
+def switch_length(switch):
+    parts = switch_parts(switch)
+    return sum(row_width(part, switch["values"]["l"]) for part in parts) + SWITCH_GAP * (len(parts) - 1)
+
+
+def switch_row(cell, x0, y0, switch):
+    """A bank switch with its drains alternating along each row, the gate bars joined on met1."""
+    drain_p, gate, drain_n = switch["nets"][:3]
+    width, length = finger_width(switch), switch["values"]["l"]
+    terminals, left, bars = {}, x0, []
+    for part in switch_parts(switch):
+        strips = [drain_p if index % 2 == 0 else drain_n for index in range(part + 1)]
+        found, extent = mos_row(cell, left, y0, "nfet", width, length, strips, [gate] * part, top=gate)
+        for net in (drain_p, drain_n):
+            terminals.setdefault(net, []).extend(found[net])
+        bars.append(found["top"])
+        left = extent[2] + SWITCH_GAP
+    bar = rect(cell, "met1", bars[0][0], bars[0][1], bars[-1][2], bars[0][3])
+    terminals["top"] = bar
+    return terminals, (x0, y0, bars[-1][2], y0 + width)
 
 
 def write_unit(out, name, ports, devices, draw):
@@ -523,14 +562,15 @@ class Core:
         self.ports = self.port_names()
         self.y = 0.0
         self.labels = []
-        self.sheet, self.contact = tech_resistance()
-        self.branches = []
-        self.bank_paths = {}
+        self.kit = Kit()
+        self.tree = []
+        self.taps = {-1: [], +1: []}
+        self.attached = {}
+        self.mims = []
 
         widths = [self.tail_width(), self.pair_width("XMN1"), self.pair_width("XMP1")]
         for bit in self.bits():
-            switch = find(devices, f"XMS{bit}")
-            widths.append(row_width(int(switch["values"].get("nf", 1)), switch["values"]["l"]))
+            widths.append(switch_length(find(devices, f"XMS{bit}")))
         self.half = max(widths) / 2 + 6.0
         # bit pins on met3 at the right of the bank, one line a bit, so that each gate divider and
         # inverter reaches the bit that the schematic names
@@ -610,7 +650,7 @@ class Core:
             capm_x = x0 + TAB + 0.2
             tab = (x0, y + 0.2, x0 + TAB, y + length - 0.2)
             outer = (capm_x + width + 0.6, y + 0.2, x1, y + length - 0.2)
-        top, bottom = mim(self.cell, capm_x, y, width, length)
+        top, bottom, self.plate_cuts = mim(self.cell, capm_x, y, width, length)
         # the top plate reaches the outer strip, where via4 may land clear of the MIM's own via3
         top = rect(self.cell, "met4", min(top[0], outer[0]), top[1], max(top[2], outer[2]), top[3])
         self.outer_strip = outer
@@ -624,36 +664,39 @@ class Core:
         top = max(self.y, self.column_y[-1], self.column_y[+1])
         self.y = self.column_y[-1] = self.column_y[+1] = top
 
-    def record_mim(self, side, path, top):
-        """via4 from the outer strip to the trunk, and the top plate across to the MIM's middle."""
+    # tank path tree
+
+    def prefix(self, side):
+        return self.ports["TP" if side < 0 else "TN"].lower()
+
+    def wire(self, side, group, a, b, layer, width=None, length=None, count=1):
+        """One resistor of a side's tank tree, from node a (nearer the pin) to node b."""
+        if count < 1:
+            raise SystemExit(f"{group}: no {layer} between {a} and {b}")
+        self.tree.append({"name": f"R{b}_{layer}", "a": a, "b": b, "layer": layer, "width": width,
+                          "length": length, "count": int(count), "side": side, "group": group})
+
+    def tap(self, side, y, node):
+        self.taps[side].append((y, node))
+
+    def record_mim(self, side, group, top, node):
+        """via4 from the outer strip to the trunk, the top plate across to the MIM's middle, and its via3."""
         cuts = self.trunk_via(self.outer_strip)
-        plate = (top[2] - top[0]) / 2
-        ohm = self.contact["via4"] / cuts + self.sheet["met4"] * plate / (top[3] - top[1]) / 3
-        self.branch(path, side, (top[1] + top[3]) / 2, ohm)
+        trunk = f"{self.prefix(side)}_trunk_{node.split('_', 1)[1]}"
+        self.tap(side, centre(self.outer_strip)[1], trunk)
+        self.wire(side, group, trunk, f"{node}_m4", "via4", count=cuts)
+        self.wire(side, group, f"{node}_m4", f"{node}_plate", "met4", top[3] - top[1], (top[2] - top[0]) / 2 / 3)
+        self.wire(side, group, f"{node}_plate", node, "via3", count=self.plate_cuts)
 
-    def branch(self, path, side, y, ohm, trunk=True):
-        self.branches.append({"path": path, "side": side, "y": y, "ohm": ohm, "trunk": trunk})
-
-    def strip_ohm(self, finger_width, flavor, via1_cuts):
-        """One source or drain strip: via1 and met1 down the strip, then apart mcon and the
-        diffusion contacts, which belong to the device's own access."""
+    def strips(self, side, group, above, node, finger_width, strips, flavor):
+        """Drain or source strips from their met1 down to the diffusion: met1, mcon, li and licon."""
         licons = int((finger_width - 0.12 - 0.17) / 0.34) + 1
         mcons = int((licons - 1) * 0.34 / 0.36) + 1
-        contact = self.contact["pdc" if flavor.startswith("p") else "ndc"]
-        metal = self.contact["via1"] / via1_cuts + self.sheet["met1"] * finger_width / 0.29 / 3
-        return metal, self.contact["mcon"] / mcons + contact / licons
-
-    def resistance(self):
-        """Each path's drawn series resistance a side, from the tank pin on the trunk; branches of
-        one path are in parallel."""
-        width = self.column_width
-        paths = {}
-        for branch in self.branches:
-            ohm = branch["ohm"]
-            if branch["trunk"]:
-                ohm += self.sheet["met5"] * abs(branch["y"] - self.pin_y) / width
-            paths.setdefault((branch["path"], branch["side"]), []).append(ohm)
-        return {key: 1 / sum(1 / ohm for ohm in values) for key, values in paths.items()}
+        self.wire(side, group, above, f"{node}_strip", "met1", 0.29, finger_width / 3, strips)
+        self.wire(side, group, f"{node}_strip", f"{node}_li", "mcon", count=mcons * strips)
+        # li joins each licon to the mcon beside it, half a pitch away at most
+        self.wire(side, group, f"{node}_li", f"{node}_licon", "li", 0.17, 0.09, licons * strips)
+        self.wire(side, group, f"{node}_licon", node, "pdiff" if flavor.startswith("p") else "ndiff", count=licons * strips)
 
     # pair
 
@@ -671,9 +714,13 @@ class Core:
         x0 = -row_length / 2
         n_well = flavor.startswith("p")
         tap_kind = "n" if n_well else "p"
+        kind = "pmos" if n_well else "nmos"
         pitch = width + 2 * (BAR_GAP + BAR) + 0.6
         base = self.y + 1.6
         taps = [base - 1.6, base + 2 * pitch + 0.3]
+        counts = {net: {"via1": 0, "via2": 0, "via3": 0, "strips": 0, "band": 0.0} for net in (drain_a, drain_b)}
+        bar_cuts = {gate_a: [0, 0, 0], gate_b: [0, 0, 0]}
+        blocks = {}
         for index, pattern_row in enumerate(rows):
             y0 = base + BAR_GAP + BAR + index * pitch
             strips, gates = [source], []
@@ -700,29 +747,21 @@ class Core:
                         for side in (-1, +1):
                             self.rail(net, side, low, high, x0 if side < 0 else x0 + row_length)
                     continue
-                counts = stack(self.cell, "met2", "met4", x0 + 0.3, low, x0 + row_length - 0.3, high)
+                stacked = stack(self.cell, "met2", "met4", x0 + 0.3, low, x0 + row_length - 0.3, high)
                 side = -1 if net == drain_a else +1
                 edge = x0 if side < 0 else x0 + row_length
-                # one met4 block a side, from the rows to the trunk, over both rows' height
+                # one met4 block a side, from the rows to the trunk, over both rows' height; the band's
+                # met4 reaches into it over the whole stack, so that every strip has its own path up
                 block = (self.columns[side][0] if side < 0 else edge + 0.5, base,
                          edge - 0.5 if side < 0 else self.columns[side][1], base + 2 * pitch)
                 rect(self.cell, "met4", *block)
-                rect(self.cell, "met4", min(block[0], edge), low, max(block[2], edge), high)
-                trunk_cuts = self.trunk_via((self.columns[side][0], base, self.columns[side][1], base + 2 * pitch)) / len(rows)
-                height = 2 * pitch / len(rows)
-
-                # drawn resistance of this band: via4, met4 to the row, the band spread over the row, each strip
-                inner_edge = self.columns[side][1] if side < 0 else self.columns[side][0]
-                band_sheet = 1 / sum(1 / self.sheet[metal] for metal in ("met2", "met3", "met4"))
-                strips = len(terminals[net])
-                ohm = (self.contact["via4"] / trunk_cuts
-                       + self.sheet["met4"] * abs(edge - inner_edge) / height
-                       + self.contact["via2"] / counts["via2"] + self.contact["via3"] / counts["via3"]
-                       + band_sheet * row_length / (high - low) / 3)
-                metal, contacts = self.strip_ohm(width, flavor, cuts / strips)
-                name = f"{'PMOS' if n_well else 'NMOS'} pair drains"
-                self.branch(name, side, (low + high) / 2, ohm + metal / strips)
-                self.branch(name + " (contacts)", side, 0.0, contacts / strips, trunk=False)
+                rect(self.cell, "met4", min(block[0], x0 + 0.3), low, max(block[2], x0 + row_length - 0.3), high)
+                blocks[side] = (block, edge)
+                counts[net]["via1"] += cuts
+                counts[net]["via2"] += stacked["via2"]
+                counts[net]["via3"] += stacked["via3"]
+                counts[net]["strips"] += len(terminals[net])
+                counts[net]["band"] += high - low
 
             # gate bars to their tank band beside the row
             for side_name, net in (("top", gate_b), ("bottom", gate_a)):
@@ -734,17 +773,60 @@ class Core:
                 stack(self.cell, "met1", "met4", *pad)
                 low, high = bands[net]
                 rect(self.cell, "met4", pad[0], min(pad[1], low), pad[2], max(pad[3], high))
+                licons, mcons = terminals[side_name + "_cuts"]
+                ties = sum(1 for strip in terminals[net] if bar[0] <= strip[0] and strip[2] <= bar[2])
+                bar_cuts[net] = [bar_cuts[net][0] + licons, bar_cuts[net][1] + mcons, bar_cuts[net][2] + ties]
 
-            # body taps
-            self.body_tap(x0, row_length, taps[index], tap_kind, body)
+        # a closed tap ring round both rows: the body taps below and above, joined at both ends
+        ring = (x0 - 2.6, taps[0], x0 + row_length + 2.6, taps[1] + 0.8)
+        for y in taps:
+            self.body_tap(ring[0], ring[2] - ring[0], y, tap_kind, body)
+        for left in (ring[0], ring[2] - 0.6):
+            tap_strip(self.cell, left, taps[0], left + 0.6, ring[3], tap_kind)
         if tail_x:
             for side in (-1, +1):
                 lo, hi = sorted((side * tail_x[0], side * tail_x[1]))
                 rect(self.cell, "met3", lo, self.tail_bottom, hi, taps[1])
         if n_well:
-            rect(self.cell, "nwell", x0 - 1.0, taps[0] - 0.4, x0 + row_length + 1.0, taps[1] + 1.2)
+            rect(self.cell, "nwell", ring[0] - 0.4, taps[0] - 0.4, ring[2] + 0.4, taps[1] + 1.2)
+
+        # tank tree of each drain net: trunk, block, band, vias, strips and contacts, and the gate
+        # bar that the strips join on met1 (the bars' pads beside the rows are left out)
+        gate_letter = kind[0]
+        for net, device, other in ((drain_a, a, b), (drain_b, b, a)):
+            side = -1 if net == drain_a else +1
+            block, edge = blocks[side]
+            p = self.prefix(side)
+            group = f"{kind} drains"
+            trunk = f"{p}_trunk_{kind}"
+            cuts = self.trunk_via((self.columns[side][0], base, self.columns[side][1], base + 2 * pitch))
+            self.tap(side, base + pitch, trunk)
+            inner_edge = self.columns[side][1] if side < 0 else self.columns[side][0]
+            stats = counts[net]
+            self.wire(side, group, trunk, f"{p}_{kind}_block", "via4", count=cuts)
+            self.wire(side, group, f"{p}_{kind}_block", f"{p}_{kind}_band", "met4", 2 * pitch, abs(edge - inner_edge))
+            for metal in ("met2", "met3", "met4"):
+                self.wire(side, group, f"{p}_{kind}_band", f"{p}_{kind}_stack", metal, stats["band"], row_length / 3)
+            self.wire(side, group, f"{p}_{kind}_stack", f"{p}_{kind}_m3", "via3", count=stats["via3"])
+            self.wire(side, group, f"{p}_{kind}_m3", f"{p}_{kind}_m2", "via2", count=stats["via2"])
+            self.wire(side, group, f"{p}_{kind}_m2", f"{p}_{kind}_m1", "via1", count=stats["via1"])
+            self.strips(side, group, f"{p}_{kind}_m1", f"{p}_{kind}", width, stats["strips"], flavor)
+            self.attach(device["name"], net, f"{p}_{kind}")
+
+            # the gate bar of this net, joined to each of its drain strips on met1
+            licons, mcons, ties = bar_cuts[net]
+            gate = f"{p}_{gate_letter}gate"
+            group = f"{kind} gates"
+            self.wire(side, group, f"{p}_{kind}_strip", f"{gate}_bar", "met1", 0.29,
+                      width / 3 + BAR_GAP + 2 * (SD + length), ties)
+            self.wire(side, group, f"{gate}_bar", f"{gate}_li", "mcon", count=mcons)
+            self.wire(side, group, f"{gate}_li", gate, "poly", count=licons)
+            self.attach(other["name"], net, gate)
         self.y = taps[1] + 0.8 + 1.5
         self.level()
+
+    def attach(self, device, net, node):
+        self.attached.setdefault(device.upper(), {})[net] = node
 
     def body_tap(self, x0, length, y, kind, net):
         tap = tap_strip(self.cell, x0, y, x0 + length, y + 0.8, kind)
@@ -841,22 +923,36 @@ class Core:
     # fixed capacitor between the tank nodes
 
     def fixed(self):
-        device = find(self.devices, "XCFIX")
-        top_net, bottom_net = device["nets"][:2]
-        side = -1 if top_net == self.ports["TP"] else +1
-        width, length = sorted((device["values"]["w"], device["values"]["l"]))
-        top, bottom, tab = self.column_mim(side, width, length)
-        self.record_mim(side, "fixed MIM", top)
-        tab_cuts = via(self.cell, "via3", *tab)
-        other = self.columns[-side]
-        rect(self.cell, "met4", min(tab[0], other[0]), tab[1], max(tab[2], other[1]), tab[3])
-        trunk_cuts = self.trunk_via((other[0] + 0.5, tab[1], other[1] - 0.5, tab[3]))
-        across = abs((other[0] + other[1]) / 2 - (tab[0] + tab[2]) / 2)
-        ohm = (self.contact["via4"] / trunk_cuts + self.sheet["met4"] * across / (tab[3] - tab[1])
-               + self.contact["via3"] / tab_cuts + self.sheet["met3"] * width / 2 / (tab[3] - tab[1]) / 3)
-        self.branch("fixed MIM", -side, (tab[1] + tab[3]) / 2, ohm)
-        self.column_y[-side] = self.column_y[side]
-        self.level()
+        """The fixed capacitor in two halves, one in each column with its top plate on that column's
+        trunk, connected in anti-parallel; each bottom plate crosses to the other trunk on met4."""
+        halves = [device for device in self.devices if re.fullmatch(r"XCFIX\w*", device["name"], re.I)]
+        if len(halves) != 2 or len({device["nets"][0] for device in halves}) != 2:
+            raise SystemExit("the fixed capacitor must be two halves with their top plates on TP and TN")
+        for device in halves:
+            top_net, bottom_net = device["nets"][:2]
+            side = -1 if top_net == self.ports["TP"] else +1
+            half = device["name"][len("XCFIX"):].lower()
+            width, length = sorted((device["values"]["w"], device["values"]["l"]))
+            top, bottom, tab = self.column_mim(side, width, length)
+            node = f"{self.prefix(side)}_cfix{half}"
+            self.record_mim(side, "fixed MIM", top, node)
+            tab_cuts = via(self.cell, "via3", *tab)
+            other = self.columns[-side]
+            rect(self.cell, "met4", min(tab[0], other[0]), tab[1], max(tab[2], other[1]), tab[3])
+            strap = (other[0] + 0.5, tab[1], other[1] - 0.5, tab[3])
+            trunk_cuts = self.trunk_via(strap)
+            across = abs((other[0] + other[1]) / 2 - (tab[0] + tab[2]) / 2)
+            q = self.prefix(-side)
+            far = f"{q}_cfix{half}"
+            trunk = f"{q}_trunk_cfix{half}"
+            self.tap(-side, centre(strap)[1], trunk)
+            self.wire(-side, "fixed MIM", trunk, f"{far}_strap", "via4", count=trunk_cuts)
+            self.wire(-side, "fixed MIM", f"{far}_strap", f"{far}_tab", "met4", tab[3] - tab[1], across)
+            self.wire(-side, "fixed MIM", f"{far}_tab", f"{far}_m3", "via3", count=tab_cuts)
+            self.wire(-side, "fixed MIM", f"{far}_m3", far, "met3", tab[3] - tab[1], width / 2 / 3)
+            self.mims.append({"top": top_net, "bottom": bottom_net, "nodes": [node, far]})
+            self.column_y[-side] = self.column_y[side]
+            self.level()
 
     # varactors, their coupling MIMs and gate resistors
 
@@ -869,7 +965,9 @@ class Core:
             for unit in range(int(coupler["values"].get("m", 1))):
                 top, bottom, tab = self.column_mim(side, coupler["values"]["w"], coupler["values"]["l"])
                 tabs.append(tab)
-                self.record_mim(side, "varactor coupler", top)
+                node = f"{self.prefix(side)}_cc{unit}"
+                self.record_mim(side, "varactor coupler", top, node)
+                self.mims.append({"top": coupler["nets"][0], "bottom": coupler["nets"][1], "nodes": [node, coupler["nets"][1].lower()]})
             values = device["values"]
             fingers = int(values.get("vm", 1) * values.get("m", 1))
             rows = next(count for count in range(1, fingers + 1)
@@ -945,6 +1043,14 @@ class Core:
             self.trunks[side] = trunk
             pin = (x0 + 1.0, self.pin_y - 5.0, x1 - 1.0, self.pin_y + 5.0)
             label(self.cell, "met5", net, *centre(pin), pin)
+
+            # the trunk from the pin to each tap, in order along the axis both ways
+            for taps in (sorted(tap for tap in self.taps[side] if tap[0] >= self.pin_y),
+                         sorted((tap for tap in self.taps[side] if tap[0] < self.pin_y), reverse=True)):
+                node, y = net, self.pin_y
+                for tap_y, tap_node in taps:
+                    self.wire(side, "trunk", node, tap_node, "met5", x1 - x0, max(abs(tap_y - y), 0.01))
+                    node, y = tap_node, tap_y
         for metal, net, box in self.labels:
             label(self.cell, metal, net, *centre(box))
 
@@ -1016,19 +1122,21 @@ class Core:
             for unit in range(int(device["values"].get("m", 1))):
                 top, bottom, tab = self.column_mim(side, device["values"]["w"], device["values"]["l"])
                 tabs[side].append(tab)
-                self.record_mim(side, f"bank bit {bit} MIM", top)
+                node = f"{self.prefix(side)}_b{bit}_{unit}"
+                self.record_mim(side, f"bank bit {bit} MIM", top, node)
+                bottom_net = device["nets"][1]
+                self.mims.append({"top": device["nets"][0], "bottom": bottom_net,
+                                  "nodes": [node, f"{bottom_net.lower()}_plate_{unit}"]})
 
         # switch
-        fingers = int(switch["values"].get("nf", 1))
         width, length = finger_width(switch), switch["values"]["l"]
-        row_length = row_width(fingers, length)
+        row_length = switch_length(switch)
         x0 = -row_length / 2
         tap = tap_strip(cell, x0, base + 0.5, x0 + row_length, base + 1.5, "p")
         for side in (-1, +1):
             self.rail_met1(ground, side, tap[1], tap[3], tap[0] if side < 0 else tap[2])
         y0 = base + 2.0
-        strips = [drain_p if index % 2 == 0 else drain_n for index in range(fingers + 1)]
-        terminals, extent = mos_row(cell, x0, y0, "nfet", width, length, strips, [gate] * fingers, top=gate)
+        terminals, extent = switch_row(cell, x0, y0, switch)
         band = (width - 0.2 - 0.4) / 2
         bands = {drain_n: (y0 + 0.1, y0 + 0.1 + band), drain_p: (y0 + 0.5 + band, y0 + 0.5 + 2 * band)}
         switch_cuts = {}
@@ -1040,20 +1148,29 @@ class Core:
             switch_cuts[net] = sum(via(cell, "via1", strip[0], low, strip[2], high) for strip in terminals[net])
 
             # bottom plates to the switch: each tab with its via2 and spine, then the band and the strips
-            units = []
-            for tab in tabs[side]:
-                cuts = grid_count(tab, "via2")
-                units.append(self.contact["via2"] / cuts
-                             + self.sheet["met2"] * abs((tab[1] + tab[3]) / 2 - (low + high) / 2) / (spine[2] - spine[0]))
-            strips = len(terminals[net])
+            node = net.lower()
+            group = f"bank bit {bit} plates to switch"
+            middle = (low + high) / 2
+            for chain in (sorted((centre(tab)[1], unit) for unit, tab in enumerate(tabs[side]) if centre(tab)[1] >= middle),
+                          sorted(((centre(tab)[1], unit) for unit, tab in enumerate(tabs[side]) if centre(tab)[1] < middle),
+                                 reverse=True)):
+                above, y = f"{node}_spine", middle
+                for tab_y, unit in chain:
+                    self.wire(side, group, above, f"{node}_tab_{unit}", "met2", spine[2] - spine[0], max(abs(tab_y - y), 0.01))
+                    self.wire(side, group, f"{node}_tab_{unit}", f"{node}_plate_{unit}", "via2",
+                              count=grid_count(tabs[side][unit], "via2"))
+                    above, y = f"{node}_tab_{unit}", tab_y
             switch_edge = x0 if side < 0 else x0 + row_length
-            ohm = (1 / sum(1 / unit for unit in units)
-                   + self.sheet["met2"] * abs(switch_edge - edge) / (high - low)
-                   + self.sheet["met2"] * row_length / (high - low) / 3)
-            metal, contacts = self.strip_ohm(width, "nfet", switch_cuts[net] / strips)
-            self.branch(f"bank bit {bit} MIM to switch", side, 0.0, ohm + metal / strips, trunk=False)
-            self.branch(f"bank bit {bit} MIM to switch (contacts)", side, 0.0, contacts / strips, trunk=False)
-            self.bank_paths[net.lower()] = ohm + (metal + contacts) / strips
+            self.wire(side, group, f"{node}_band", f"{node}_spine", "met2", high - low, abs(switch_edge - edge))
+            self.wire(side, group, f"{node}_m2", f"{node}_band", "met2", high - low, row_length / 3)
+            self.wire(side, group, f"{node}_m1", f"{node}_m2", "via1", count=switch_cuts[net])
+            self.wire(side, group, f"{node}_strip", f"{node}_m1", "met1", 0.29, width / 3, len(terminals[net]))
+            licons = int((width - 0.12 - 0.17) / 0.34) + 1
+            mcons = int((licons - 1) * 0.34 / 0.36) + 1
+            strips = len(terminals[net])
+            self.wire(side, group, f"{node}_li", f"{node}_strip", "mcon", count=mcons * strips)
+            self.wire(side, group, f"{node}_licon", f"{node}_li", "li", 0.17, 0.09, licons * strips)
+            self.wire(side, group, node, f"{node}_licon", "ndiff", count=licons * strips)
         bar = terminals["top"]
 
         # bias resistors, gate divider and inverter
@@ -1127,7 +1244,7 @@ class Core:
         side_length = capacitor_gate["values"]["w"]
         capm_y = h_y + 0.6 + 2.0
         capm_x = -side_length / 2 - 2.0
-        top, bottom = mim(cell, capm_x, capm_y, side_length, capacitor_gate["values"]["l"])
+        top, bottom, _ = mim(cell, capm_x, capm_y, side_length, capacitor_gate["values"]["l"])
         tab = (bottom[2], bottom[1], bottom[2] + TAB, bottom[1] + 3.0)
         rect(cell, "met3", *tab)
         via(cell, "via2", *tab)
@@ -1159,35 +1276,95 @@ def main():
     core.library.write_gds(out / "vco_core.gds")
     print(f"wrote {out / 'vco_core.gds'}")
 
-    paths = core.resistance()
-    print("\ndrawn series resistance (ohm), tank pin on the trunk to each path, tt sheet and via values")
-    print(f"{'path':32} {'TP side':>8} {'TN side':>8}")
-    for name in dict.fromkeys(path for path, side in paths):
-        print(f"{name:32} {paths[name, -1]:8.3f} {paths[name, +1]:8.3f}")
-    tank = {side: max(ohm for (path, other), ohm in paths.items() if other == side and "switch" not in path
-                      and "contacts" not in path) for side in (-1, +1)}
     bbox = core.cell.bounding_box()
-    print(f"\nper side, the largest tank path: TP {tank[-1]:.3f} ohm, TN {tank[+1]:.3f} ohm")
     print(f"core {bbox[1][0] - bbox[0][0]:.1f} x {bbox[1][1] - bbox[0][1]:.1f} um")
-    write_drawn(pathlib.Path(arguments.drawn), tank, core.ports)
-    # the bank's plate-to-switch paths, which the merged extraction puts in series with each switch
-    (out / "vco_core_bank.json").write_text(json.dumps(core.bank_paths, indent=1) + "\n")
+    tree = {"lines": [core.kit.line(record["name"], record["a"], record["b"], record["layer"], record["width"],
+                                    record["length"], record["count"]) for record in core.tree],
+            "attached": core.attached, "mims": core.mims}
+    (out / "vco_core_tree.json").write_text(json.dumps(tree, indent=1) + "\n")
+    print(f"wrote {out / 'vco_core_tree.json'}, {len(core.tree)} resistors")
+    report = tree_report(core)
+    (out / "vco_core_tree.txt").write_text(report)
+    print(report)
+    write_drawn(pathlib.Path(arguments.drawn), core)
     plot(core.cell, pathlib.Path(arguments.png))
 
 
-def write_drawn(path, tank, ports):
-    """The include that the top cell reads: one kit met4 resistor a side with the drawn figure."""
-    text = pathlib.Path(os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/combined/continuous/parameters_res_nom.spice")).read_text()
-    sheet = float(re.search(r"sw_sky130_fd_pr__res_generic_m4_rs\s*=\s*\{([\d.]+)", text)[1])
+def distances(core, corner):
+    """Resistance from each node to the root of its tree (a tank pin, or a bank switch drain)."""
+    parallel = {}
+    for record in core.tree:
+        ohm = core.kit.value(record["layer"], record["width"], record["length"], record["count"], corner)
+        parallel[record["a"], record["b"]] = parallel.get((record["a"], record["b"]), 0.0) + 1 / ohm
+    parent = {}
+    for (a, b), siemens in parallel.items():
+        if b in parent:
+            raise SystemExit(f"{b} hangs from both {parent[b][0]} and {a}: the tank path is no tree")
+        parent[b] = (a, 1 / siemens)
+    found = {}
+
+    def walk(node):
+        if node not in found:
+            found[node] = 0.0 if node not in parent else walk(parent[node][0]) + parent[node][1]
+        return found[node]
+
+    for node in parent:
+        walk(node)
+    return found, parent
+
+
+def tree_report(core):
+    """Each branch a side: the trunk from the pin to its tap, the branch itself and their sum."""
+    leaves = []
+    for device, nets in core.attached.items():
+        leaves += nets.values()
+    for mim in core.mims:
+        leaves += [node for node in mim["nodes"] if node in {r["b"] for r in core.tree}]
+    rows = {}
+    for node in dict.fromkeys(leaves):
+        side = -1 if node.startswith(core.prefix(-1) + "_") else +1 if node.startswith(core.prefix(+1) + "_") else None
+        if side is None:
+            label = re.sub(r"^d(\d)[pn]_plate_(\d+)$", r"bank bit \1 plate \2 to switch", node)
+            side = -1 if re.match(r"d\d+p", node) else +1
+        else:
+            label = node.split("_", 1)[1]
+        rows.setdefault(label, {})[side] = node
+    text = ["drawn tank tree (ohm): trunk from the pin to the branch's tap, the branch, and their sum"]
+    for corner in ("tt", "ss_cold"):
+        found, parent = distances(core, corner)
+        text.append(f"\n{corner:38} {'TP trunk':>8} {'branch':>8} {'sum':>8}   {'TN trunk':>8} {'branch':>8} {'sum':>8}")
+        for label, nodes in rows.items():
+            cells = []
+            for side in (-1, +1):
+                node = nodes.get(side)
+                tap = node
+                while tap in parent and "_trunk_" not in tap:
+                    tap = parent[tap][0]
+                trunk = found.get(tap, 0.0) if "_trunk_" in tap else 0.0
+                cells.append(f"{trunk:8.3f} {found[node] - trunk:8.3f} {found[node]:8.3f}")
+            text.append(f"{label:38} " + "   ".join(cells))
+    return "\n".join(text) + "\n"
+
+
+def write_drawn(path, core):
+    """The include of the core-alone bench, which simulates Magic's extraction without the tree: one
+    kit met4 resistor a side, the largest pin-to-MIM path of the tree at tt."""
+    found, _ = distances(core, "tt")
+    tank = {}
+    for side in (-1, +1):
+        nodes = [mim["nodes"][0 if mim["top"] == core.ports["TP" if side < 0 else "TN"] else 1] for mim in core.mims
+                 if core.ports["TP" if side < 0 else "TN"] in (mim["top"], mim["bottom"])]
+        tank[side] = max(found[node] for node in nodes)
+    sheet = core.kit.value("met4", 10.0, 1.0)
     width = 10.0
     lines = [
         "* generated by layout/vco_core.py from the drawn core, do not edit",
-        "* drawn series resistance a side, from the tank pin to the farthest of the pair drains, bank",
-        "* MIMs, varactor couplers and fixed MIM, as squares of the kit's met4 model so that it",
-        f"* follows the corner and temperature ({tank[-1]:.3f} and {tank[+1]:.3f} ohm at the nominal sheet)",
+        "* drawn series resistance a side for the core-alone bench, whose extraction has no tank tree:",
+        "* the largest pin-to-MIM path of the tree, as squares of the kit's met4 model so that it",
+        f"* follows the corner and temperature ({tank[-1]:.3f} and {tank[+1]:.3f} ohm at tt)",
         ".subckt vco_core_drawn TP TN PINP PINN",
-        f"rdrawnp TP PINP sky130_fd_pr__res_generic_m4 w={width:g} l={tank[-1] / sheet * width:.2f}",
-        f"rdrawnn TN PINN sky130_fd_pr__res_generic_m4 w={width:g} l={tank[+1] / sheet * width:.2f}",
+        f"rdrawnp TP PINP sky130_fd_pr__res_generic_m4 w={width:g} l={tank[-1] / sheet:.2f}",
+        f"rdrawnn TN PINN sky130_fd_pr__res_generic_m4 w={width:g} l={tank[+1] / sheet:.2f}",
         ".ends vco_core_drawn",
     ]
     path.write_text("\n".join(lines) + "\n")

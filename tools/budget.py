@@ -32,15 +32,18 @@ def top_cell():
     """The top cell with the whole series resistance of a side in one swept resistor.
 
     The leads keep their kit resistors and capacitance, but 5000 times wider,
-    so that the swept resistor stands for lead and drawn core together.
+    so that the swept resistor, between the core's pins and the leads, stands for
+    lead and drawn core together.
     """
     text = (ROOT / "cells" / "gadrect_vco.spice").read_text()
-    if not re.search(r"(?im)^\.include\s+vco_core_drawn\.spice\s*$", text):
-        raise SystemExit("the top cell no longer includes vco_core_drawn.spice")
-    text = re.sub(r"(?im)^\.include\s+vco_core_drawn\.spice\s*$", "", text)
+    text = re.sub(r"(?m)^(?!\*)(.*)$", lambda match: re.sub(r"\bT([PN])\b", r"PIN\1", match[1]), text)
+    text, cores = re.subn(r"(?im)^xcore\s+PINP\s+PINN\s", "xcore TP TN ", text)
+    if cores != 1:
+        raise SystemExit("the top cell no longer places xcore on TP and TN")
     text, leads = re.subn(r"(?im)^(rlead[pn]\s.*\bw=)(\S+)", lambda match: match[1] + str(5000 * float(match[2])), text)
     if leads != 2:
         raise SystemExit(f"{leads} lead resistors in the top cell, not two")
+    text = re.sub(r"(?im)^\.ends gadrect_vco", "xdrawn TP TN PINP PINN vco_core_drawn\n.ends gadrect_vco", text)
     return text + "\n.subckt vco_core_drawn TP TN PINP PINN\nrseriesp TP PINP 0.001\nrseriesn TN PINN 0.001\n.ends vco_core_drawn\n"
 
 
