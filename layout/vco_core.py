@@ -567,6 +567,8 @@ class Core:
         self.taps = {-1: [], +1: []}
         self.attached = {}
         self.mims = []
+        self.drain_strips = []
+        self.drain_bands = []
 
         widths = [self.tail_width(), self.pair_width("XMN1"), self.pair_width("XMP1")]
         for bit in self.bits():
@@ -757,6 +759,9 @@ class Core:
                 rect(self.cell, "met4", *block)
                 rect(self.cell, "met4", min(block[0], x0 + 0.3), low, max(block[2], x0 + row_length - 0.3), high)
                 blocks[side] = (block, edge)
+                self.drain_bands.append({"net": net, "box": (x0 + 0.3, low, x0 + row_length - 0.3, high),
+                                         "strips": [tuple(strip) for strip in terminals[net]]})
+                self.drain_strips += [{"net": net, "box": tuple(strip)} for strip in terminals[net]]
                 counts[net]["via1"] += cuts
                 counts[net]["via2"] += stacked["via2"]
                 counts[net]["via3"] += stacked["via3"]
