@@ -39,6 +39,7 @@ from gadrect.netlist import VARACTOR, NetlistError, joined_lines, merge_varactor
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 AREAS = ("ad", "as", "pd", "ps")
 CARRIED = {"w", "l", *AREAS}
+FLIPPED = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
 # the kit bins no single device wider than this, so a larger group is split evenly
 MAX_WIDTH = 1000.0
 MIM = "sky130_fd_pr__cap_mim_m3_1"
@@ -163,7 +164,12 @@ def merge(text, names):
         for piece, name in enumerate(chosen):
             part = members[piece::pieces]
             width = sum(float(v["w"]) for _, v in part)
-            sums = {area: sum(float(v.get(area, 0.0)) for _, v in part) for area in AREAS}
+            sums = dict.fromkeys(AREAS, 0.0)
+            for finger, finger_values in part:
+                # a finger written source first has its drain and source areas the other way round
+                turned = finger[1] != bare[1]
+                for area in AREAS:
+                    sums[area] += float(finger_values.get(FLIPPED[area] if turned else area, 0.0))
             out.append(f"{name} {' '.join(bare[1:5])} {bare[-1]} "
                        f"w={width:.6g} l={values['l']} nf={len(part)} "
                        + " ".join(f"{area}={sums[area]:.6g}" for area in AREAS))

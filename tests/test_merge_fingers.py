@@ -4,7 +4,7 @@ from helpers import ROOT, load
 from gadrect.netlist import NetlistError
 
 FINGERS = (ROOT / "tests" / "cases" / "vco_core_fingers.spice").read_text()
-SCHEMATIC = (ROOT / "cells" / "vco_core.spice").read_text()
+SCHEMATIC = (ROOT / "tests" / "cases" / "vco_core_fingers_schematic.spice").read_text()
 
 
 def merger():
@@ -35,14 +35,14 @@ def test_group_without_schematic_device_fails():
 
 
 def test_longer_finger_fits_nothing():
-    longer = FINGERS.replace("VSS sky130_fd_pr__nfet_01v8_lvt ad=0.73 pd=5.58 as=0.73 ps=5.58 w=5 l=0.15\nX1 ",
+    longer = FINGERS.replace("VSS sky130_fd_pr__nfet_01v8_lvt ad=0.73 pd=5.58 as=0.61 ps=5.22 w=5 l=0.15\nX1 ",
                              "VSS sky130_fd_pr__nfet_01v8_lvt ad=0.73 pd=5.58 as=0.73 ps=5.58 w=5 l=0.18\nX1 ")
     with pytest.raises(NetlistError, match="X0 .*l=0.18"):
         merger().rename(longer, SCHEMATIC)
 
 
 def test_two_groups_claiming_one_name_fail():
-    wider = FINGERS.replace("ps=5.58 w=5 l=0.15\nX1 ", "ps=5.58 w=6 l=0.15\nX1 ")
+    wider = FINGERS.replace("ps=5.22 w=5 l=0.15\nX1 ", "ps=5.22 w=6 l=0.15\nX1 ")
     with pytest.raises(NetlistError, match="both claim XMN1"):
         merger().rename(wider, SCHEMATIC)
 
@@ -53,15 +53,74 @@ def test_split_needs_as_many_schematic_instances():
         merger().rename(narrow, SCHEMATIC)
 
 
-def test_bank_plate_joins_its_switch_through_the_drawn_path():
-    text = ("X1 TP d0p sky130_fd_pr__cap_mim_m3_1 l=16 w=16\nX2 d0n g0 d0p VSS sky130_fd_pr__nfet_01v8 w=108 l=0.15\n"
-            "C0 d0p VSS 1f\n.ends vco_core\n")
-    lines = merger().bank_paths(text, {"d0p": 2.5}).splitlines()
-    assert lines[0].split()[:3] == ["X1", "TP", "d0p_plate"]
-    assert lines[1].split()[3] == "d0p" and lines[2] == "C0 d0p VSS 1f"
-    assert lines[3] == "Rplate_d0p d0p_plate d0p 2.5000"
+def parameters(words):
+    return {word.split("=")[0]: float(word.split("=")[1]) for word in words if "=" in word}
 
 
-def test_bank_path_without_its_mim_fails():
-    with pytest.raises(NetlistError, match="no bank MIM on d1n"):
-        merger().bank_paths("X1 TP d0p sky130_fd_pr__cap_mim_m3_1 l=16 w=16\n.ends vco_core\n", {"d0p": 2.5, "d1n": 2.0})
+def test_merged_areas_and_perimeters_are_the_fingers_sums():
+    lines = instances(merger().rename(FINGERS, SCHEMATIC)[0])
+    # X1 is written source first, so its ad and pd belong to XMN1's source
+    assert parameters(lines["XMN1"]) == pytest.approx({"w": 10, "l": 0.15, "nf": 2, "ad": 1.46, "as": 1.22,
+                                                       "pd": 11.16, "ps": 10.44})
+    assert parameters(lines["XMN2"]) == pytest.approx({"w": 5, "l": 0.15, "nf": 1, "ad": 0.73, "as": 0.73,
+                                                       "pd": 5.58, "ps": 5.58})
+    for name in ("XMTAIL_0", "XMTAIL_1"):
+        assert parameters(lines[name]) == pytest.approx({"w": 600, "l": 2, "nf": 2, "ad": 90, "as": 90,
+                                                         "pd": 604, "ps": 604})
+    assert parameters(lines["XMS0"]) == pytest.approx({"w": 12, "l": 0.15, "nf": 2, "ad": 1.98, "as": 1.98,
+                                                       "pd": 12.66, "ps": 12.66})
+
+
+@pytest.mark.parametrize("name", ["m", "mult", "M", "nrd"])
+def test_finger_parameter_that_is_not_carried_stops_the_merge(name):
+    extra = FINGERS.replace("ps=5.33 w=5 l=0.35\nX4 ", f"ps=5.33 w=5 l=0.35 {name}=2\nX4 ")
+    assert extra != FINGERS
+    with pytest.raises(NetlistError, match=f"X3 has {name.lower()}, which merging does not carry over"):
+        merger().rename(extra, SCHEMATIC)
+
+
+def test_merged_width_must_match_the_schematic():
+    wider = SCHEMATIC.replace("XMP2 TN TP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 ", "XMP2 TN TP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=6 ")
+    assert wider != SCHEMATIC
+    with pytest.raises(NetlistError, match="XMP2 is merged as w=5 with 1 fingers, but its schematic instance has w=6 and 1"):
+        merger().rename(FINGERS, wider)
+
+
+def test_merged_finger_count_must_match_the_schematic():
+    more = SCHEMATIC.replace("w=12 l=0.15 nf=2", "w=12 l=0.15 nf=3")
+    assert more != SCHEMATIC
+    with pytest.raises(NetlistError, match="XMS0 is merged as w=12 with 2 fingers, but its schematic instance has w=12 and 3"):
+        merger().rename(FINGERS, more)
+
+
+def test_varactor_count_must_match_the_schematic():
+    fewer = SCHEMATIC.replace("XVARP_2 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1\n", "")
+    with pytest.raises(NetlistError, match="XVARP_0 is merged as w=10 with 3 fingers, but its schematic instance has w=10 and 2"):
+        merger().rename(FINGERS, fewer)
+
+
+TREE = {"lines": ["Rtp_nmos_m4 TP tp_nmos 0.5", "Rtp_cc0_m4 TP tp_cc0 0.2"],
+        "attached": {"XMN1": {"TP": "tp_nmos"}}, "mims": [{"top": "TP", "bottom": "gp", "nodes": ["tp_cc0", "gp"]}]}
+
+
+def test_tank_tree_moves_devices_to_their_branches():
+    text = merger().rename(FINGERS, SCHEMATIC, TREE)[0]
+    lines = instances(text)
+    assert lines["XMN1"][1:5] == ["tp_nmos", "TN", "tail", "VSS"]
+    assert lines["XMP1"][1:5] == ["TP", "TN", "VDD", "VDD"]
+    assert lines["X19"][1:3] == ["tp_cc0", "gp"]
+    assert lines["C0"][1] == "TP"
+    body = text.splitlines()
+    assert body[-3:] == TREE["lines"] + [".ends vco_core"]
+
+
+def test_tank_tree_naming_a_missing_device_fails():
+    tree = dict(TREE, attached={"XMN9": {"TP": "tp_nmos"}})
+    with pytest.raises(NetlistError, match="not in the merged netlist \\(XMN9\\)"):
+        merger().rename(FINGERS, SCHEMATIC, tree)
+
+
+def test_tank_tree_with_more_mims_than_extracted_fails():
+    tree = dict(TREE, mims=TREE["mims"] * 2)
+    with pytest.raises(NetlistError, match="more MIM units than extracted \\(tp to gp\\)"):
+        merger().rename(FINGERS, SCHEMATIC, tree)

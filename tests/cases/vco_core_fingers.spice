@@ -1,9 +1,10 @@
 * made-up flat vco_core with fingers apart, as extraction writes them: devices
 * renumbered, drain and source in either order, nets in lower case, wiring kept;
-* the tail fingers are wide, so that the group splits like the drawn tail
+* the tail fingers are wide, so that the group splits like the drawn tail, and the
+* XMN1 fingers have more drain than source diffusion
 .subckt vco_core TP TN VDD VSS IBIAS VTUNE B2 B1 B0 NBIAS VREF
-X0 TP TN tail VSS sky130_fd_pr__nfet_01v8_lvt ad=0.73 pd=5.58 as=0.73 ps=5.58 w=5 l=0.15
-X1 tail TN TP VSS sky130_fd_pr__nfet_01v8_lvt ad=0.73 pd=5.58 as=0.73 ps=5.58 w=5 l=0.15
+X0 TP TN tail VSS sky130_fd_pr__nfet_01v8_lvt ad=0.73 pd=5.58 as=0.61 ps=5.22 w=5 l=0.15
+X1 tail TN TP VSS sky130_fd_pr__nfet_01v8_lvt ad=0.61 pd=5.22 as=0.73 ps=5.58 w=5 l=0.15
 X2 TN TP tail VSS sky130_fd_pr__nfet_01v8_lvt ad=0.73 pd=5.58 as=0.73 ps=5.58 w=5 l=0.15
 X3 TP TN VDD VDD sky130_fd_pr__pfet_01v8_lvt ad=0.83 pd=5.33 as=0.83 ps=5.33 w=5 l=0.35
 X4 VDD TN TP VDD sky130_fd_pr__pfet_01v8_lvt ad=0.83 pd=5.33 as=0.83 ps=5.33 w=5 l=0.35
