@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables model model-records run tank buffer layout extracted test pytest signoff clean budget mismatch crossings ksweep substitution plots
+.PHONY: all tables model model-records run tank buffer layout extracted tank-capacitance test pytest signoff clean budget mismatch crossings ksweep substitution plots
 
 all: tables
 
@@ -71,6 +71,10 @@ layout:
 extracted: layout
 	signoff extract signoff/vco_core.toml vco_core
 	$(PYTHON) layout/merge_fingers.py --tree build/layout/vco_core_tree.json build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
+
+# wiring capacitance of TP and TN side by side from the last extraction, fails outside 5%
+tank-capacitance:
+	$(PYTHON) tools/tank_capacitance.py build/extracted/vco_core.spice
 
 KSWEEP_CHOICE ?= 1.4
 
