@@ -786,8 +786,12 @@ class Core:
         ring = (x0 - 2.6, taps[0], x0 + row_length + 2.6, taps[1] + 0.8)
         for y in taps:
             self.body_tap(ring[0], ring[2] - ring[0], y, tap_kind, body)
+        # the end strips take their contacts between the tap rows only, so that no cuts overlap at the corners
         for left in (ring[0], ring[2] - 0.6):
-            tap_strip(self.cell, left, taps[0], left + 0.6, ring[3], tap_kind)
+            tap_strip(self.cell, left, taps[0] + 0.8, left + 0.6, taps[1], tap_kind)
+            rect(self.cell, "tap", left, taps[0], left + 0.6, ring[3])
+            rect(self.cell, "li", left + 0.04, taps[0] + 0.04, left + 0.56, ring[3] - 0.04)
+            rect(self.cell, "met1", left + 0.06, taps[0] + 0.06, left + 0.54, ring[3] - 0.06)
         if tail_x:
             for side in (-1, +1):
                 lo, hi = sorted((side * tail_x[0], side * tail_x[1]))
