@@ -912,12 +912,14 @@ class Core:
         self.rail_met1(rvref["nets"][1], +1, top_vref[3] - 1.0, top_vref[3], top_vref[0])
         self.y = max(heads_ref[1][3], heads_vref[1][3]) + 1.0
 
-        # tail and reference capacitors in the columns
+        # tail and reference capacitors in the columns, their units shared between both, so that
+        # TP and TN lie over equal areas of each under the trunks
         self.column_y[-1] = self.column_y[+1] = self.tail_bottom
-        for name, side in (("XCTAIL", -1), ("XCREF", +1)):
+        for name, first in (("XCTAIL", -1), ("XCREF", +1)):
             device = find(self.devices, name)
             top_net, bottom_net = device["nets"][:2]
             for unit in range(int(device["values"].get("m", 1))):
+                side = first if unit % 2 == 0 else -first
                 top, bottom, tab = self.column_mim(side, device["values"]["w"], device["values"]["l"])
                 via(self.cell, "via2", *tab)
                 self.rail(bottom_net, side, tab[1], tab[3], tab[0] if side < 0 else tab[2])
