@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables model model-records run tank buffer layout extracted test pytest signoff clean budget mismatch crossings ksweep substitution plots tail-current
+.PHONY: all tables model model-records run tank buffer layout extracted tank-capacitance test pytest signoff clean budget mismatch crossings ksweep substitution plots tail-current
 
 all: tables
 
@@ -70,7 +70,11 @@ layout:
 # magic's extraction with its parallel fingers merged, the core that the whole circuit's rows simulate
 extracted: layout
 	signoff extract signoff/vco_core.toml vco_core
-	$(PYTHON) layout/merge_fingers.py --bank build/layout/vco_core_bank.json build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
+	$(PYTHON) layout/merge_fingers.py --tree build/layout/vco_core_tree.json build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
+
+# wiring capacitance of TP and TN side by side from the last extraction, fails outside 5%
+tank-capacitance:
+	$(PYTHON) tools/tank_capacitance.py build/extracted/vco_core.spice
 
 # tail fingers against loop gain at ss_cold and coverage at ss_hot and ff_cold, on the extracted core
 tail-current: tables model extracted
