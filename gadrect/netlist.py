@@ -215,10 +215,54 @@ def devices(text, cell):
     return found
 
 
+def drawn_nets(text, cell):
+    """{net: the net it stands for} over the plain resistors of ``cell``.
+
+    The merged extraction puts the drawn tank path between each tank pin and
+    its devices as plain resistors, so a device of the tank sits on a branch
+    node rather than on the pin. Nets joined by such resistors count as the pin
+    they hang from (or, with no pin among them, as the shortest name) when a
+    role is matched.
+    """
+    start, end = subcircuit_block(text, cell)
+    lines = logical_lines(text[start:end])
+    pins = [word.lower() for word in lines[0].split()[2:] if "=" not in word]
+    parent = {}
+
+    def root(net):
+        while parent.get(net, net) != net:
+            net = parent[net]
+        return net
+
+    for line in lines[1:-1]:
+        words = line.split()
+        # the dc paths that hold floating nets go to ground and join nothing
+        if words[0][0] != "r" or len(words) < 4 or GROUND & {words[1], words[2]}:
+            continue
+        first, second = root(words[1]), root(words[2])
+        if first != second:
+            parent[first] = second
+    groups = {}
+    for net in parent:
+        groups.setdefault(root(net), set()).update({net, root(net)})
+    aliases = {}
+    for group in groups.values():
+        named = [net for net in group if net in pins] or sorted(group, key=lambda net: (len(net), net))
+        if len(named) > 1 and named[1] in pins:
+            raise NetlistError(f"pins {named[0]} and {named[1]} of {cell} are joined by drawn resistors")
+        aliases.update({net: named[0] for net in group})
+    return aliases
+
+
 def find(text, cell, roles):
-    """{role name: [Device]} for each of ``roles``, at least one device each."""
+    """{role name: [Device]} for each of ``roles``, at least one device each, matched on drawn nets."""
+    aliases = drawn_nets(text, cell)
     present = devices(text, cell)
-    found = {name: [device for device in present if role.fits(device)] for name, role in roles.items()}
+
+    def seen(device):
+        return Device(device.name, [aliases.get(net, net) for net in device.nodes], device.model, device.parameters)
+
+    found = {name: [device for device in present if role.fits(seen(device))] for name, role in roles.items()}
     missing = sorted(name for name, group in found.items() if not group)
     if missing:
         raise NetlistError(f"no device of {cell} fits {', '.join(missing)}")
@@ -234,12 +278,18 @@ def insert_probes(text, cell, roles):
     group's current. Returns (netlist, {role: source name}).
     """
     groups = find(text, cell, roles)
-    owner = {}
+    aliases = drawn_nets(text, cell)
+    owner, nets = {}, {}
     for name, group in groups.items():
+        probe = roles[name].probe.lower()
         for device in group:
             if device.name in owner:
                 raise NetlistError(f"{device.name} fits both {owner[device.name]} and {name}")
             owner[device.name] = name
+            ends = [device.nodes[0], device.nodes[2]] if MOS.match(device.model) else device.nodes[:2]
+            nets.setdefault(name, set()).update(net for net in ends if aliases.get(net, net) == probe)
+        if len(nets[name]) != 1:
+            raise NetlistError(f"{name} sits on {len(nets[name])} branches of {probe}, so one probe cannot carry it")
 
     start, end = subcircuit_block(text, cell)
     lines = logical_lines(text[start:end])
@@ -250,14 +300,14 @@ def insert_probes(text, cell, roles):
         if name is None:
             rewritten.append(line)
             continue
-        net = roles[name].probe.lower()
+        net = next(iter(nets[name]))
         moved = f"{net}_probe_{name}"
         # extraction may list either end of the channel first, so the terminal
         # on the probe net moves, drain or source
         words[1 if words[1] == net else 3] = moved
         rewritten.append(" ".join(words))
-    for name, role in roles.items():
-        net = role.probe.lower()
+    for name in roles:
+        net = next(iter(nets[name]))
         rewritten.append(f"vprobe_{name} {net}_probe_{name} {net} 0")
     rewritten.append(lines[-1])
     sources = {name: f"vprobe_{name}" for name in roles}

@@ -95,3 +95,35 @@ def test_schematic_varactors_fold_into_one_a_side():
 def test_varactor_with_a_multiplier_fails():
     with pytest.raises(NetlistError):
         netlist.merge_varactors("x1 g w 0 sky130_fd_pr__cap_var_lvt w=10 l=1 m=2\n")
+
+
+TREE = """.subckt vco_core TP TN VDD VSS TAIL
+Rtp_trunk TP tp_trunk 0.01
+Rtp_nmos tp_trunk tp_nmos 0.2
+Rtn_ngate TN tn_ngate 0.3
+Rtp_b2 tp_trunk tp_b2_0 0.05
+Rfloat0 net_7 0 1e15
+XMN1 tp_nmos tn_ngate tail VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32
+XMN2 tail tp tn VSS sky130_fd_pr__nfet_01v8_lvt w=160 l=0.15 nf=32
+.ends
+"""
+
+
+def test_tree_branches_count_as_their_pin():
+    aliases = netlist.drawn_nets(TREE, "vco_core")
+    assert aliases == {"tp": "tp", "tp_trunk": "tp", "tp_nmos": "tp", "tp_b2_0": "tp", "tn": "tn", "tn_ngate": "tn"}
+    role = {"xmn1": Role("sky130_fd_pr__nfet_01v8_lvt", "tp", "tail", gate="tn")}
+    assert [device.name for device in netlist.find(TREE, "vco_core", role)["xmn1"]] == ["xmn1"]
+
+
+def test_tree_probe_sits_on_the_device_branch():
+    role = {"xmn1": Role("sky130_fd_pr__nfet_01v8_lvt", "tp", "tail", gate="tn")}
+    probed, _ = netlist.insert_probes(TREE, "vco_core", role)
+    lines = {line.split()[0]: line.split() for line in probed.splitlines() if line.strip()}
+    assert lines["xmn1"][1:3] == ["tp_nmos_probe_xmn1", "tn_ngate"]
+    assert lines["vprobe_xmn1"] == ["vprobe_xmn1", "tp_nmos_probe_xmn1", "tp_nmos", "0"]
+
+
+def test_pins_joined_by_drawn_resistors_fail():
+    with pytest.raises(NetlistError, match="joined"):
+        netlist.drawn_nets(TREE.replace("Rfloat0", "Rshort tp_trunk tn 1\nRfloat0"), "vco_core")
