@@ -6,7 +6,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from gadrect import measure, netlist, raw  # noqa: E402
+from gadrect import measure, netlist, raw, runlog  # noqa: E402
 from gadrect.settling import settling_time  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
@@ -21,8 +21,7 @@ PAIR = ("xmn1", "xmp1")
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
-    waves = raw.read_raw(folder / "top.raw")
-    time = waves["time"]
+    waves, time = finished_run(folder)
     tank = waves["xdut.tp"] - waves["xdut.tn"]
     lo = waves["lop"] - waves["lon"]
     supply = -waves["i(vsupply)"]
@@ -34,8 +33,7 @@ def main():
     if len(edges) < CYCLES + 1:
         raise SystemExit(f"{len(edges)} rising crossings at the mixer's gates")
     print(f"f_mhz = {CYCLES / (edges[-1] - edges[-1 - CYCLES]) / 1e6:.3f}")
-    _, lo_swing = measure.swing_envelope(time, lo, "rise")
-    print(f"lo_vppd_mv = {lo_swing[-CYCLES:].min() * 1e3:.1f}")
+    print(f"lo_vppd_mv = {measure.least_swing(time, lo, 'rise', CYCLES) * 1e3:.1f}")
     print(f"idd_ma = {measure.cycle_average(time, supply, tank, 'rise', CYCLES) * 1e3:.3f}")
     print(f"idd90_ns = {supply_t90(time, supply, tank) * 1e9:.2f}")
 
@@ -64,6 +62,17 @@ def main():
         print(f"feed_settle_ns = {settling_time(middle, means, final, 0.01) * 1e9:.2f}")
     except measure.MeasurementError as error:
         print(f"varactor feed not settled within 10 mV: {error}")
+
+
+def finished_run(folder):
+    """Waveforms and time of the run in ``folder``, which must have reached its deck's stop time with a clean log."""
+    try:
+        runlog.check_log(folder / "run.log")
+        waves = raw.read_raw(folder / "top.raw")
+        runlog.check_reached(waves["time"], runlog.transient_stop((folder / "run.sp").read_text()), "top")
+    except (runlog.RunLogError, raw.RawError) as error:
+        raise SystemExit(f"top: {error}") from None
+    return waves, waves["time"]
 
 
 def cycle_means(time, wave, edges):

@@ -9,6 +9,7 @@ import numpy as np
 
 from gadrect.measure import crossings, frequency
 from gadrect.phase_noise import TWO_PI, isf_from_kicks
+from gadrect.runlog import RunLogError, check_log
 from gadrect.wave import read_wrdata
 
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
@@ -275,8 +276,9 @@ def _pwl(starts, rise, value):
 def run_batch(folder, decks, jobs, stop=None):
     """Run each deck in its own ngspice session, two at most at once.
 
-    With ``stop`` the decks are transients whose ``{output}`` file is read
-    back and must reach that time. Returns (waves by deck, CPU seconds).
+    A deck fails on a non-zero exit or on a log that check_log rejects. With
+    ``stop`` the decks are transients whose ``{output}`` file is read back and
+    must reach that time. Returns (waves by deck, CPU seconds).
     """
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -291,12 +293,15 @@ def run_batch(folder, decks, jobs, stop=None):
                                   stderr=subprocess.STDOUT).returncode
         if code != 0:
             raise SimulationError(f"ngspice returned {code} on {folder / name}.cir")
-        # ngspice reports a failed alter or a missing vector in the log and still exits 0
-        errors = [line for line in (folder / f"{name}.log").read_text().splitlines() if line.startswith("Error")]
-        if errors:
-            raise SimulationError(f"{folder / name}.log: {errors[0]}")
+        # ngspice reports a failed alter, a missing vector or a failed analysis in the log and still exits 0
+        try:
+            check_log(folder / f"{name}.log")
+        except RunLogError as error:
+            raise SimulationError(str(error)) from None
         if stop is None:
             return name, None
+        if not output.is_file():
+            raise SimulationError(f"{name} wrote no {output.name}, see {folder / name}.log")
         waves = read_wrdata(output)
         if waves["time"][-1] < stop * (1 - 1e-9):
             raise SimulationError(f"{name} stopped at {waves['time'][-1]:.6g} s of {stop:.6g} s")

@@ -57,6 +57,14 @@ def swing_envelope(time, signal, edge):
     return 0.5 * (edges[:-1] + edges[1:]), swing
 
 
+def least_swing(time, signal, edge, cycles):
+    """Smallest peak-to-peak swing among the last ``cycles`` whole cycles."""
+    _, swing = swing_envelope(time, signal, edge)
+    if cycles < 1 or len(swing) < cycles:
+        raise MeasurementError(f"{len(swing)} whole cycles, {cycles} asked")
+    return float(swing[-cycles:].min())
+
+
 def check_alive(time, signal, edge, min_peak=LIVE_PEAK, cycles=LIVE_CYCLES, max_drift=LIVE_DRIFT):
     """Raise NotOscillating unless the oscillation is settled and large.
 

@@ -13,6 +13,8 @@ def read_raw(path):
     Node voltages are keyed by the bare node name (v(x.n) becomes x.n).
     """
     path = Path(path)
+    if not path.is_file():
+        raise RawError(f"{path}: no raw file")
     blob = path.read_bytes()
     marker = blob.find(b"Binary:\n")
     if marker < 0:
@@ -43,10 +45,14 @@ def read_raw(path):
     if len(names) != count:
         raise RawError(f"{path}: {len(names)} variables listed, {count} declared")
 
-    data = np.frombuffer(blob, dtype="<f8", offset=marker + len(b"Binary:\n"))
-    if data.size < count * points:
-        raise RawError(f"{path}: {data.size} values, {count * points} expected")
-    data = data[: count * points].reshape(points, count)
+    if points < 1:
+        raise RawError(f"{path}: no points")
+    start = marker + len(b"Binary:\n")
+    expected = count * points
+    if len(blob) - start < 8 * expected:
+        raise RawError(f"{path}: {(len(blob) - start) // 8} values, {expected} expected")
+    data = np.frombuffer(blob, dtype="<f8", count=expected, offset=start)
+    data = data.reshape(points, count)
     if not np.all(np.isfinite(data)):
         raise RawError(f"{path}: non-finite value")
     return {name: data[:, column] for column, name in enumerate(names)}
