@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 PERIOD = 1 / 1.6e9
 
 
@@ -21,3 +22,8 @@ def grid(stop, seed, per_cycle):
     steps = PERIOD / per_cycle * rng.uniform(0.2, 1.0, int(2 * stop / PERIOD * per_cycle))
     time = np.cumsum(steps)
     return time[time < stop]
+
+
+def case(name):
+    """Text of the deck ``name`` under tests/cases."""
+    return (CASES / f"{name}.cir").read_text()
