@@ -55,6 +55,12 @@ def floor_and_corner(results):
     return white * 1e-12, max(flicker, 0.0) / white
 
 
+def gain_100k(carrier, results, base_carrier, base_results):
+    """Baseline's 100 kHz noise referred to the class-F3 carrier, less the class-F3 figure, and the referral, in dB."""
+    referred = 20 * np.log10(carrier / base_carrier)
+    return base_results["100k"] + referred - results["100k"], referred
+
+
 def estimate(name, netlist):
     """One phase-noise estimate in its own process, with its printout."""
     os.environ["SIGNOFF_NETLIST"] = str(netlist)
@@ -113,10 +119,10 @@ def main():
         raise SystemExit("; ".join(f"{name}: {error}" for name, error in failures.items()))
     carrier, results, floor, _ = runs["class_f3"]
     base_carrier, base_results, base_floor, _ = runs["baseline"]
-    referred = 20 * np.log10(carrier / base_carrier)
+    gain, referred = gain_100k(carrier, results, base_carrier, base_results)
     print(f"baseline referred to the class-f3 carrier by {referred:.2f} dB")
     print(f"floor difference at 1 MHz, referred: {10 * np.log10(base_floor / floor) + referred:.2f} dB")
-    print(f"gain100k_db = {base_results['100k'] + referred - results['100k']:.2f}")
+    print(f"gain100k_db = {gain:.2f}")
 
     # diagnostics with no row
     diagnostics(folder, netlists["baseline"])

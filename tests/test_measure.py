@@ -231,3 +231,41 @@ def test_frequency_of_a_short_run_checks_its_own_window():
     growing = signal * np.minimum(1.0, time / (25 * PERIOD))
     with pytest.raises(NotOscillating):
         measure.frequency(time, growing, "rise", 20, live_cycles=20)
+
+
+def stepped_tone(time, amplitudes):
+    # amplitudes change at rising zero crossings, so each cycle's swing is exactly twice its own
+    cycle = np.floor(time * F0).astype(int)
+    return np.asarray(amplitudes)[np.minimum(cycle, len(amplitudes) - 1)] * np.sin(2 * np.pi * F0 * time)
+
+
+@pytest.mark.parametrize("where", ["first", "last", "middle"])
+def test_least_swing_whichever_comes_first(where):
+    time = helpers.grid(80 * PERIOD, seed=4, per_cycle=200)
+    amplitudes = np.full(80, 0.9)
+    whole = len(measure.crossings(time, stepped_tone(time, amplitudes), "rise")) - 1
+    window = np.arange(whole - 50, whole) + 1
+    amplitudes[{"first": window[0], "last": window[-1], "middle": window[20]}[where]] = 0.8
+    # a smaller cycle just before the window must not count
+    amplitudes[window[0] - 1] = 0.5
+    signal = stepped_tone(time, amplitudes)
+    assert measure.least_swing(time, signal, "rise", 50) == pytest.approx(1.6, rel=5e-4)
+
+
+@pytest.mark.parametrize("slope", [1, -1])
+def test_least_swing_of_a_ramp(slope):
+    time = helpers.grid(80 * PERIOD, seed=5, per_cycle=200)
+    envelope = 0.9 + slope * 0.1 * (time / time[-1] - 0.5)
+    swings = measure.swing_envelope(time, envelope * np.sin(2 * np.pi * F0 * time), "rise")[1][-50:]
+    least = measure.least_swing(time, envelope * np.sin(2 * np.pi * F0 * time), "rise", 50)
+    assert least == swings[0 if slope > 0 else -1]
+    assert least == pytest.approx(swings.min())
+    assert least < swings.max() - 0.05
+
+
+def test_least_swing_needs_its_cycles():
+    time = grid(20 * PERIOD)
+    with pytest.raises(MeasurementError):
+        measure.least_swing(time, tone(time), "rise", 50)
+    with pytest.raises(MeasurementError):
+        measure.least_swing(time, tone(time), "rise", 0)

@@ -14,10 +14,13 @@ def test_exponential_known_answer():
 
 def test_start_and_ringing():
     time = np.linspace(0, 1e-6, 100001)
-    value = 0.5 + 0.2 * np.exp(-time / 100e-9) * np.cos(2 * np.pi * time / 50e-9)
-    expected = 100e-9 * np.log(20)
-    found = settling_time(time, value, 0.5, 0.01, start=10e-9)
-    assert expected - 50e-9 - 10e-9 < found <= expected - 10e-9
+    ring = 50e-9
+    value = 0.5 + 0.2 * np.exp(-time / 100e-9) * np.cos(2 * np.pi * time / ring)
+    envelope = 100e-9 * np.log(20)
+    # the start exceeds the window of half a ringing period, so a dropped or doubled offset falls outside it
+    start = 40e-9
+    found = settling_time(time, value, 0.5, 0.01, start=start)
+    assert envelope - ring / 2 - start < found <= envelope - start
 
 
 def test_unsettled_and_garbled():
