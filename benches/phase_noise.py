@@ -1,51 +1,128 @@
 import os
 import re
 import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from gadrect import circuit, measure, netlist, phase_noise as pn  # noqa: E402
-from gadrect.isf_runner import (Oscillator, frequency_sensitivity, node_noise, run_batch,  # noqa: E402
-                                run_cycle_noise, run_isf, sample_cycle, transient_deck)
+from gadrect import circuit, netlist, phase_noise as pn  # noqa: E402
+from gadrect.isf_runner import (Oscillator, injection_sensitivity, run_batch, run_cycle_noise,  # noqa: E402
+                                run_isf, sample_cycle)
 from gadrect.netlist import Role  # noqa: E402
 
 START_CYCLES = 160
 HARMONICS = 8
 NOISE_POINTS = 16
 FLAT_AT = 1e7
-OFFSETS = {"1m": 1e6, "100k": 1e5}
+OFFSETS = {"100k": 1e5, "1m": 1e6}
 
-# 5.65 pF a side times a 0.45 V single-ended peak; every ISF is normalised to it
-Q_MAX = 5.65e-12 * 0.45
+# Every ISF is normalised to this charge (5.65 pF a side times a 0.45 V peak), and
+# the kicks carry 1% of it. Gamma grows in proportion to it and every term goes as
+# (gamma / q)^2, so neither the estimate nor the tail check depends on its value.
+NORMALISING_CHARGE = 5.65e-12 * 0.45
 
 TP, TN, TAIL = "xdut.tp", "xdut.tn", "xdut.xcore.tail"
+CORE = "xdut.xcore"
 
-# every terminal of a probed device is held, so its probe reads its own noise alone
-HELD = (TP, TN, TAIL) + tuple(f"xdut.xcore.d{bit}{side}" for bit in range(3) for side in "pn")
+# the tail ISF takes two of the seven ISF runs, so it is measured at tt only
+TAIL_ISF_CORNERS = ("tt",)
 
-# each noise device of the core by its kind and nets inside vco_core, so that the
-# fingers of an extracted device count as one, and the nodes whose isf difference
-# it sees; a bank switch is taken between the tank nodes through its series mims,
-# see bank_coupling
+# The tail check is there to catch a wrong normalisation (a factor of 2 in the kick
+# charge or the normalising charge) or a swapped sign. A dc current also moves the
+# varactor gates' bias, which settles over about 40 cycles, while the kicks are 12
+# cycles apart, so the kicks see only part of that path. The bound sits at the
+# geometric middle between agreement and a factor of 2.
+TAIL_CHECK_RATIO = np.sqrt(2)
+
 NFET, NFET_LVT, PFET_LVT = (f"sky130_fd_pr__{kind}" for kind in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"))
 MIM = "sky130_fd_pr__cap_mim_m3_1"
-DEVICES = {
-    "xmn1": (Role(NFET_LVT, "tp", "tail", gate="tn"), (TP, TAIL)),
-    "xmn2": (Role(NFET_LVT, "tn", "tail", gate="tp"), (TN, TAIL)),
-    "xmp1": (Role(PFET_LVT, "tp", "vdd", gate="tn"), (TP, "0")),
-    "xmp2": (Role(PFET_LVT, "tn", "vdd", gate="tp"), (TN, "0")),
-    "xmtail": (Role(NFET, "tail", "vss", gate="nbias"), (TAIL, "0")),
-    **{f"xms{bit}": (Role(NFET, f"d{bit}p", f"d{bit}n", gate=f"g{bit}"), (TP, TN)) for bit in range(3)},
+RESISTOR = "sky130_fd_pr__res_high_po"
+
+# fast devices of vco_core by instance name, their model, and the nodes whose ISF
+# difference each sees; a bank switch is taken between the tank nodes through its
+# series mims, see bank_coupling
+FAST = {
+    "xmn1": (NFET_LVT, TP, TAIL),
+    "xmn2": (NFET_LVT, TN, TAIL),
+    "xmp1": (PFET_LVT, TP, "0"),
+    "xmp2": (PFET_LVT, TN, "0"),
+    "xmtail": (NFET, TAIL, "0"),
+    **{f"xms{bit}": (NFET, TP, TN) for bit in range(3)},
 }
 
-# injection points of the slow sources
-INJECT = {"igate_p": "xdut.xcore.gp", "igate_n": "xdut.xcore.gn", "itail": TAIL, "ivref": "xdut.vref"}
-STEPS = {"igate_p": 2e-6, "igate_n": 2e-6, "itail": 100e-6, "ivref": 20e-6}
-VTUNE_STEP = 0.05
-TUNE_RESISTOR = 1e3
+# slow sources, a device by instance name or a resistor by the two nets it joins,
+# each with the current step injected across it and the name of its term
+SLOW_DEVICES = {"xmref": (NFET, 10e-6, "reference device"), "xmtail": (NFET, 100e-6, "tail baseband")}
+SLOW_RESISTORS = {
+    "xrref": (("ibias", "nbias"), 20e-6, "lifting resistor"),
+    "xrvref": (("ibias", "vref"), 50e-6, "vref resistor"),
+    "xrgp": (("vref", "gp"), 2e-6, "varactor gate p"),
+    "xrgn": (("vref", "gn"), 2e-6, "varactor gate n"),
+}
+TUNE_FEED = ("rtune", "vtune", "tune", 1e3, 20e-6, "vtune feed")
+
+
+@dataclass
+class Source:
+    """A noise source of the core: its devices, the flat nodes it touches
+    (ground left out) and the two it sits between, current pushed into the first."""
+
+    devices: list
+    terminals: list
+    ends: tuple
+
+
+def core_sources(cells, stimuli):
+    """Fast devices and slow sources of vco_core, with their flat nodes read from the netlist."""
+    top = (circuit.ROOT / "cells" / "gadrect_vco.spice").read_text()
+    try:
+        flat = netlist.flat_names(cells + "\n" + top + "\n" + stimuli, CORE)
+        groups = {name: netlist.named(cells, "vco_core", name) for name in FAST}
+        groups.update({name: netlist.named(cells, "vco_core", name) for name in SLOW_DEVICES if name not in groups})
+        resistors = {name: netlist.joining(cells, "vco_core", RESISTOR, nets)
+                     for name, (nets, _, _) in SLOW_RESISTORS.items()}
+    except netlist.NetlistError as error:
+        raise SystemExit(f"noise devices: {error}") from None
+
+    models = {**{name: model for name, (model, _, _) in FAST.items()},
+              **{name: model for name, (model, _, _) in SLOW_DEVICES.items()}}
+    for name, group in groups.items():
+        wrong = [device.name for device in group if device.model != models[name].lower()]
+        if wrong:
+            raise SystemExit(f"noise devices: {', '.join(wrong)} are not {models[name]}")
+
+    def source(group, ends):
+        nodes = [flat(net) for net in netlist.terminals(group)]
+        ends = [flat(net) for net in ends]
+        if ends[0] == "0":
+            ends.reverse()
+        return Source(group, [node for node in dict.fromkeys(nodes) if node != "0"], tuple(ends))
+
+    try:
+        fast = {name: source(groups[name], netlist.ends(groups[name][0])) for name in FAST}
+        slow = {name: source(groups[name], netlist.ends(groups[name][0])) for name in SLOW_DEVICES}
+        slow.update({name: source(resistors[name], nets) for name, (nets, _, _) in SLOW_RESISTORS.items()})
+    except netlist.NetlistError as error:
+        raise SystemExit(f"noise devices: {error}") from None
+    for name, item in {**fast, **slow}.items():
+        count = len(item.devices)
+        print(f"source {name}: {count} device{'s' * (count > 1)} between {item.ends[0]} and {item.ends[1]}, "
+              f"holds {' '.join(item.terminals)}")
+    return fast, slow
+
+
+def held_nodes(sources):
+    """Every non-ground node that the sources touch, each once."""
+    return list(dict.fromkeys(node for source in sources for node in source.terminals))
+
+
+def holding(nodes, values=None):
+    """Voltage sources holding ``nodes``, at 0 V to be altered or at ``values``."""
+    levels = values or [0.0] * len(nodes)
+    return "\n".join(f"vhold{index} {node} 0 dc {level:.9e}" for index, (node, level) in enumerate(zip(nodes, levels)))
 
 
 def main(label=""):
@@ -57,141 +134,183 @@ def main(label=""):
     folder = folder / f"phase_noise{label}"
     start = START_CYCLES * circuit.PERIOD
 
-    injections = "\n".join(f"{source} 0 {node} dc 0" for source, node in INJECT.items())
-    stimuli = circuit.stimuli(vdd, circuit.MID_CODE, 0.8) + "\n" + injections
+    plain = circuit.stimuli(vdd, circuit.MID_CODE, 0.8)
+    feed, feed_plus, feed_minus, feed_resistance, feed_step, feed_term = TUNE_FEED
+    if not re.search(rf"^{feed} {feed_minus} {feed_plus} 1k$", plain, re.M):
+        raise SystemExit(f"the bench's {feed} is not a 1 kohm resistor from {feed_minus} to {feed_plus}")
+    fast, slow = core_sources(cells, plain)
+    ends = {key: source.ends for key, source in slow.items()}
+    ends[feed] = (feed_plus, feed_minus)
+    injections = "\n".join(f"iinject_{key} {minus} {plus} dc 0" for key, (plus, minus) in ends.items())
+    stimuli = plain + "\n" + injections
     oscillator = Oscillator(stimuli, header, circuit.TANK, start, circuit.PERIOD)
 
-    # impulse sensitivity at the tank nodes and the tail
-    saved = [f"v({node})" for node in HELD]
-    run = run_isf(oscillator, [TP, TN, TAIL], Q_MAX, folder / "isf", save=saved, jobs=2)
+    # impulse sensitivity at the tank nodes, and at the tail where it is measured
+    measured_tail = name in TAIL_ISF_CORNERS
+    every_node = held_nodes(list(fast.values()) + list(slow.values()))
+    saved = [f"v({node})" for node in every_node]
+    run = run_isf(oscillator, [TP, TN] + [TAIL] * measured_tail, NORMALISING_CHARGE, folder / "isf",
+                  save=saved, jobs=2)
     carrier = 1 / run.period
-    isf = {node: value.gamma for node, value in run.isf.items()}
     phases = run.isf[TP].phase
     for node, value in run.isf.items():
         print(f"isf {node}: rms {value.rms():.4f}, mean {value.mean():.5f}, even part {np.abs(value.even).max():.4f}")
 
-    # device noise along one cycle, tank removed so that the held nodes are not shorted
+    # device noise along one cycle, every terminal of each fast device held and the
+    # tank removed, so that each probe reads its own device alone
     noise_phase = 2 * np.pi * np.arange(NOISE_POINTS) / NOISE_POINTS
-    held = sample_cycle(oscillator, run.reference, noise_phase, saved)
-    forced = {f"vhold{index}": held[vector] for index, vector in enumerate(saved)}
-    holding = "\n".join(f"vhold{index} {node} 0 dc 0" for index, node in enumerate(HELD))
-    probed_cells, probes = probe_devices(empty_tank(cells))
-    noise_netlist = circuit.stimuli(vdd, circuit.MID_CODE, 0.8, noise=False) + "\n" + holding
+    samples = sample_cycle(oscillator, run.reference, noise_phase, saved)
+    fast_nodes = held_nodes(fast.values())
+    forced = {f"vhold{index}": samples[f"v({node})"] for index, node in enumerate(fast_nodes)}
+    bias = circuit.stimuli(vdd, circuit.MID_CODE, 0.8, noise=False)
     noise_header = header.replace(f".include {os.environ['SIGNOFF_NETLIST']}", "")
+    probed_cells, probes = probe_sources(empty_tank(cells), fast)
     frequencies = [OFFSETS["100k"], OFFSETS["1m"], FLAT_AT, carrier]
-    density = run_cycle_noise(noise_netlist, noise_header + "\n" + probed_cells, forced, list(probes.values()),
-                              frequencies, folder / "noise")
+    density = run_cycle_noise(bias + "\n" + holding(fast_nodes), noise_header + "\n" + probed_cells, forced,
+                              list(probes.values()), frequencies, folder / "noise")
+    density = {device: density[probe] for device, probe in probes.items()}
+
+    # bias sources at the cycle's mean operating point
+    static = {key: source for key, source in slow.items() if key not in fast}
+    means = [pn.periodic_mean(noise_phase, samples[f"v({node})"]) for node in every_node]
+    probed_cells, static_probes = probe_sources(empty_tank(cells), static)
+    static_density = run_cycle_noise(bias + "\n" + holding(every_node), noise_header + "\n" + probed_cells,
+                                     {f"vhold{index}": [value] for index, value in enumerate(means)},
+                                     list(static_probes.values()), list(OFFSETS.values()), folder / "bias_noise")
+    static_density = {key: static_density[probe][0] for key, probe in static_probes.items()}
+
+    # isf of each node at the noise phases; the tail's modelled where it is not measured
+    at_noise = {node: pn.periodic_interpolate(phases, value.gamma, noise_phase, HARMONICS)
+                for node, value in run.isf.items()}
+    white = {device: density[device][:, 3] for device in fast}
+    share = white["xmn1"] / (white["xmn1"] + white["xmn2"])
+    modelled_tail = pn.tail_isf_model(at_noise[TP], at_noise[TN], share)
+    if not measured_tail:
+        at_noise[TAIL] = modelled_tail
+        print(f"isf {TAIL}: modelled from the tank nodes at {name}, rms "
+              f"{np.sqrt(pn.periodic_mean(noise_phase, modelled_tail ** 2)):.4f}, "
+              f"mean {pn.periodic_mean(noise_phase, modelled_tail):.5f}")
 
     terms = {offset: {} for offset in OFFSETS}
     coupling = bank_coupling(cells)
-    for device, (_, (node_a, node_b)) in DEVICES.items():
-        probe = density[probes[device]]
-        white = probe[:, 3]
-        if device in coupling:
-            # a switch's noise reaches the tank through its two series mims, so only
-            # the share that its own resistance does not shunt counts
-            resistance = four_kt / probe[:, 2]
-            reactance = 2 / (2 * np.pi * carrier * coupling[device])
-            white = white * resistance ** 2 / (resistance ** 2 + reactance ** 2)
+    for device in fast:
+        for offset, (white_term, flicker_term) in fast_terms(device, density[device], at_noise, noise_phase,
+                                                             frequencies, carrier, coupling, four_kt).items():
+            terms[offset][f"{device} white"] = white_term
+            if flicker_term is not None:
+                terms[offset][f"{device} flicker"] = flicker_term
 
-        # kick phases can bunch where the period drifts, so the fit keeps
-        # to eight harmonics instead of the most the samples allow
-        gamma = pn.effective_isf(isf, node_a, node_b)
-        at_noise = pn.periodic_interpolate(phases, gamma, noise_phase, HARMONICS)
-        if device == "xmtail":
-            # the tail's baseband noise is a slow source below, so only its
-            # harmonic part counts here
-            at_noise = at_noise - pn.periodic_mean(noise_phase, at_noise)
-        white_density = pn.white_density(noise_phase, at_noise, white)
-
-        for offset, hertz in OFFSETS.items():
-            terms[offset][f"{device} white"] = pn.phase_noise(white_density, Q_MAX, hertz)
-            if device == "xmtail":
-                continue
-            # noise of the bank gate dividers reaches a drain through its overlap
-            # capacitance and rises with frequency, so the flicker part is taken
-            # against the flat 10 MHz density, not against the carrier's
-            flicker = np.maximum(probe[:, frequencies.index(hertz)] - probe[:, 2], 0.0)
-            terms[offset][f"{device} flicker"] = pn.phase_noise(pn.flicker_density(noise_phase, at_noise, flicker),
-                                                                Q_MAX, hertz)
+    if measured_tail:
+        # the tail model that stands in at the other corners, against the measurement
+        compared = dict(at_noise, **{TAIL: modelled_tail})
+        for device in ("xmtail", "xmn1", "xmn2"):
+            model = fast_terms(device, density[device], compared, noise_phase, frequencies, carrier, coupling,
+                               four_kt)["1m"][0]
+            print(f"tail model: {device} white at 1m {pn.dbc(model):.1f} dBc/Hz modelled, "
+                  f"{pn.dbc(terms['1m'][device + ' white']):.1f} measured")
+        print(f"tail model: rms {np.sqrt(pn.periodic_mean(noise_phase, modelled_tail ** 2)):.4f} against "
+              f"{run.isf[TAIL].rms():.4f}, mean {pn.periodic_mean(noise_phase, modelled_tail):.5f} against "
+              f"{run.isf[TAIL].mean():.5f}")
 
     # tank loss from its own admittance
     conductance = tank_conductance(header, carrier, folder)
-    gamma = pn.effective_isf(isf, TP, TN)
+    gamma = pn.effective_isf({node: value.gamma for node, value in run.isf.items()}, TP, TN)
     for offset, hertz in OFFSETS.items():
         terms[offset]["tank loss"] = pn.phase_noise(pn.periodic_mean(phases, gamma ** 2) * four_kt * conductance,
-                                                    Q_MAX, hertz)
+                                                    NORMALISING_CHARGE, hertz)
 
-    # slow sources through their measured frequency sensitivity
-    sensitivity = {}
+    # slow sources through a current injected across each, every path at once
     steady = Oscillator(stimuli, header, circuit.TANK, 0.0, circuit.PERIOD)
-    k_tune, *_ = frequency_sensitivity(steady, "vtune", 0.8, VTUNE_STEP, folder / "k_vtune", cycles=100,
-                                       stop_cycles=250, steps_per_cycle=100, jobs=2)
-    sensitivity["vtune"] = k_tune
-    for source, step in STEPS.items():
-        node = INJECT[source]
-        k_current, volts = current_sensitivity(steady, source, node, step, folder / f"k_{source}")
-        # the gate and vref terms divide by the node's resistance; the tail term
-        # uses its current sensitivity alone, and the tail's cycle-averaged level
-        # can fall as current is added, because the larger swing pulls it down
-        if volts <= 0 and source != "itail":
-            raise SystemExit(f"{node}: dc resistance {volts} ohm is not positive")
-        sensitivity[source] = (k_current, volts)
+    steps = {f"iinject_{key}": SLOW_DEVICES.get(key, SLOW_RESISTORS.get(key))[1] for key in slow}
+    steps[f"iinject_{feed}"] = feed_step
+    found, reference = injection_sensitivity(steady, steps, folder / "injection", cycles=100, stop_cycles=250,
+                                             steps_per_cycle=100, jobs=2)
+    sensitivity = {key: found[f"iinject_{key}"] for key in ends}
 
-    tail_density = {hertz: density[probes["xmtail"]][:, frequencies.index(hertz)].mean() for hertz in OFFSETS.values()}
-    mean_holding = "\n".join(f"vhold{index} {node} 0 dc {np.mean(held[vector]):.9e}"
-                             for index, (node, vector) in enumerate(zip(HELD, saved)))
-    vref_density = node_noise(circuit.stimuli(vdd, circuit.MID_CODE, 0.8, noise=False) + "\n" + mean_holding,
-                              noise_header + "\n" + empty_tank(cells), "xdut.vref", list(OFFSETS.values()),
-                              folder / "vref")
-    for offset, hertz in OFFSETS.items():
-        terms[offset]["vtune feed"] = pn.slow_source(k_tune, four_kt * TUNE_RESISTOR, hertz)
-        for side in ("p", "n"):
-            k_current, resistance = sensitivity[f"igate_{side}"]
-            terms[offset][f"varactor gate {side}"] = pn.slow_source(k_current, four_kt / resistance, hertz)
-        terms[offset]["tail current"] = pn.slow_source(sensitivity["itail"][0], tail_density[hertz], hertz)
-        k_vref = sensitivity["ivref"][0] / sensitivity["ivref"][1]
-        column = list(OFFSETS.values()).index(hertz)
-        terms[offset]["vref"] = pn.slow_source(k_vref, vref_density[column], hertz)
+    slow_density = {}
+    for key in slow:
+        if key in fast:
+            slow_density[key] = density[key][:, :2].mean(axis=0)
+        else:
+            slow_density[key] = static_density[key]
+        if not np.all(slow_density[key] > 0):
+            raise SystemExit(f"{key} shows no noise: {slow_density[key]} A^2/Hz")
+    slow_density[feed] = np.full(2, four_kt / feed_resistance)
+    names = {**{key: term for key, (_, _, term) in SLOW_DEVICES.items()},
+             **{key: term for key, (_, _, term) in SLOW_RESISTORS.items()}, feed: feed_term}
+    for key, k_current in sensitivity.items():
+        near, far = slow_density[key]
+        resistance = f", {four_kt / far:.0f} ohm" if key in SLOW_RESISTORS else ""
+        print(f"sensitivity {key} ({names[key]}) {k_current / 1e9:.4f} MHz/mA, density "
+              f"{near:.3e} A^2/Hz at 100k, {far:.3e} at 1m{resistance}")
+        for column, (offset, hertz) in enumerate(OFFSETS.items()):
+            terms[offset][names[key]] = pn.slow_source(k_current, slow_density[key][column], hertz)
 
-    # tail check: a dc current into the tail moves the frequency by mean(gamma) i / (2 pi q_max)
-    predicted = run.isf[TAIL].mean() / (2 * np.pi * Q_MAX)
-    print(f"tail check: mean gamma predicts {predicted / 1e9:.3f} MHz/mA, "
-          f"a dc current gives {sensitivity['itail'][0] / 1e9:.3f} MHz/mA")
-    print(f"carrier {carrier / 1e6:.2f} MHz at {name}")
-    print(f"sensitivity vtune {sensitivity['vtune'] / 1e6:.2f} MHz/V")
-    for source in STEPS:
-        k_current, resistance = sensitivity[source]
-        print(f"sensitivity {source} {k_current / 1e9:.4f} MHz/mA into {resistance:.0f} ohm, "
-              f"{k_current / resistance / 1e6:.2f} MHz/V")
+    print(f"carrier {carrier / 1e6:.2f} MHz at {name}, {reference / 1e6:.2f} MHz in the injection reference")
+
+    # tail check: a dc current into the tail moves the frequency by mean(gamma) i / (2 pi q)
+    if measured_tail:
+        predicted = run.isf[TAIL].mean() / (2 * np.pi * NORMALISING_CHARGE)
+        try:
+            agreement = pn.tail_check(predicted, sensitivity["xmtail"], TAIL_CHECK_RATIO)
+        except pn.EstimateError as error:
+            raise SystemExit(f"tail check: {error}") from None
+        print(f"tail check: mean gamma predicts {predicted / 1e9:.3f} MHz/mA, a dc current gives "
+              f"{sensitivity['xmtail'] / 1e9:.3f} MHz/mA, ratio {agreement:.3f} within {TAIL_CHECK_RATIO:.3f}")
+    else:
+        print(f"tail check: no tail ISF at {name}")
 
     results = {}
-    for offset, hertz in OFFSETS.items():
-        total, parts = pn.combine(terms[offset])
+    for offset in OFFSETS:
+        try:
+            total, parts = pn.combine(terms[offset])
+        except pn.EstimateError as error:
+            raise SystemExit(f"terms at {offset}: {error}") from None
         results[offset] = total
         for term, value in sorted(parts.items(), key=lambda item: -item[1]):
             print(f"term at {offset}: {term} {value:.1f} dBc/Hz")
     return carrier, results, terms
 
 
-def current_sensitivity(oscillator, source, node, step, folder):
-    """Hz per ampere of a dc current into ``node``, and the node's dc resistance."""
-    stop = 250 * circuit.PERIOD
-    vector = f"v({node})"
-    decks = {}
-    for label, value in (("low", -step), ("high", step)):
-        decks[label] = transient_deck(f"{source} at {value}", oscillator, "", stop, circuit.STEP,
-                                      oscillator.vectors() + [vector], f"alter {source} dc = {value:.6e}")
-    waves, _ = run_batch(folder, decks, 2, stop)
-    frequency = {}
-    level = {}
-    for label, wave in waves.items():
-        signal = oscillator.signal(wave)
-        frequency[label] = measure.frequency(wave["time"], signal, "rise", 100)
-        level[label] = measure.cycle_average(wave["time"], wave[vector], signal, "rise", 100)
-    sensitivity = (frequency["high"] - frequency["low"]) / (2 * step)
-    resistance = (level["high"] - level["low"]) / (2 * step)
-    return sensitivity, resistance
+def fast_terms(device, density, isf, noise_phase, frequencies, carrier, coupling, four_kt):
+    """{offset: (white term, flicker term or None)} of one fast device from its own noise."""
+    _, node_a, node_b = FAST[device]
+    white = density[:, 3]
+    if device in coupling:
+        # a switch's noise reaches the tank through its two series mims, so only
+        # the share that its own resistance does not shunt counts
+        resistance = four_kt / density[:, 2]
+        reactance = 2 / (2 * np.pi * carrier * coupling[device])
+        white = white * resistance ** 2 / (resistance ** 2 + reactance ** 2)
+    gamma = pn.effective_isf(isf, node_a, node_b)
+    if device == "xmtail":
+        # the tail's baseband noise is a slow source, so only its harmonic part counts here
+        gamma = gamma - pn.periodic_mean(noise_phase, gamma)
+    white_density = pn.white_density(noise_phase, gamma, white)
+
+    terms = {}
+    for offset, hertz in OFFSETS.items():
+        white_term = pn.phase_noise(white_density, NORMALISING_CHARGE, hertz)
+        if device == "xmtail":
+            terms[offset] = (white_term, None)
+            continue
+        try:
+            flicker = pn.flicker_part(density[:, frequencies.index(hertz)], density[:, 2])
+        except pn.EstimateError as error:
+            raise SystemExit(f"{device} at {offset}: {error}") from None
+        terms[offset] = (white_term, pn.phase_noise(pn.flicker_density(noise_phase, gamma, flicker),
+                                                    NORMALISING_CHARGE, hertz))
+    return terms
+
+
+def probe_sources(cells, sources):
+    """Put a 0 V probe in series with each source of the core, all its fingers at once."""
+    try:
+        probed, found = netlist.insert_group_probes(cells, "vco_core", {key: item.devices
+                                                                        for key, item in sources.items()})
+    except netlist.NetlistError as error:
+        raise SystemExit(f"noise probes: {error}") from None
+    return probed, {key: f"v.{CORE}.{probe}" for key, (probe, _) in found.items()}
 
 
 def replace_tank(cells, body=""):
@@ -204,20 +323,6 @@ def replace_tank(cells, body=""):
 
 def empty_tank(cells):
     return replace_tank(cells)
-
-
-def probe_devices(cells):
-    """Put a 0 V probe in series with each noise device of the core, all its fingers at once."""
-    roles = {device: role for device, (role, _) in DEVICES.items()}
-    try:
-        probed, sources = netlist.insert_probes(cells, "vco_core", roles)
-        groups = netlist.find(cells, "vco_core", roles)
-    except netlist.NetlistError as error:
-        raise SystemExit(f"noise devices: {error}") from None
-    for device, group in groups.items():
-        width = sum(float(part.parameters.get("w", "nan")) * float(part.parameters.get("m", 1)) for part in group)
-        print(f"probe {device}: {len(group)} device{'s' * (len(group) > 1)}, w {width:g} um")
-    return probed, {device: f"v.xdut.xcore.{source}" for device, source in sources.items()}
 
 
 def bank_coupling(cells):

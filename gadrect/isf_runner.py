@@ -251,6 +251,33 @@ def frequency_sensitivity(oscillator, source, value, step, folder, cycles=20, st
     return (high - low) / (2 * step), low, high
 
 
+def injection_sensitivity(oscillator, steps, folder, cycles=100, stop_cycles=250, steps_per_cycle=100, jobs=1):
+    """Frequency sensitivity K (Hz per ampere) to each injected current source.
+
+    ``steps`` maps a current source of the netlist, 0 A in it, to its step.
+    One reference run serves every source, and each source gets one run with
+    its own step alone, so that a source reaching the frequency by several
+    paths is seen through all of them at once. Each frequency is taken over
+    the last ``cycles`` cycles. Returns ({source: K}, reference frequency).
+    """
+    if not steps:
+        raise SimulationError("no injected source")
+    stop = oscillator.start + stop_cycles * oscillator.period
+    step_time = oscillator.period / steps_per_cycle
+    decks = {"reference": transient_deck("injection reference", oscillator, "", stop, step_time,
+                                         oscillator.vectors())}
+    for source, step in steps.items():
+        if step == 0:
+            raise SimulationError(f"{source}: zero step")
+        decks[f"inject_{source}"] = transient_deck(f"{source} at {step}", oscillator, "", stop, step_time,
+                                                   oscillator.vectors(), f"alter {source} dc = {step:.15e}")
+    waves, _ = run_batch(folder, decks, jobs, stop)
+    result = {name: frequency(wave["time"], oscillator.signal(wave), oscillator.edge, cycles)
+              for name, wave in waves.items()}
+    reference = result["reference"]
+    return {source: (result[f"inject_{source}"] - reference) / step for source, step in steps.items()}, reference
+
+
 def transient_deck(title, oscillator, extra, stop, step, vectors, before=""):
     uic = " uic" if oscillator.uic else ""
     lines = [f"* {title}", oscillator.header, oscillator.netlist, extra, ".control", "set num_threads=1",

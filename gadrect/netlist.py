@@ -274,3 +274,100 @@ def capacitance(device):
     except (KeyError, ValueError):
         raise NetlistError(f"{device.name}: no plain w, l and m in um") from None
     return 2e-15 * (width + 0.15) * (length + 0.15) * count
+
+
+def named(text, cell, name):
+    """Devices of ``cell`` called ``name`` or ``name_N``, the fingers of one schematic device."""
+    pattern = re.compile(rf"{re.escape(name.lower())}(_\d+)?")
+    group = [device for device in devices(text, cell) if pattern.fullmatch(device.name)]
+    if not group:
+        raise NetlistError(f"no device of {cell} is named {name}")
+    return group
+
+
+def joining(text, cell, family, nets):
+    """Devices of ``cell`` whose model starts with ``family`` and whose two ends are ``nets``, in either order."""
+    wanted = {net.lower() for net in nets}
+    group = [device for device in devices(text, cell)
+             if device.model.startswith(family.lower()) and set(ends(device)) == wanted]
+    if not group:
+        raise NetlistError(f"no {family} of {cell} joins {' and '.join(nets)}")
+    return group
+
+
+def ends(device):
+    """The two nets between which a device's noise current flows: drain and source, or a two-terminal's nodes."""
+    if MOS.match(device.model):
+        if len(device.nodes) != 4:
+            raise NetlistError(f"{device.name}: a MOS needs four terminals")
+        return [device.nodes[0], device.nodes[2]]
+    return device.nodes[:2]
+
+
+def terminals(group):
+    """Every net that a group of devices touches, in the order first met."""
+    return list(dict.fromkeys(net for device in group for net in device.nodes))
+
+
+def probe_net(group):
+    """The end net that every device of a group shares, so that one probe carries the group's current."""
+    shared = [net for net in ends(group[0]) if all(net in ends(device) for device in group)]
+    if not shared:
+        raise NetlistError(f"{', '.join(device.name for device in group)} share no end net")
+    return shared[0]
+
+
+def insert_group_probes(text, cell, groups):
+    """Put one 0 V source in series with each group of devices of ``cell``.
+
+    Each device of a group moves its terminal on the group's probe net to a
+    new net, which the source joins to the probe net. Returns (netlist,
+    {group: (source name, probe net)}).
+    """
+    owner, moved = {}, {}
+    for label, group in groups.items():
+        net = probe_net(group)
+        moved[label] = net
+        for device in group:
+            if device.name in owner:
+                raise NetlistError(f"{device.name} belongs to both {owner[device.name]} and {label}")
+            owner[device.name] = label
+
+    start, end = subcircuit_block(text, cell)
+    lines = logical_lines(text[start:end])
+    rewritten = [lines[0]]
+    for line in lines[1:-1]:
+        words = line.split()
+        label = owner.get(words[0])
+        if label is None:
+            rewritten.append(line)
+            continue
+        net = moved[label]
+        device = next(device for device in groups[label] if device.name == words[0])
+        position = 1 + device.nodes.index(net) if not MOS.match(device.model) else (1 if words[1] == net else 3)
+        words[position] = f"{net}_probe_{label}"
+        rewritten.append(" ".join(words))
+    for label, net in moved.items():
+        rewritten.append(f"vprobe_{label} {net}_probe_{label} {net} 0")
+    rewritten.append(lines[-1])
+    sources = {label: (f"vprobe_{label}", net) for label, net in moved.items()}
+    return text[:start] + "\n".join(rewritten) + "\n" + text[end:], sources
+
+
+def flat_names(text, path):
+    """A function giving the flat ngspice node of a net local to the instance at ``path`` (``xdut.xcore``)."""
+    subckts, lines = parse(text)
+    prefix, mapping = "", {}
+    for name in path.lower().split("."):
+        found = [words for words in lines if words[0] == name]
+        if len(found) != 1:
+            raise NetlistError(f"{len(found)} instances {prefix}{name} in the netlist")
+        _, nodes, cell = instance(found[0])
+        if cell not in subckts:
+            raise NetlistError(f"{prefix}{name}: no definition of {cell}")
+        ports, lines = subckts[cell]
+        if len(ports) != len(nodes):
+            raise NetlistError(f"{prefix}{name}: {len(nodes)} nodes for {len(ports)} ports of {cell}")
+        mapping = dict(zip(ports, [flatten(node, prefix, mapping) for node in nodes]))
+        prefix += name + "."
+    return lambda net: flatten(net.lower(), prefix, mapping)

@@ -186,11 +186,12 @@ def phase_noise(effective_density, q_max, offset):
 def slow_source(sensitivity, density, offset):
     """L(df) = K^2 S / (2 df^2) of a slow source modulating the frequency.
 
-    ``sensitivity`` is K in Hz per unit of the source (Hz/V for a control
-    voltage) and ``density`` its single-sided density in unit^2/Hz at df.
+    ``sensitivity`` is K in Hz per unit of the source (Hz/A for a current
+    across the source, Hz/V for a control voltage) and ``density`` its
+    single-sided density in unit^2/Hz at df.
     """
-    if offset <= 0 or density < 0:
-        raise EstimateError("offset must be positive and density not negative")
+    if offset <= 0 or not density >= 0 or not np.isfinite(density) or not np.isfinite(sensitivity):
+        raise EstimateError("offset must be positive, density not negative and both finite")
     return sensitivity ** 2 * density / (2 * offset ** 2)
 
 
@@ -224,6 +225,37 @@ def flicker_part(total, white, tolerance=1e-9):
     return np.maximum(part, 0.0)
 
 
+def tail_check(predicted, measured, ratio):
+    """Mean tail ISF against a dc current into the tail, both in Hz/A.
+
+    They must have the same sign and agree within a factor ``ratio``.
+    Returns predicted / measured.
+    """
+    if ratio <= 1:
+        raise EstimateError("the tail check's ratio must exceed 1")
+    if not (np.isfinite(predicted) and np.isfinite(measured)) or measured == 0:
+        raise EstimateError(f"tail check on {predicted} and {measured} Hz/A")
+    agreement = predicted / measured
+    if not 1 / ratio <= agreement <= ratio:
+        raise EstimateError(f"mean tail ISF predicts {predicted / 1e9:.3f} MHz/mA, a dc current gives "
+                            f"{measured / 1e9:.3f} MHz/mA, outside a factor {ratio:.3f}")
+    return agreement
+
+
+def tail_isf_model(gamma_p, gamma_n, share):
+    """Tail ISF from the tank ISFs, for corners where it is not measured.
+
+    Charge put on the tail leaves through the pair, so it reaches each tank
+    node in proportion to the share of the pair's conduction on that side:
+    Gamma_tail = s Gamma_p + (1 - s) Gamma_n, ``share`` s being the part of
+    the device whose drain is the p node.
+    """
+    share = np.asarray(share, dtype=float)
+    if np.any(share < 0) or np.any(share > 1) or not np.all(np.isfinite(share)):
+        raise EstimateError("conduction shares must lie between 0 and 1")
+    return share * np.asarray(gamma_p, dtype=float) + (1 - share) * np.asarray(gamma_n, dtype=float)
+
+
 def dbc(value):
     if value <= 0:
         raise EstimateError(f"phase noise {value} is not positive")
@@ -231,9 +263,16 @@ def dbc(value):
 
 
 def combine(terms):
-    """Sum terms given in 1/Hz as powers. Returns (total dBc/Hz, {name: dBc/Hz})."""
+    """Sum terms given in 1/Hz as powers. Returns (total dBc/Hz, {name: dBc/Hz}).
+
+    A negative or non-finite term is an error, a term of zero (a source whose
+    paths cancel) prints as -inf.
+    """
     if not terms:
         raise EstimateError("no terms")
+    bad = sorted(name for name, value in terms.items() if not np.isfinite(value) or value < 0)
+    if bad:
+        raise EstimateError(f"terms {', '.join(bad)} are negative or not finite")
     total = sum(terms.values())
     return dbc(total), {name: (dbc(value) if value > 0 else -np.inf) for name, value in terms.items()}
 

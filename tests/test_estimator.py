@@ -218,3 +218,51 @@ def test_unkicked_runs_agree(tank_run):
     print(f"no_pulse_cpu_seconds = {seconds:.1f}")
     assert np.abs(apparent).max() < WINDOW_FS
     assert drift < WINDOW_FS
+
+
+# two control nodes, each tied to 0.4 V through 10 kohm, joined by a 5 kohm source
+# resistor; the tank's capacitance follows both, so a current across the source
+# resistor pulls one node up and the other down by 2 kohm times the current
+PATH_RESISTANCE = 10e3
+SOURCE_RESISTANCE = 5e3
+SPLIT = PATH_RESISTANCE * SOURCE_RESISTANCE / (SOURCE_RESISTANCE + 2 * PATH_RESISTANCE)
+
+
+def two_paths(slope_x, slope_y):
+    capacitor = f"""c0 tk 0 {FIXED}
+cv tk 0 c = '{slope_x}*v(x) + {slope_y}*v(y)'
+vx sx 0 dc 0.4
+rx sx x {PATH_RESISTANCE}
+vy sy 0 dc 0.4
+ry sy y {PATH_RESISTANCE}
+rsource x y {SOURCE_RESISTANCE}
+iinject_rsource y x dc 0"""
+    return tank(capacitor)
+
+
+@pytest.mark.parametrize("slope_y", [SLOPE, SLOPE / 3])
+def test_source_with_two_opposite_paths(simulator, tmp_path_factory, slope_y):
+    folder = tmp_path_factory.mktemp("two_paths")
+    found, reference = runner.injection_sensitivity(oscillator(two_paths(SLOPE, slope_y)), {"iinject_rsource": 10e-6},
+                                                    folder, cycles=50, stop_cycles=120, steps_per_cycle=400, jobs=2)
+    sensitivity = found["iinject_rsource"]
+
+    total = FIXED + 0.4 * (SLOPE + slope_y)
+    frequency = 1 / (2 * np.pi * np.sqrt(INDUCTANCE * total))
+    each_path = frequency / (2 * total) * SPLIT * np.array([SLOPE, slope_y])
+    closed = -each_path[0] + each_path[1]
+    density = 4 * KT / SOURCE_RESISTANCE
+    term = pn.slow_source(sensitivity, density, OFFSET)
+    apart = sum(pn.slow_source(path, density, OFFSET) for path in each_path)
+
+    print(f"two_paths_k_mhz_per_ma = {sensitivity / 1e9:.4f}")
+    print(f"two_paths_closed_form_mhz_per_ma = {closed / 1e9:.4f}")
+    print(f"two_paths_each_path_mhz_per_ma = {each_path[0] / 1e9:.4f} {each_path[1] / 1e9:.4f}")
+    print(f"two_paths_reference_mhz = {reference / 1e6:.3f}")
+    assert reference == pytest.approx(frequency, rel=2e-3)
+    if slope_y == SLOPE:
+        assert abs(sensitivity) < 0.01 * each_path[0]
+        assert term < 1e-3 * apart
+    else:
+        assert sensitivity == pytest.approx(closed, rel=0.02)
+        assert term == pytest.approx((2 / 3) ** 2 / (1 + 1 / 9) * apart, rel=0.04)

@@ -171,3 +171,66 @@ def test_terms_add_as_powers():
         pn.combine({})
     with pytest.raises(EstimateError):
         pn.dbc(0.0)
+
+
+def test_negative_or_missing_term_fails():
+    for bad in (-1e-15, np.nan, np.inf):
+        with pytest.raises(EstimateError, match="tail"):
+            pn.combine({"core": 1e-13, "tail": bad})
+    with pytest.raises(EstimateError):
+        pn.slow_source(np.nan, 1e-20, 1e6)
+    with pytest.raises(EstimateError):
+        pn.slow_source(1e6, -1e-20, 1e6)
+
+
+def test_flicker_below_white_fails():
+    white = np.array([2e-22, 1e-22])
+    assert np.allclose(pn.flicker_part(np.array([3e-22, 1e-22 * (1 - 1e-12)]), white), [1e-22, 0.0], rtol=1e-9, atol=0)
+    with pytest.raises(EstimateError):
+        pn.flicker_part(np.array([3e-22, 0.99e-22]), white)
+    with pytest.raises(EstimateError):
+        pn.flicker_part(np.array([1.99e-22, 2e-22]), white)
+
+
+@pytest.mark.parametrize("predicted, measured", [(1.2e9, 1e9), (1e9, 1.2e9), (1.142e9, 1.353e9), (-1.3e9, -1e9)])
+def test_tail_check_within_its_ratio(predicted, measured):
+    assert pn.tail_check(predicted, measured, np.sqrt(2)) == pytest.approx(predicted / measured)
+
+
+@pytest.mark.parametrize("predicted, measured", [
+    (2e9, 1e9), (1e9, 2e9), (-1.2e9, 1e9), (1.2e9, -1e9), (1e9, 0.0), (np.nan, 1e9), (1e9, np.inf)])
+def test_tail_check_outside_its_ratio_fails(predicted, measured):
+    with pytest.raises(EstimateError):
+        pn.tail_check(predicted, measured, np.sqrt(2))
+
+
+def test_tail_check_needs_a_ratio_above_one():
+    with pytest.raises(EstimateError):
+        pn.tail_check(1e9, 1e9, 1.0)
+
+
+def test_normalising_charge_cancels():
+    reference, positive, negative, kicks, phase = kicked_runs()
+    kick = SHARE * 2e-12
+    estimates = []
+    for charge in (2e-12, 5.1e-12):
+        isf = pn.isf_from_kicks(reference, positive, negative, kicks, kick, charge)
+        white = pn.phase_noise(pn.white_density(isf.phase, isf.gamma, np.full(PHASES, 1e-22)), charge, 1e6)
+        flicker = pn.phase_noise(pn.flicker_density(isf.phase, isf.gamma, np.full(PHASES, 1e-20)), charge, 1e5)
+        tail = isf.mean() / (2 * np.pi * charge)
+        estimates.append((white, flicker, tail))
+    assert np.allclose(estimates[0], estimates[1], rtol=1e-9)
+    # the runs were made with gamma's mean 0.25 against 2 pC
+    assert estimates[0][2] == pytest.approx(0.25 / (2 * np.pi * 2e-12), rel=1e-6)
+
+
+def test_tail_isf_model_weighs_the_tank_nodes():
+    phase = np.linspace(0, 2 * np.pi, 16, endpoint=False)
+    gamma_p, gamma_n = np.cos(phase), -0.5 * np.cos(phase)
+    assert np.allclose(pn.tail_isf_model(gamma_p, gamma_n, np.ones(16)), gamma_p)
+    assert np.allclose(pn.tail_isf_model(gamma_p, gamma_n, np.zeros(16)), gamma_n)
+    assert np.allclose(pn.tail_isf_model(gamma_p, gamma_n, np.full(16, 0.25)), 0.25 * gamma_p + 0.75 * gamma_n)
+    assert np.allclose(pn.tail_isf_model(gamma_n, gamma_p, np.full(16, 0.25)), 0.25 * gamma_n + 0.75 * gamma_p)
+    for share in (np.full(16, 1.5), np.full(16, -0.1), np.full(16, np.nan)):
+        with pytest.raises(EstimateError):
+            pn.tail_isf_model(gamma_p, gamma_n, share)

@@ -30,7 +30,9 @@ def probe(label, header, cells, vdd, folder, temperature):
     stimuli = circuit.stimuli(vdd, circuit.MID_CODE, 0.8) + "\n" + injections
     oscillator = Oscillator(stimuli, header, circuit.TANK, 0.0, circuit.PERIOD)
     stop = CYCLES * circuit.PERIOD
-    held = [f"v({node})" for node in phase_noise.HELD]
+    fast, _ = phase_noise.core_sources(cells, stimuli)
+    nodes = phase_noise.held_nodes(fast.values())
+    held = [f"v({node})" for node in nodes]
     saved = tank_diagnostics.vectors(cells)
     saved += [vector for vector in held if vector not in saved]
     decks = {"nominal": transient_deck(f"{label} nominal", oscillator, "", stop, circuit.STEP, saved)}
@@ -70,9 +72,9 @@ def probe(label, header, cells, vdd, folder, temperature):
     mean = {vector: measure._integral(nominal["time"], nominal[vector], begin, end) / (end - begin)
             for vector in held}
     holding = "\n".join(f"vhold{index} {node} 0 dc {mean[vector]:.9e}"
-                        for index, (node, vector) in enumerate(zip(phase_noise.HELD, held)))
+                        for index, (node, vector) in enumerate(zip(nodes, held)))
     noise_header = header.replace(f".include {os.environ['SIGNOFF_NETLIST']}", "")
-    probed, probes = phase_noise.probe_devices(phase_noise.empty_tank(cells))
+    probed, probes = phase_noise.probe_sources(phase_noise.empty_tank(cells), fast)
     netlist = circuit.stimuli(vdd, circuit.MID_CODE, 0.8, noise=False) + "\n" + holding
     offsets = list(phase_noise.OFFSETS.values())
     density = tail_and_vref_density(netlist, noise_header, cells, probed, probes, offsets, folder / "noise")
