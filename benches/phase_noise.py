@@ -227,14 +227,8 @@ def main(label=""):
                                              steps_per_cycle=100, jobs=2)
     sensitivity = {key: found[f"iinject_{key}"] for key in ends}
 
-    slow_density = {}
-    for key in slow:
-        if key in fast:
-            slow_density[key] = density[key][:, :2].mean(axis=0)
-        else:
-            slow_density[key] = static_density[key]
-        if not np.all(slow_density[key] > 0):
-            raise SystemExit(f"{key} shows no noise: {slow_density[key]} A^2/Hz")
+    slow_density = {key: own_density(key, density[key][:, :2].mean(axis=0) if key in fast else static_density[key])
+                    for key in slow}
     slow_density[feed] = np.full(2, four_kt / feed_resistance)
     names = {**{key: term for key, (_, _, term) in SLOW_DEVICES.items()},
              **{key: term for key, (_, _, term) in SLOW_RESISTORS.items()}, feed: feed_term}
@@ -301,6 +295,14 @@ def fast_terms(device, density, isf, noise_phase, frequencies, carrier, coupling
         terms[offset] = (white_term, pn.phase_noise(pn.flicker_density(noise_phase, gamma, flicker),
                                                     NORMALISING_CHARGE, hertz))
     return terms
+
+
+def own_density(key, values):
+    """A slow source's density at both offsets, which must show noise."""
+    values = np.asarray(values, dtype=float)
+    if values.shape != (len(OFFSETS),) or not np.all(np.isfinite(values)) or not np.all(values > 0):
+        raise SystemExit(f"{key} shows no noise: {values} A^2/Hz")
+    return values
 
 
 def probe_sources(cells, sources):

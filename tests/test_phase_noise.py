@@ -234,3 +234,53 @@ def test_tail_isf_model_weighs_the_tank_nodes():
     for share in (np.full(16, 1.5), np.full(16, -0.1), np.full(16, np.nan)):
         with pytest.raises(EstimateError):
             pn.tail_isf_model(gamma_p, gamma_n, share)
+
+
+def bench():
+    from helpers import load
+    return load("benches/phase_noise.py", "phase_noise_bench")
+
+
+def test_bench_fast_terms_against_closed_form():
+    module = bench()
+    phase = 2 * np.pi * np.arange(16) / 16
+    white, flicker = 1e-22, 3e-21
+    density = np.tile([white + flicker, white + flicker / 10, white, white], (16, 1))
+    frequencies = [1e5, 1e6, module.FLAT_AT, 1.6e9]
+    isf = {module.TP: np.cos(phase), module.TN: -np.cos(phase), module.TAIL: 0.3 + 0.2 * np.cos(2 * phase)}
+    charge = module.NORMALISING_CHARGE
+    terms = module.fast_terms("xmp1", density, isf, phase, frequencies, 1.6e9, {}, 1.6e-20)
+    scale = 8 * np.pi ** 2 * charge ** 2
+    assert terms["1m"][0] == pytest.approx(0.5 * white / (scale * 1e12), rel=1e-9)
+    assert terms["100k"][0] == pytest.approx(100 * terms["1m"][0], rel=1e-9)
+    assert terms["100k"][1] == pytest.approx(0.0, abs=1e-30)
+    # the tail's white term keeps its harmonic part only, and it has no flicker term here
+    tail = module.fast_terms("xmtail", density, isf, phase, frequencies, 1.6e9, {}, 1.6e-20)
+    assert tail["1m"] == (pytest.approx(0.02 * white / (scale * 1e12), rel=1e-9), None)
+    # xmn1 between tp and the tail sees the difference, whose mean carries the flicker
+    pair = module.fast_terms("xmn1", density, isf, phase, frequencies, 1.6e9, {}, 1.6e-20)
+    assert pair["100k"][1] == pytest.approx(0.3 ** 2 * flicker / (scale * 1e10), rel=1e-9)
+
+
+def test_bench_fails_on_a_negative_flicker_part():
+    module = bench()
+    phase = 2 * np.pi * np.arange(16) / 16
+    density = np.tile([1e-22, 1e-22, 1e-22, 1e-22], (16, 1))
+    density[5, 0] = 0.9e-22
+    isf = {module.TP: np.cos(phase), module.TN: -np.cos(phase), module.TAIL: 0.1 * np.cos(phase)}
+    with pytest.raises(SystemExit, match="xmn1 at 100k"):
+        module.fast_terms("xmn1", density, isf, phase, [1e5, 1e6, module.FLAT_AT, 1.6e9], 1.6e9, {}, 1.6e-20)
+
+
+def test_bench_tail_ratio_passes_the_recorded_tt_figures_and_fails_a_factor_of_two():
+    ratio = bench().TAIL_CHECK_RATIO
+    assert pn.tail_check(1.142e9, 1.353e9, ratio) == pytest.approx(0.844, abs=1e-3)
+    for predicted in (2 * 1.353e9, 0.5 * 1.353e9, -1.142e9):
+        with pytest.raises(EstimateError):
+            pn.tail_check(predicted, 1.353e9, ratio)
+
+
+@pytest.mark.parametrize("values", [[1e-22, 0.0], [1e-22, -1e-24], [np.nan, 1e-22], [1e-22], []])
+def test_bench_fails_on_a_source_without_noise(values):
+    with pytest.raises(SystemExit, match="xrgp"):
+        bench().own_density("xrgp", values)
