@@ -244,16 +244,27 @@ def main(label=""):
 
     # tail check: a dc current into the tail moves the frequency by mean(gamma) i / (2 pi q)
     if measured_tail:
-        predicted = run.isf[TAIL].mean() / (2 * np.pi * NORMALISING_CHARGE)
-        try:
-            agreement = pn.tail_check(predicted, sensitivity["xmtail"], TAIL_CHECK_RATIO)
-        except pn.EstimateError as error:
-            raise SystemExit(f"tail check: {error}") from None
-        print(f"tail check: mean gamma predicts {predicted / 1e9:.3f} MHz/mA, a dc current gives "
-              f"{sensitivity['xmtail'] / 1e9:.3f} MHz/mA, ratio {agreement:.3f} within {TAIL_CHECK_RATIO:.3f}")
+        check_tail(run.isf[TAIL].mean(), sensitivity["xmtail"])
     else:
         print(f"tail check: no tail ISF at {name}")
 
+    return carrier, totals(terms), terms
+
+
+def check_tail(mean_gamma, measured):
+    """Mean tail ISF against the frequency step of a dc current into the tail."""
+    predicted = mean_gamma / (2 * np.pi * NORMALISING_CHARGE)
+    try:
+        agreement = pn.tail_check(predicted, measured, TAIL_CHECK_RATIO)
+    except pn.EstimateError as error:
+        raise SystemExit(f"tail check: {error}") from None
+    print(f"tail check: mean gamma predicts {predicted / 1e9:.3f} MHz/mA, a dc current gives "
+          f"{measured / 1e9:.3f} MHz/mA, ratio {agreement:.3f} within {TAIL_CHECK_RATIO:.3f}")
+    return agreement
+
+
+def totals(terms):
+    """{offset: total dBc/Hz}, every term printed, largest first."""
     results = {}
     for offset in OFFSETS:
         try:
@@ -263,7 +274,7 @@ def main(label=""):
         results[offset] = total
         for term, value in sorted(parts.items(), key=lambda item: -item[1]):
             print(f"term at {offset}: {term} {value:.1f} dBc/Hz")
-    return carrier, results, terms
+    return results
 
 
 def fast_terms(device, density, isf, noise_phase, frequencies, carrier, coupling, four_kt):

@@ -284,3 +284,36 @@ def test_bench_tail_ratio_passes_the_recorded_tt_figures_and_fails_a_factor_of_t
 def test_bench_fails_on_a_source_without_noise(values):
     with pytest.raises(SystemExit, match="xrgp"):
         bench().own_density("xrgp", values)
+
+
+def test_bench_prints_every_term_at_both_offsets(capsys):
+    terms = {"100k": {"tank loss": 1e-12, "vref resistor": 1e-13, "varactor gate p": 0.0},
+             "1m": {"tank loss": 1e-14, "vref resistor": 1e-15, "varactor gate p": 0.0}}
+    results = bench().totals(terms)
+    assert results["100k"] == pytest.approx(10 * np.log10(1.1e-12), abs=1e-9)
+    assert results["1m"] == pytest.approx(10 * np.log10(1.1e-14), abs=1e-9)
+    printed = capsys.readouterr().out.splitlines()
+    for offset in ("100k", "1m"):
+        assert f"term at {offset}: tank loss -{120 + 20 * (offset == '1m'):.1f} dBc/Hz" in printed
+        assert f"term at {offset}: varactor gate p -inf dBc/Hz" in printed
+    assert len(printed) == 6
+
+
+@pytest.mark.parametrize("offset", ["100k", "1m"])
+@pytest.mark.parametrize("bad", [-1e-16, np.nan, np.inf])
+def test_bench_fails_on_a_negative_term(offset, bad):
+    terms = {"100k": {"tank loss": 1e-12, "vref resistor": 1e-13},
+             "1m": {"tank loss": 1e-14, "vref resistor": 1e-15}}
+    terms[offset]["vref resistor"] = bad
+    with pytest.raises(SystemExit, match=f"terms at {offset}: terms vref resistor"):
+        bench().totals(terms)
+
+
+def test_bench_tail_check_fails_outside_its_tolerance():
+    module = bench()
+    measured = 1.353e9
+    agreeing = 0.844 * measured * 2 * np.pi * module.NORMALISING_CHARGE
+    assert module.check_tail(agreeing, measured) == pytest.approx(0.844, rel=1e-9)
+    for mean_gamma in (2 * agreeing, 0.5 * agreeing, -agreeing, np.nan):
+        with pytest.raises(SystemExit, match="tail check"):
+            module.check_tail(mean_gamma, measured)
