@@ -27,6 +27,13 @@ NORMALISING_CHARGE = 5.65e-12 * 0.45
 TP, TN, TAIL = "xdut.tp", "xdut.tn", "xdut.xcore.tail"
 CORE = "xdut.xcore"
 
+# A device that is off for part of the cycle (an off bank switch all of it) reads a
+# little more at FLAT_AT than at the offsets there, from noise that couples through its
+# capacitances and rises with frequency. A flicker part below zero by up to this
+# fraction of the core's largest white density is taken as zero, a size that cannot
+# move any term; a larger one fails the bench.
+FLICKER_FLOOR = 1e-6
+
 # the tail ISF takes two of the seven ISF runs, so it is measured at tt only
 TAIL_ISF_CORNERS = ("tt",)
 
@@ -193,9 +200,11 @@ def main(label=""):
 
     terms = {offset: {} for offset in OFFSETS}
     coupling = bank_coupling(cells)
+    floor = FLICKER_FLOOR * max(density[device][:, 2].max() for device in fast)
     for device in fast:
         for offset, (white_term, flicker_term) in fast_terms(device, density[device], at_noise, noise_phase,
-                                                             frequencies, carrier, coupling, four_kt).items():
+                                                             frequencies, carrier, coupling, four_kt,
+                                                             floor).items():
             terms[offset][f"{device} white"] = white_term
             if flicker_term is not None:
                 terms[offset][f"{device} flicker"] = flicker_term
@@ -205,7 +214,7 @@ def main(label=""):
         compared = dict(at_noise, **{TAIL: modelled_tail})
         for device in ("xmtail", "xmn1", "xmn2"):
             model = fast_terms(device, density[device], compared, noise_phase, frequencies, carrier, coupling,
-                               four_kt)["1m"][0]
+                               four_kt, floor)["1m"][0]
             print(f"tail model: {device} white at 1m {pn.dbc(model):.1f} dBc/Hz modelled, "
                   f"{pn.dbc(terms['1m'][device + ' white']):.1f} measured")
         print(f"tail model: rms {np.sqrt(pn.periodic_mean(noise_phase, modelled_tail ** 2)):.4f} against "
@@ -277,7 +286,7 @@ def totals(terms):
     return results
 
 
-def fast_terms(device, density, isf, noise_phase, frequencies, carrier, coupling, four_kt):
+def fast_terms(device, density, isf, noise_phase, frequencies, carrier, coupling, four_kt, floor=0.0):
     """{offset: (white term, flicker term or None)} of one fast device from its own noise."""
     _, node_a, node_b = FAST[device]
     white = density[:, 3]
@@ -300,7 +309,7 @@ def fast_terms(device, density, isf, noise_phase, frequencies, carrier, coupling
             terms[offset] = (white_term, None)
             continue
         try:
-            flicker = pn.flicker_part(density[:, frequencies.index(hertz)], density[:, 2])
+            flicker = pn.flicker_part(density[:, frequencies.index(hertz)], density[:, 2], floor=floor)
         except pn.EstimateError as error:
             raise SystemExit(f"{device} at {offset}: {error}") from None
         terms[offset] = (white_term, pn.phase_noise(pn.flicker_density(noise_phase, gamma, flicker),

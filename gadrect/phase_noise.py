@@ -211,17 +211,23 @@ def device_terms(isf_phase, isf, node_a, node_b, noise_phase, white, flicker, q_
     return white_term, flicker_term
 
 
-def flicker_part(total, white, tolerance=1e-9):
+def flicker_part(total, white, tolerance=1e-9, floor=0.0):
     """Flicker part of a density, ``total`` at the offset less ``white``.
 
-    A difference below zero by no more than ``tolerance`` of the white part
-    is rounding and becomes zero, a larger one is an error.
+    A difference below zero by no more than ``tolerance`` of the white part,
+    or by no more than ``floor`` (A^2/Hz), becomes zero, a larger one is an
+    error.
     """
     total = np.asarray(total, dtype=float)
     white = np.asarray(white, dtype=float)
+    if floor < 0:
+        raise EstimateError("the flicker floor must not be negative")
     part = total - white
-    if np.any(part < -tolerance * np.abs(white)):
-        raise EstimateError("density at the offset is below the white density")
+    below = part < -np.maximum(tolerance * np.abs(white), floor)
+    if np.any(below):
+        worst = int(np.argmin(np.where(below, part, 0.0)))
+        raise EstimateError(f"density at the offset is below the white density by {-part.flat[worst]:.3e} A^2/Hz "
+                            f"at point {worst}")
     return np.maximum(part, 0.0)
 
 

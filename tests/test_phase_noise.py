@@ -192,6 +192,19 @@ def test_flicker_below_white_fails():
         pn.flicker_part(np.array([1.99e-22, 2e-22]), white)
 
 
+def test_flicker_floor_takes_a_small_shortfall_only():
+    # a device that is off for part of the cycle, read as the tt run of the drawn core did
+    total = np.array([5.07e-22, 3.5016e-27, 1.1587e-26])
+    white = np.array([3.07e-22, 3.5040e-27, 1.1589e-26])
+    with pytest.raises(EstimateError, match="at point 1"):
+        pn.flicker_part(total, white)
+    assert np.allclose(pn.flicker_part(total, white, floor=1e-27), [2e-22, 0.0, 0.0], rtol=1e-9, atol=0)
+    with pytest.raises(EstimateError, match="by 2.000e-24"):
+        pn.flicker_part(np.array([5.07e-22, 1e-24]), np.array([3.07e-22, 3e-24]), floor=1e-27)
+    with pytest.raises(EstimateError):
+        pn.flicker_part(total, white, floor=-1.0)
+
+
 @pytest.mark.parametrize("predicted, measured", [(1.2e9, 1e9), (1e9, 1.2e9), (1.142e9, 1.353e9), (-1.3e9, -1e9)])
 def test_tail_check_within_its_ratio(predicted, measured):
     assert pn.tail_check(predicted, measured, np.sqrt(2)) == pytest.approx(predicted / measured)
@@ -270,6 +283,27 @@ def test_bench_fails_on_a_negative_flicker_part():
     isf = {module.TP: np.cos(phase), module.TN: -np.cos(phase), module.TAIL: 0.1 * np.cos(phase)}
     with pytest.raises(SystemExit, match="xmn1 at 100k"):
         module.fast_terms("xmn1", density, isf, phase, [1e5, 1e6, module.FLAT_AT, 1.6e9], 1.6e9, {}, 1.6e-20)
+    floor = module.FLICKER_FLOOR * 1e-22
+    with pytest.raises(SystemExit, match="xmn1 at 100k"):
+        module.fast_terms("xmn1", density, isf, phase, [1e5, 1e6, module.FLAT_AT, 1.6e9], 1.6e9, {}, 1.6e-20, floor)
+
+
+def test_bench_takes_an_off_device_shortfall_under_its_floor():
+    module = bench()
+    phase = 2 * np.pi * np.arange(16) / 16
+    density = np.tile([1.1e-22, 1.1e-22, 1e-22, 1e-22], (16, 1))
+    density[4:8] = [3.5016e-27, 3.5016e-27, 3.5040e-27, 6.3e-26]
+    isf = {module.TP: np.cos(phase), module.TN: -np.cos(phase), module.TAIL: np.zeros(16)}
+    floor = module.FLICKER_FLOOR * 1e-22
+    frequencies = [1e5, 1e6, module.FLAT_AT, 1.6e9]
+    with pytest.raises(SystemExit, match="xmp1 at 100k"):
+        module.fast_terms("xmp1", density, isf, phase, frequencies, 1.6e9, {}, 1.6e-20)
+    terms = module.fast_terms("xmp1", density, isf, phase, frequencies, 1.6e9, {}, 1.6e-20, floor)
+    on = np.ones(16, dtype=bool)
+    on[4:8] = False
+    mean = pn.periodic_mean(phase, np.where(on, np.cos(phase), 0.0)) * np.sqrt(1e-23)
+    scale = 8 * np.pi ** 2 * module.NORMALISING_CHARGE ** 2
+    assert terms["100k"][1] == pytest.approx(mean ** 2 / (scale * 1e10), rel=1e-9)
 
 
 def test_bench_tail_ratio_passes_the_recorded_tt_figures_and_fails_a_factor_of_two():
