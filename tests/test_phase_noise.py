@@ -171,3 +171,183 @@ def test_terms_add_as_powers():
         pn.combine({})
     with pytest.raises(EstimateError):
         pn.dbc(0.0)
+
+
+def test_negative_or_missing_term_fails():
+    for bad in (-1e-15, np.nan, np.inf):
+        with pytest.raises(EstimateError, match="tail"):
+            pn.combine({"core": 1e-13, "tail": bad})
+    with pytest.raises(EstimateError):
+        pn.slow_source(np.nan, 1e-20, 1e6)
+    with pytest.raises(EstimateError):
+        pn.slow_source(1e6, -1e-20, 1e6)
+
+
+def test_flicker_below_white_fails():
+    white = np.array([2e-22, 1e-22])
+    assert np.allclose(pn.flicker_part(np.array([3e-22, 1e-22 * (1 - 1e-12)]), white), [1e-22, 0.0], rtol=1e-9, atol=0)
+    with pytest.raises(EstimateError):
+        pn.flicker_part(np.array([3e-22, 0.99e-22]), white)
+    with pytest.raises(EstimateError):
+        pn.flicker_part(np.array([1.99e-22, 2e-22]), white)
+
+
+def test_flicker_floor_takes_a_small_shortfall_only():
+    # a device that is off for part of the cycle, read as the tt run of the drawn core did
+    total = np.array([5.07e-22, 3.5016e-27, 1.1587e-26])
+    white = np.array([3.07e-22, 3.5040e-27, 1.1589e-26])
+    with pytest.raises(EstimateError, match="at point 1"):
+        pn.flicker_part(total, white)
+    assert np.allclose(pn.flicker_part(total, white, floor=1e-27), [2e-22, 0.0, 0.0], rtol=1e-9, atol=0)
+    with pytest.raises(EstimateError, match="by 2.000e-24"):
+        pn.flicker_part(np.array([5.07e-22, 1e-24]), np.array([3.07e-22, 3e-24]), floor=1e-27)
+    with pytest.raises(EstimateError):
+        pn.flicker_part(total, white, floor=-1.0)
+
+
+@pytest.mark.parametrize("predicted, measured", [(1.2e9, 1e9), (1e9, 1.2e9), (1.142e9, 1.353e9), (-1.3e9, -1e9)])
+def test_tail_check_within_its_ratio(predicted, measured):
+    assert pn.tail_check(predicted, measured, np.sqrt(2)) == pytest.approx(predicted / measured)
+
+
+@pytest.mark.parametrize("predicted, measured", [
+    (2e9, 1e9), (1e9, 2e9), (-1.2e9, 1e9), (1.2e9, -1e9), (1e9, 0.0), (np.nan, 1e9), (1e9, np.inf)])
+def test_tail_check_outside_its_ratio_fails(predicted, measured):
+    with pytest.raises(EstimateError):
+        pn.tail_check(predicted, measured, np.sqrt(2))
+
+
+def test_tail_check_needs_a_ratio_above_one():
+    with pytest.raises(EstimateError):
+        pn.tail_check(1e9, 1e9, 1.0)
+
+
+def test_normalising_charge_cancels():
+    reference, positive, negative, kicks, phase = kicked_runs()
+    kick = SHARE * 2e-12
+    estimates = []
+    for charge in (2e-12, 5.1e-12):
+        isf = pn.isf_from_kicks(reference, positive, negative, kicks, kick, charge)
+        white = pn.phase_noise(pn.white_density(isf.phase, isf.gamma, np.full(PHASES, 1e-22)), charge, 1e6)
+        flicker = pn.phase_noise(pn.flicker_density(isf.phase, isf.gamma, np.full(PHASES, 1e-20)), charge, 1e5)
+        tail = isf.mean() / (2 * np.pi * charge)
+        estimates.append((white, flicker, tail))
+    assert np.allclose(estimates[0], estimates[1], rtol=1e-9)
+    # the runs were made with gamma's mean 0.25 against 2 pC
+    assert estimates[0][2] == pytest.approx(0.25 / (2 * np.pi * 2e-12), rel=1e-6)
+
+
+def test_tail_isf_model_weighs_the_tank_nodes():
+    phase = np.linspace(0, 2 * np.pi, 16, endpoint=False)
+    gamma_p, gamma_n = np.cos(phase), -0.5 * np.cos(phase)
+    assert np.allclose(pn.tail_isf_model(gamma_p, gamma_n, np.ones(16)), gamma_p)
+    assert np.allclose(pn.tail_isf_model(gamma_p, gamma_n, np.zeros(16)), gamma_n)
+    assert np.allclose(pn.tail_isf_model(gamma_p, gamma_n, np.full(16, 0.25)), 0.25 * gamma_p + 0.75 * gamma_n)
+    assert np.allclose(pn.tail_isf_model(gamma_n, gamma_p, np.full(16, 0.25)), 0.25 * gamma_n + 0.75 * gamma_p)
+    for share in (np.full(16, 1.5), np.full(16, -0.1), np.full(16, np.nan)):
+        with pytest.raises(EstimateError):
+            pn.tail_isf_model(gamma_p, gamma_n, share)
+
+
+def bench():
+    from helpers import load
+    return load("benches/phase_noise.py", "phase_noise_bench")
+
+
+def test_bench_fast_terms_against_closed_form():
+    module = bench()
+    phase = 2 * np.pi * np.arange(16) / 16
+    white, flicker = 1e-22, 3e-21
+    density = np.tile([white + flicker, white + flicker / 10, white, white], (16, 1))
+    frequencies = [1e5, 1e6, module.FLAT_AT, 1.6e9]
+    isf = {module.TP: np.cos(phase), module.TN: -np.cos(phase), module.TAIL: 0.3 + 0.2 * np.cos(2 * phase)}
+    charge = module.NORMALISING_CHARGE
+    terms = module.fast_terms("xmp1", density, isf, phase, frequencies, 1.6e9, {}, 1.6e-20)
+    scale = 8 * np.pi ** 2 * charge ** 2
+    assert terms["1m"][0] == pytest.approx(0.5 * white / (scale * 1e12), rel=1e-9)
+    assert terms["100k"][0] == pytest.approx(100 * terms["1m"][0], rel=1e-9)
+    assert terms["100k"][1] == pytest.approx(0.0, abs=1e-30)
+    # the tail's white term keeps its harmonic part only, and it has no flicker term here
+    tail = module.fast_terms("xmtail", density, isf, phase, frequencies, 1.6e9, {}, 1.6e-20)
+    assert tail["1m"] == (pytest.approx(0.02 * white / (scale * 1e12), rel=1e-9), None)
+    # xmn1 between tp and the tail sees the difference, whose mean carries the flicker
+    pair = module.fast_terms("xmn1", density, isf, phase, frequencies, 1.6e9, {}, 1.6e-20)
+    assert pair["100k"][1] == pytest.approx(0.3 ** 2 * flicker / (scale * 1e10), rel=1e-9)
+
+
+def test_bench_fails_on_a_negative_flicker_part():
+    module = bench()
+    phase = 2 * np.pi * np.arange(16) / 16
+    density = np.tile([1e-22, 1e-22, 1e-22, 1e-22], (16, 1))
+    density[5, 0] = 0.9e-22
+    isf = {module.TP: np.cos(phase), module.TN: -np.cos(phase), module.TAIL: 0.1 * np.cos(phase)}
+    with pytest.raises(SystemExit, match="xmn1 at 100k"):
+        module.fast_terms("xmn1", density, isf, phase, [1e5, 1e6, module.FLAT_AT, 1.6e9], 1.6e9, {}, 1.6e-20)
+    floor = module.FLICKER_FLOOR * 1e-22
+    with pytest.raises(SystemExit, match="xmn1 at 100k"):
+        module.fast_terms("xmn1", density, isf, phase, [1e5, 1e6, module.FLAT_AT, 1.6e9], 1.6e9, {}, 1.6e-20, floor)
+
+
+def test_bench_takes_an_off_device_shortfall_under_its_floor():
+    module = bench()
+    phase = 2 * np.pi * np.arange(16) / 16
+    density = np.tile([1.1e-22, 1.1e-22, 1e-22, 1e-22], (16, 1))
+    density[4:8] = [3.5016e-27, 3.5016e-27, 3.5040e-27, 6.3e-26]
+    isf = {module.TP: np.cos(phase), module.TN: -np.cos(phase), module.TAIL: np.zeros(16)}
+    floor = module.FLICKER_FLOOR * 1e-22
+    frequencies = [1e5, 1e6, module.FLAT_AT, 1.6e9]
+    with pytest.raises(SystemExit, match="xmp1 at 100k"):
+        module.fast_terms("xmp1", density, isf, phase, frequencies, 1.6e9, {}, 1.6e-20)
+    terms = module.fast_terms("xmp1", density, isf, phase, frequencies, 1.6e9, {}, 1.6e-20, floor)
+    on = np.ones(16, dtype=bool)
+    on[4:8] = False
+    mean = pn.periodic_mean(phase, np.where(on, np.cos(phase), 0.0)) * np.sqrt(1e-23)
+    scale = 8 * np.pi ** 2 * module.NORMALISING_CHARGE ** 2
+    assert terms["100k"][1] == pytest.approx(mean ** 2 / (scale * 1e10), rel=1e-9)
+
+
+def test_bench_tail_ratio_passes_the_recorded_tt_figures_and_fails_a_factor_of_two():
+    ratio = bench().TAIL_CHECK_RATIO
+    assert pn.tail_check(1.142e9, 1.353e9, ratio) == pytest.approx(0.844, abs=1e-3)
+    for predicted in (2 * 1.353e9, 0.5 * 1.353e9, -1.142e9):
+        with pytest.raises(EstimateError):
+            pn.tail_check(predicted, 1.353e9, ratio)
+
+
+@pytest.mark.parametrize("values", [[1e-22, 0.0], [1e-22, -1e-24], [np.nan, 1e-22], [1e-22], []])
+def test_bench_fails_on_a_source_without_noise(values):
+    with pytest.raises(SystemExit, match="xrgp"):
+        bench().own_density("xrgp", values)
+
+
+def test_bench_prints_every_term_at_both_offsets(capsys):
+    terms = {"100k": {"tank loss": 1e-12, "vref resistor": 1e-13, "varactor gate p": 0.0},
+             "1m": {"tank loss": 1e-14, "vref resistor": 1e-15, "varactor gate p": 0.0}}
+    results = bench().totals(terms)
+    assert results["100k"] == pytest.approx(10 * np.log10(1.1e-12), abs=1e-9)
+    assert results["1m"] == pytest.approx(10 * np.log10(1.1e-14), abs=1e-9)
+    printed = capsys.readouterr().out.splitlines()
+    for offset in ("100k", "1m"):
+        assert f"term at {offset}: tank loss -{120 + 20 * (offset == '1m'):.1f} dBc/Hz" in printed
+        assert f"term at {offset}: varactor gate p -inf dBc/Hz" in printed
+    assert len(printed) == 6
+
+
+@pytest.mark.parametrize("offset", ["100k", "1m"])
+@pytest.mark.parametrize("bad", [-1e-16, np.nan, np.inf])
+def test_bench_fails_on_a_negative_term(offset, bad):
+    terms = {"100k": {"tank loss": 1e-12, "vref resistor": 1e-13},
+             "1m": {"tank loss": 1e-14, "vref resistor": 1e-15}}
+    terms[offset]["vref resistor"] = bad
+    with pytest.raises(SystemExit, match=f"terms at {offset}: terms vref resistor"):
+        bench().totals(terms)
+
+
+def test_bench_tail_check_fails_outside_its_tolerance():
+    module = bench()
+    measured = 1.353e9
+    agreeing = 0.844 * measured * 2 * np.pi * module.NORMALISING_CHARGE
+    assert module.check_tail(agreeing, measured) == pytest.approx(0.844, rel=1e-9)
+    for mean_gamma in (2 * agreeing, 0.5 * agreeing, -agreeing, np.nan):
+        with pytest.raises(SystemExit, match="tail check"):
+            module.check_tail(mean_gamma, measured)
