@@ -188,6 +188,51 @@ def name_varactors(text, names):
     return "\n".join(out) + "\n"
 
 
+def series_reduced(lines, used):
+    """Tree resistors with each run of single resistors in series as one.
+
+    A node that joins exactly two tree resistors and nothing else of the netlist goes, and
+    the pair becomes one resistor whose value is their sum and whose temperature
+    coefficients are their value-weighted means. The sum of two quadratics in temperature
+    is a quadratic, so the one resistor equals the pair at every corner and temperature,
+    while the transient solves a matrix with a hundred fewer nodes.
+    """
+    resistors = []
+    for line in lines:
+        words = line.split()
+        values = dict(word.split("=", 1) for word in words[4:])
+        if set(values) - {"tc1", "tc2", "scale"}:
+            raise NetlistError(f"tree resistor with a parameter that cannot be summed: {line}")
+        size = f"{words[3]}*{values['scale'].strip('{}')}" if "scale" in values else words[3]
+        coefficients = [values.get(key, "0").strip("{}") for key in ("tc1", "tc2")]
+        resistors.append({"name": words[0], "nodes": [words[1].lower(), words[2].lower()],
+                          "terms": [(size, *coefficients)]})
+
+    while True:
+        ends = Counter(node for resistor in resistors for node in resistor["nodes"])
+        inner = next((node for node, count in ends.items() if count == 2 and node not in used), None)
+        if inner is None:
+            break
+        first, second = [resistor for resistor in resistors if inner in resistor["nodes"]]
+        outer = [node for node in first["nodes"] + second["nodes"] if node != inner]
+        if first is second or outer[0] == outer[1]:
+            raise NetlistError(f"tree node {inner} closes a loop")
+        first["nodes"], first["terms"] = outer, first["terms"] + second["terms"]
+        resistors.remove(second)
+
+    reduced = []
+    for resistor in resistors:
+        terms = resistor["terms"]
+        if len(terms) == 1:
+            reduced.append(next(line for line in lines if line.split()[0] == resistor["name"]))
+            continue
+        total = "+".join(f"({size})" for size, _, _ in terms)
+        weighted = ["+".join(f"({size})*({coefficients[index]})" for size, *coefficients in terms) for index in (0, 1)]
+        reduced.append(f"{resistor['name']} {' '.join(resistor['nodes'])} 1 tc1={{({weighted[0]})/({total})}} "
+                       f"tc2={{({weighted[1]})/({total})}} scale={{{total}}}")
+    return reduced
+
+
 def tank_tree(text, tree):
     """The drawn tank path of each side put between its pin and the devices.
 
@@ -223,7 +268,8 @@ def tank_tree(text, tree):
                 words[1:3] = units[key].pop(0)
                 line = " ".join(words)
         if line.lower().startswith(f".ends {CELL}"):
-            out += tree["lines"]
+            used = {word.lower() for kept in out for word in kept.split()[1:] if "=" not in word}
+            out += series_reduced(tree["lines"], used)
         out.append(line)
     missing = sorted(set(attached) - seen)
     left = sorted(f"{top} to {bottom}" for (top, bottom), nodes in units.items() if nodes)

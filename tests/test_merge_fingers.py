@@ -124,3 +124,39 @@ def test_tank_tree_with_more_mims_than_extracted_fails():
     tree = dict(TREE, mims=TREE["mims"] * 2)
     with pytest.raises(NetlistError, match="more MIM units than extracted \\(tp to gp\\)"):
         merger().rename(FINGERS, SCHEMATIC, tree)
+
+
+CHAIN = ["Ra tp n1 0.5 tc1={ta} tc2={qa} scale={ka/0.5}",
+         "Rb n1 n2 0.25 tc1={tb} tc2={qb}",
+         "Rc n2 dev 2 scale={kc/2}",
+         "Rd dev side 1 tc1={ta}",
+         "Re dev side 3 tc1={tb}"]
+PARAMS = {"ta": 3e-3, "qa": 1e-6, "tb": -1e-3, "qb": 2e-6, "ka": 0.7, "kc": 1.9}
+
+
+def resistance(line, delta):
+    values = dict(word.split("=", 1) for word in line.split()[4:])
+    scope = dict(PARAMS)
+
+    def number(key, default):
+        return eval(values[key].strip("{}"), {}, scope) if key in values else default
+
+    return float(line.split()[3]) * number("scale", 1) * (1 + number("tc1", 0) * delta + number("tc2", 0) * delta ** 2)
+
+
+def test_series_runs_become_one_resistor_at_every_temperature():
+    reduced = merger().series_reduced(CHAIN, {"tp", "dev", "side"})
+    assert len(reduced) == 3 and reduced[0].split()[:3] == ["Ra", "tp", "dev"]
+    assert reduced[1:] == CHAIN[3:]
+    for delta in (-67, 0, 58):
+        assert resistance(reduced[0], delta) == pytest.approx(sum(resistance(line, delta) for line in CHAIN[:3]))
+
+
+def test_series_reduction_keeps_a_node_that_the_netlist_uses():
+    reduced = merger().series_reduced(CHAIN, {"tp", "n1", "dev", "side"})
+    assert [line.split()[:3] for line in reduced[:2]] == [["Ra", "tp", "n1"], ["Rb", "n1", "dev"]]
+
+
+def test_series_reduction_stops_on_a_parameter_it_cannot_sum():
+    with pytest.raises(NetlistError, match="cannot be summed"):
+        merger().series_reduced(["Ra tp n1 0.5 m=2", "Rb n1 dev 1"], {"tp", "dev"})
