@@ -157,7 +157,7 @@ def main(label=""):
     every_node = held_nodes(list(fast.values()) + list(slow.values()))
     saved = [f"v({node})" for node in every_node]
     run = run_isf(oscillator, [TP, TN] + [TAIL] * measured_tail, NORMALISING_CHARGE, folder / "isf",
-                  save=saved, jobs=2)
+                  save=saved, jobs=2, calibration_steps=200)
     carrier = 1 / run.period
     phases = run.isf[TP].phase
     for node, value in run.isf.items():
@@ -232,7 +232,7 @@ def main(label=""):
     steady = Oscillator(stimuli, header, circuit.TANK, 0.0, circuit.PERIOD)
     steps = {f"iinject_{key}": SLOW_DEVICES.get(key, SLOW_RESISTORS.get(key))[1] for key in slow}
     steps[f"iinject_{feed}"] = feed_step
-    found, reference = injection_sensitivity(steady, steps, folder / "injection", cycles=100, stop_cycles=250,
+    found, reference = injection_sensitivity(steady, steps, folder / "injection", cycles=80, stop_cycles=200,
                                              steps_per_cycle=100, jobs=2)
     sensitivity = {key: found[f"iinject_{key}"] for key in ends}
 

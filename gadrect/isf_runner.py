@@ -62,7 +62,8 @@ class IsfRun:
 
 
 def run_isf(oscillator, nodes, q_max, folder, phases=32, cycles_between=12, steps_per_cycle=400,
-            kick_fraction=0.01, pulse_fraction=0.01, settle=0.5, calibrate=True, save=(), jobs=1):
+            kick_fraction=0.01, pulse_fraction=0.01, settle=0.5, calibrate=True, save=(), jobs=1,
+            calibration_steps=None):
     """Measure Gamma at each of ``nodes`` by charge injection.
 
     One run holds ``phases`` kicks, ``cycles_between`` + 1/``phases`` periods
@@ -85,7 +86,11 @@ def run_isf(oscillator, nodes, q_max, folder, phases=32, cycles_between=12, step
     first_crossing = oscillator.start
     if calibrate:
         stop = oscillator.start + 30 * period
-        deck = transient_deck("calibration", oscillator, "", stop, period / steps_per_cycle, oscillator.vectors())
+        # the calibration only spaces the kicks, whose phases are then read from the reference
+        # run, so a coarser step will do: its frequency error of about 1e-4 moves the
+        # last of 32 kicks by a thirtieth of a cycle
+        steps = calibration_steps or steps_per_cycle
+        deck = transient_deck("calibration", oscillator, "", stop, period / steps, oscillator.vectors())
         waves, seconds = run_batch(folder, {"calibration": deck}, jobs, stop)
         cpu += seconds
         edges = crossings(waves["calibration"]["time"], oscillator.signal(waves["calibration"]), oscillator.edge)

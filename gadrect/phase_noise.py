@@ -53,7 +53,11 @@ def isf_from_kicks(reference, positive, negative, kick_times, kick_charge, q_max
     if kick_charge <= 0 or q_max <= 0:
         raise EstimateError("kick charge and q_max must be positive")
 
-    period = (reference[-1] - reference[0]) / (len(reference) - 1)
+    # the period over the kicks, not over the whole run, whose start-up runs at another frequency
+    span = reference[(reference >= kicks[0]) & (reference <= kicks[-1])]
+    if len(span) < 2:
+        raise EstimateError("fewer than two reference crossings among the kicks")
+    period = (span[-1] - span[0]) / (len(span) - 1)
     scale = TWO_PI / period * q_max / kick_charge
     pushed = scale * np.diff(settled_shifts(reference, positive, kicks, settle))
     pulled = -scale * np.diff(settled_shifts(reference, negative, kicks, settle))

@@ -351,3 +351,12 @@ def test_bench_tail_check_fails_outside_its_tolerance():
     for mean_gamma in (2 * agreeing, 0.5 * agreeing, -agreeing, np.nan):
         with pytest.raises(SystemExit, match="tail check"):
             module.check_tail(mean_gamma, measured)
+
+
+def test_isf_period_is_taken_over_the_kicks_not_the_start_up():
+    start_up = np.cumsum(np.full(40, 0.7e-9))
+    steady = start_up[-1] + np.cumsum(np.full(450, 0.64e-9))
+    reference = np.concatenate((start_up, steady))
+    kicks = steady[20] + 0.3e-9 + np.arange(32) * (12 + 1 / 32) * 0.64e-9
+    isf = pn.isf_from_kicks(reference, reference, reference, kicks, 1e-15, 1e-12)
+    assert isf.period == pytest.approx(0.64e-9, rel=1e-9)
