@@ -38,6 +38,11 @@ inoisen xdut.tn 0 dc 0 trrandom(2 25p 0 1.94u 0)
 .save v(xdut.xbuffer.pg) v(xdut.xbuffer.rs) v(xdut.xbuffer.tail) v(xdut.xbuffer.vb)
 .save v(xdut.xcore.gp) v(xdut.xcore.gn)
 
+* pair terminals on the branches of the extracted core's drawn tree; the schematic
+* has no such nodes, and ngspice skips them there
+.save v(xdut.xcore.tp_nmos) v(xdut.xcore.tn_nmos) v(xdut.xcore.tp_ngate) v(xdut.xcore.tn_ngate)
+.save v(xdut.xcore.tp_pmos) v(xdut.xcore.tn_pmos) v(xdut.xcore.tp_pgate) v(xdut.xcore.tn_pgate)
+
 * pair parameters for the triode share; the merged extraction names its devices
 * after the schematic, so these paths hold on both views
 .save @m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xdut.xcore.xmn1.msky130_fd_pr__nfet_01v8_lvt[vth]

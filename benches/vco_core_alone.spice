@@ -1,7 +1,6 @@
 vco_core alone: small-signal loop gain against its own passive load at the dc point
 .include cells/vco_tank.spice
 .include cells/ind_q8.spice
-.include cells/vco_core_drawn.spice
 
 * supply and bench current, mid code, vtune 0.8 v
 vsupply supply 0 {vdd}
@@ -19,13 +18,12 @@ xdut tp tn vdd 0 ibias vtune b2 b1 b0 nbias vref vco_core
 lhold tp tn 1
 icore tn tp dc 0 ac 1
 
-* its load apart: drawn resistance, leads and tank, as the top cell connects them
-* 1 G gives the floating tank a dc reference.
-xdrawn tpload tnload pinp pinn vco_core_drawn
-rleadp pinp indp sky130_fd_pr__res_generic_m5 w=20 l=300
-rleadn pinn indn sky130_fd_pr__res_generic_m5 w=20 l=300
-cleadpinp pinp 0 32f
-cleadpinn pinn 0 32f
+* its load apart: leads and tank, as the top cell connects them; the drawn tank
+* path is inside the core. 1 G gives the floating tank a dc reference.
+rleadp tpload indp sky130_fd_pr__res_generic_m5 w=20 l=300
+rleadn tnload indn sky130_fd_pr__res_generic_m5 w=20 l=300
+cleadpinp tpload 0 32f
+cleadpinn tnload 0 32f
 cleadindp indp 0 32f
 cleadindn indn 0 32f
 xtank indp indn vco_tank

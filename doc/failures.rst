@@ -138,3 +138,31 @@ The model first gave each code's frequency as a quadratic in VTUNE, least-square
 Model operating point fell back to gmin and source stepping
 -----------------------------------------------------------
 The model held its phase node at zero in the operating point through analysis("static"). Every model run of the model bench still logged a singular matrix at that node and reached its operating point only after gmin and source stepping had failed, because ngspice's transient operating point does not report itself as static to an OSDI model (model bench, all corners, commit c4a2ded). The frequencies were right, but the start rested on a fallback. The model now tells the operating point by the time ($abstime at zero), and its runs log no singular matrix. err_pct at tt stayed 0.087% (model bench at tt, extracted, commit ac40bed).
+
+Pair drain bands floated on met4
+--------------------------------
+In the first drawn core the met4 drain bands of both pairs ended 0.3 um short of their trunk blocks. LVS passed, because the drain strips also touch the met1 gate bars of the cross-coupled pair, so the tank current reached the pairs through those bars, about 3.4 ohm (NMOS) and 4.9 ohm (PMOS) a side by hand count, while the extracted rows simulated 0.33 ohm. Each band now joins its trunk block on met4, and a test on the GDS follows every drain strip's own via stack to its trunk without met1. The layout fault that dropped the vias under one drain band could no longer be caught once the bands joined, because the gate bar still joins the strips, so it was replaced by a fault with no second path (the via4 array of one varactor coupler unit).
+
+Drawn resistance as one figure a side
+-------------------------------------
+The layout script first wrote the largest pin-to-device resistance of each side (0.33 ohm on the NMOS drains, 0.41 ohm on the TN strap of the fixed MIM) and the top cell put it in series with the whole side, at the tt values of the kit's Magic technology file and without contacts. It charged every device of a side with the worst path, including the tank capacitors, whose current is about Q times the pair's, and it gave no corner its own resistance. The side is now a resistor tree with contacts and the kit's corner values inside the merged core. The pair branches grew to 1.22 to 1.75 ohm at tt, mostly diffusion contacts, but they carry only the pair's own current, and the ss_cold loop gain at 1.57 V rose from 2.008 to 2.123 (core_dc at ss_cold, extracted, before and after the tree).
+
+Fixed MIM strap and bias capacitors on one side each
+----------------------------------------------------
+The fixed MIM sat in the TP column, and its TN plate crossed the core on a met4 strap over the rails, about 40 fF more on TN by area estimate. The first cut of the two anti-parallel halves brought the totals within 0.1%, but the parts still differed, because both tail capacitor units sat under the TP trunk and both VREF capacitor units under the TN trunk (TP to tail 124.4 against 42.5 fF on TN, TN to VREF 95.7 against 13.8 fF on TP, make tank-capacitance). Each column now holds one unit of each, which gives 83.06 and 83.08 fF to the tail and 55.18 fF to VREF on each side, and TP and TN totals of 779.60 and 780.39 fF.
+
+Tap ring ends over the tap rows' contacts
+-----------------------------------------
+The first closed tap rings round the pairs put contacts in their end strips along the whole height, where they overlapped the contacts of the tap rows, and Magic's DRC reported licon.1 to licon.3, ct.1, ct.1_a and ct.2 at the ring corners. The end strips now take contacts only between the rows.
+
+Tree nodes hid the tank devices from the benches
+------------------------------------------------
+With the tree in the merged core, each pair device sits on a branch node (tp_nmos, tn_ngate and so on) instead of TP or TN, and the tuning bench stopped because no device of vco_core fitted its roles. Roles are now matched with nets joined by the tree's resistors counted as the pin they hang from, and a noise probe sits on the device's own branch.
+
+Reference noise counted up to three times
+-----------------------------------------
+The estimate read the tail term from a probe that also carried the mirrored reference noise (NBIAS was not held), the VREF term from the reference device and lifting resistor through a sensitivity that included the tail path, and each varactor gate term as 4kT/R over a resistance that included VREF's source. One source was so added as up to three independent powers. Each physical source now has one term, from a current injected across it in the running circuit, so its paths are summed before squaring, and NBIAS is held in the device-noise run. The paths of the reference device add rather than cancel. Less pair current raises the frequency (1.19 MHz/mA into the tail node), while a higher NBIAS both raises the tail current and lifts VREF (-91.5 MHz/V), and both lower the frequency. The reference device reads -37.2 MHz/mA, and its term at 100 kHz, -99.7 dBc/Hz, exceeds the old VREF (-104.0) and tail (-108.4) terms added as powers. pn_100k moved from -99.75 to -98.13 dBc/Hz and pn_1m from -121.86 to -121.76 dBc/Hz (phase_noise at tt on the extracted core of commit eb9031b, before and after the change).
+
+Off devices read a small negative flicker part
+----------------------------------------------
+Once a negative flicker part failed the bench, the first run stopped on xmn1 at the phases where it is off, whose density at 100 kHz was 2.4e-30 A²/Hz below its density at 10 MHz, from noise that couples through the device's capacitances and rises with frequency. The off bank switches read the same way over the whole cycle. A shortfall of up to 1e-6 of the core's largest white density (5.5e-27 A²/Hz at tt) is now taken as zero, and a larger one still fails. The largest shortfall in that run was 9e-30 A²/Hz.

@@ -39,7 +39,7 @@ The planted faults, each a patch that signoff applies to a copy:
 | bank bits 1 and 2 swapped at the switch gates | tests/faults/swap_bank_bits.patch | main_tt |
 | bank bits decoded in reversed order in the model | tests/faults/reversed_model_bits.patch | model_agreement |
 | the MSB capacitors at half their size, two MIM units a side | tests/faults/half_msb_mim.patch | model_coverage |
-| no vias between one pair drain and its tank net | tests/faults/drop_pair_drain_vias.patch | LVS of vco_core |
+| no via4 from one varactor coupler unit's top plate to the TP trunk, its only link | tests/faults/drop_coupler_via4.patch | LVS of vco_core |
 
 In the release run every fault was caught: main_tt read 1683.46 MHz, model_agreement 5.02 to 5.985% at the four corners, model_coverage -44.88 MHz at ff_cold (the other corners still covered the band), and LVS found the unconnected drain. The CPU time of each bench over its corners in that run: phase_noise 5392 s, top 2324 s (with the 16 mismatch samples), model 594 s, tuning 396 s, lo_switch 180 s, pushing 160 s, core_dc and core_alone under 3 s. The baseline bench's time is not recorded, because it stops before it prints it. The faults took 185 s of wall time after the rows.
 
@@ -58,6 +58,17 @@ The flow needs ngspice, OpenVAF, Magic, netgen and `signoff`, and Python 3.11 wi
 ### Core
 
 The pair is complementary. Both halves use the low-threshold flavours (nfet_01v8_lvt at L 0.15 um, pfet_01v8_lvt at L 0.35 um), because the standard devices need more than 1.62 V of stacked gate drive at ss and -40 C. The tail is an nfet_01v8 of L 2 um mirrored 10:1 from the 500 uA bench current (5 mA) by finger count, in two devices because the kit has no model bin wider than 1000 um, with a 2 pF MIM on its drain. The reference has the tail's finger width and length. The long tail and reference keep their flicker low, because the tail current reaches the frequency through AM-to-FM conversion and is the largest slow source of the estimate. There is no gate filter in the mirror, so the bias follows the supply step within the start-up budget.
+
+The tail carries 5 mA, more than the 3.5 mA of the specification's description, because the lead and the drawn tank path cost loop gain at ss_cold and swing at ss_hot. `make tail-current` scales the two tail devices of the merged core and runs core_dc at ss_cold and the tuning bench at ss_hot and ff_cold (extracted, commit e87f0a3):
+
+| tail | loop gain, ss_cold, 1.57 V | ss_hot coverage | ss_hot code-7 swing | ff_cold coverage |
+|---|---|---|---|---|
+| 3.5 mA | 1.863 | none, not live | 0.378 V | 5.31 MHz |
+| 4.0 mA | 1.966 | none, not live | 0.392 V | 6.96 MHz |
+| 4.5 mA | 2.051 | 13.06 MHz | 0.434 V | 9.60 MHz |
+| 5.0 mA | 2.123 | 12.36 MHz | 0.501 V | 10.57 MHz |
+
+4.5 mA is the lowest of these currents that keeps every hard limit, but it leaves the code-7 swing under 0.45 V and the ff_cold coverage under 10 MHz, the margins that the design keeps, so the tail stays at 5 mA.
 
 VREF is the IBIAS pin seen through a small poly resistor. A 0.8 kohm res_high_po in series with the reference diode lifts it 0.4 V above the diode, to about 1.2 V, independent of VDD. It biases the varactor gates through 5.4 kohm and the off-state bank drains through inverters powered from VREF, so no bank switch ever sees the supply plus the tank swing. The inverters' PMOS sit in their own wells on VREF, because a bit pin that dips a few millivolts below ground would otherwise put more than the supply across the gate and body at ff_cold. Each switch gate is driven at 0.95 of its bit level through a MIM-bypassed divider, because overlap capacitance otherwise lifts a gate tied to the pin above the supply.
 
@@ -103,20 +114,29 @@ The buffer is an NMOS differential pair with res_high_po loads and a 4:1 tail fr
 
 `layout/vco_core.py` draws vco_core with gdstk from the sizes in its schematic, so a re-sized netlist is redrawn by `make layout`. Slices are stacked along the tank's axis: the tail mirror with its reference in the middle of every row, the NMOS and PMOS pairs in common centroid with dummy poly at the row ends, the varactors with their couplers, and the three bank bits with their switches, bias resistors, gate dividers and inverters. The varactor and the bank are mirrored about the axis. The MIM units sit in a column on each side under a met5 trunk (TP left, TN right) with equal spacing. Bias rails run on met3 at both sides, and every port is labelled on metal in the top cell. The varactor is drawn in rows of at most 12 fingers, four a side. The bank switches have 12 um fingers, so that the met2 bands from their drains to the MIM columns are short and tall.
 
-signoff/vco_core.toml signs off the core alone (DRC, LVS against the schematic, capacitance-only extraction and its loop gain at ss_cold), and its layout fault drops the vias between one pair drain and its tank net, which LVS must find. Magic's extraction writes each finger as its own device, so `make extracted` merges parallel MOS fingers into one device each and the varactor fingers of each side into one instance with m, names each merged device after its schematic instance, and keeps every wiring capacitor. The whole circuit's rows simulate that netlist. Folding the varactor matters most: its behavioural fingers took most of each transient's time, and one instance with m gives the same frequency within 5 kHz.
+signoff/vco_core.toml signs off the core alone (DRC, LVS against the schematic, capacitance-only extraction and its loop gain at ss_cold). Its layout fault removes the via4 array that is the only link from the top plate of one varactor coupler unit to the TP trunk, which LVS must find. Magic's extraction writes each finger as its own device, so `make extracted` merges parallel MOS fingers into one device each and the varactor fingers of each side into one instance with m, names each merged device after its schematic instance, and keeps every wiring capacitor. The merge stops on any instance parameter that it does not carry over (m, mult, nrd and the like) and checks each merged device's total width and finger count against its schematic instance. The whole circuit's rows simulate that netlist. Folding the varactor matters most: its behavioural fingers took most of each transient's time, and one instance with m gives the same frequency within 5 kHz.
 
-Extraction is capacitance-only, so the series resistance of the tank paths is simulated separately. The script counts squares and vias from each tank pin (tt sheet and via values of the kit's Magic technology file) and writes the largest pin-to-device figure of each side into `cells/vco_core_drawn.spice`, which the top cell places between the core and the lead to each inductor port:
+Each pair sits in a closed tap ring, of substrate tap round the NMOS pair and of n-well tap round the PMOS pair. The fixed capacitor is drawn as two halves, one in each MIM column, connected in anti-parallel, and each column holds one unit of the tail capacitor and one of VREF's, so no strap of one tank side crosses the core. Each bank switch has equal drain strips on its two sides. `make tank-capacitance` prints the extracted wiring capacitance of TP and of TN net by net and fails when their totals differ by more than 5%.
 
-| path | TP side | TN side |
-|---|---|---|
-| NMOS pair drains | 0.333 ohm | 0.331 ohm |
-| PMOS pair drains | 0.273 ohm | 0.277 ohm |
-| fixed MIM | 0.231 ohm | 0.413 ohm |
-| varactor coupler | 0.151 ohm | 0.151 ohm |
-| bank bit 2, 1, 0 MIM | 0.018, 0.064, 0.178 ohm | 0.018, 0.065, 0.180 ohm |
-| bank MIM to its switch, metal and contacts | 1.77 to 2.81 ohm | 1.74 to 2.86 ohm |
+Extraction is capacitance-only, so the layout script writes the tank path of each side as a resistor tree (`build/layout/vco_core_tree.json`), and `make extracted` places it inside the merged core between each tank pin and its devices. A trunk segment that several device groups share appears once, and each group has its own branch: the drains and the gate bar of each pair, each half of the fixed capacitor, each coupler unit and each bank MIM unit, whose bottom plate reaches its switch through its own drawn path. Every metal, via and contact is counted with the kit's sheet and per-cut values, written as the kit's ngspice parameters, so each corner reads its own resistance and temperature coefficients. Licon to diffusion is counted at the kit's per-cut value, because the transistor models add no contact resistance with nrd and nrs at zero. A run of series resistors is summed into one resistor, which is exact at every temperature and leaves the transient about a hundred fewer nodes. Each pair's drain bands join their trunk blocks on met4. `tests/test_layout_paths.py` follows every pair drain strip from its own via stack through met2 to met4 to its trunk without the met1 gate bars, and on a copy with the via2 array of one band removed it finds exactly that band's strips open.
 
-The lead is 300 um of met5, 20 um wide (the kit's met5 model, 0.41 ohm at tt). `make budget` gives the series resistance a side at which the ss_cold loop gain at 1.57 V falls to 2: 0.75 ohm at k = 1.4 in all, which leaves 0.27 ohm for the core after the lead. That budget was swept on the schematic with the 8:1 tail, and the drawn core exceeds its share (0.33 and 0.41 ohm); the loop-gain row, which runs on the extracted core with the 10:1 tail, the lead and the drawn include, is in the results. The bank's plate-to-switch paths are put in series with each switch in the merged extraction, each as one resistor of its drawn value at tt (`build/layout/vco_core_bank.json`, written by the layout script).
+The branches from each tank pin to its devices, as the layout script writes them (`build/layout/vco_core_tree.txt`):
+
+| branch | TP, tt | TN, tt | TP, ss_cold | TN, ss_cold |
+|---|---|---|---|---|
+| NMOS pair drains | 1.223 ohm | 1.223 ohm | 1.855 ohm | 1.855 ohm |
+| NMOS pair gate bar | 2.336 ohm | 2.336 ohm | 3.080 ohm | 3.080 ohm |
+| PMOS pair drains | 1.744 ohm | 1.748 ohm | 2.226 ohm | 2.231 ohm |
+| PMOS pair gate bar | 1.012 ohm | 1.016 ohm | 1.284 ohm | 1.289 ohm |
+| fixed MIM, half A | 0.239 ohm | 0.596 ohm | 0.220 ohm | 0.553 ohm |
+| fixed MIM, half B | 0.613 ohm | 0.257 ohm | 0.569 ohm | 0.236 ohm |
+| varactor coupler units | 0.296, 0.318 ohm | 0.296, 0.318 ohm | 0.291, 0.308 ohm | 0.291, 0.308 ohm |
+| bank bit 2 units | 0.050 to 0.101 ohm | 0.052 to 0.102 ohm | 0.053 to 0.098 ohm | 0.056 to 0.101 ohm |
+| bank bit 1 units | 0.117, 0.135 ohm | 0.119, 0.137 ohm | 0.112, 0.129 ohm | 0.116, 0.132 ohm |
+| bank bit 0 unit | 0.178 ohm | 0.180 ohm | 0.167 ohm | 0.171 ohm |
+| bank MIM bottom plate to its switch | 1.91 to 5.55 ohm | 1.82 to 6.07 ohm | 2.08 to 5.44 ohm | 2.00 to 5.91 ohm |
+
+The pair branches are the largest because of their diffusion contacts, but each carries only its own device's current, while the tank capacitors' larger current flows through their own short branches. The lead from each core pin to its inductor port is 300 um of met5, 20 um wide (the kit's met5 model, 0.41 ohm at tt), in the top cell. The core-alone configuration signs off the same merged netlist, so its loop gain, too, is taken with the tree inside the core.
 
 ### Behavioural model
 
