@@ -69,7 +69,7 @@ layout:
 
 # magic's extraction with its parallel fingers merged, the core that the whole circuit's rows simulate
 extracted: layout
-	signoff extract signoff/vco_core.toml vco_core
+	signoff extract layout/extract.toml vco_core
 	$(PYTHON) layout/merge_fingers.py --tree build/layout/vco_core_tree.json build/extracted/vco_core.spice build/extracted/vco_core_merged.spice
 
 # wiring capacitance of TP and TN side by side from the last extraction, fails outside 5%

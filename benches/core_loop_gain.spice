@@ -17,6 +17,10 @@ vtune tune 0 0.8
 rtune tune vtune 1k
 
 xdut vddtop 0 ibias vtune b2 b1 b0 lop lon vlob gadrect_vco
+
+* start for the varactor model's first newton step on the extracted core
+.nodeset v(xdut.xcore.gp)=1 v(xdut.xcore.gn)=1 v(xdut.vref)=1
+.nodeset v(xcorealone.gp)=1 v(xcorealone.gn)=1 v(vrefalone)=1
 vmixer mixer 0 {vdd}
 xmixer lop lon vlob mixer 0 mixer_lo_load
 

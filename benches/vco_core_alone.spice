@@ -16,6 +16,9 @@ rtune tune vtune 1k
 * the core, 1 H across its pins to hold the dc point (under 1e-9 S at f0)
 xdut tp tn vdd 0 ibias vtune b2 b1 b0 nbias vref vco_core
 lhold tp tn 1
+
+* start for the varactor model's first newton step on the extracted core
+.nodeset v(xdut.gp)=1 v(xdut.gn)=1 v(vref)=1
 icore tn tp dc 0 ac 1
 
 * its load apart: leads and tank, as the top cell connects them; the drawn tank

@@ -166,3 +166,7 @@ The estimate read the tail term from a probe that also carried the mirrored refe
 Off devices read a small negative flicker part
 ----------------------------------------------
 Once a negative flicker part failed the bench, the first run stopped on xmn1 at the phases where it is off, whose density at 100 kHz was 2.4e-30 A²/Hz below its density at 10 MHz, from noise that couples through the device's capacitances and rises with frequency. The off bank switches read the same way over the whole cycle. A shortfall of up to 1e-6 of the core's largest white density (5.5e-27 A²/Hz at tt) is now taken as zero, and a larger one still fails. The largest shortfall in that run was 9e-30 A²/Hz.
+
+pn_1m margin at ff_cold after the reference noise was counted once
+------------------------------------------------------------------
+With one term for each source and the drawn tree, pn_1m at ff_cold came to -117.87 dBc/Hz, 2.87 dB under the -115 dBc/Hz limit, against the 3 dB the design keeps (phase_noise at ff_cold, extracted, commit 53e310e). The reference device is -118.7 dBc/Hz of it at 1 MHz. Its noise reaches the frequency mostly through VREF, which follows the diode voltage one for one and biases the varactor gates, so its sensitivity is close to Kvco times the diode's 1/gm (-82.8 MHz/mA). The reference and tail fingers were widened from 10 to 15 um at the same ratio, to raise the reference's gm and lower its flicker. The reference sits in moderate inversion at 500 uA, so its gm barely moved: the term and pn_1m stayed within 0.2 dB (-117.89 dBc/Hz, phase_noise at ff_cold, extracted). The wider tail was kept, because it carries more current in triode at ss_cold and raised the loop gain at 1.57 V from 2.123 to 2.211 (core_dc at ss_cold, extracted). A VREF filter that reaches 1 MHz needs over 100 pF at VREF's 1 kohm, which would also slow VREF's settling further, so the margin stays open on the pending list.
