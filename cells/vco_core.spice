@@ -2,13 +2,13 @@
 
 * bias reference
 XRREF IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=5.73 l=13 $ 0.8 kohm, lifts vref 0.4 v above the diode, where the varactor halves the tail pull
-XMREF NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=180 l=2 nf=12 ad=30.45 as=30.45 pd=214.1 ps=214.1 $ 2.8 ua/um; tail's finger and length, for the ratio
+XMREF NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=20.3 as=20.3 pd=144.1 ps=144.1 $ 4.2 ua/um, gm/id 7.6; tail's finger and length, for the ratio
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
 XRVREF IBIAS VREF VSS sky130_fd_pr__res_high_po w=5.73 l=0.51 $ shortest body that magic draws legal
 
 * tail
-XMTAIL_0 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=900 l=2 nf=60 ad=133.2 as=133.2 pd=936.6 ps=936.6 $ 10:1 in two, 5 ma for the ss_hot code-7 swing; 15 um fingers for the current in triode at ss_cold; the kit bins no single device over 1000 um
-XMTAIL_1 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=900 l=2 nf=60 ad=133.2 as=133.2 pd=936.6 ps=936.6
+XMTAIL_0 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=88.8 as=88.8 pd=630.3 ps=630.3 $ 10:1 in two, 5 ma for the ss_hot code-7 swing; the kit bins no single device over 1000 um
+XMTAIL_1 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=88.8 as=88.8 pd=630.3 ps=630.3
 XCTAIL TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ 2 pf, shorts tail noise at 2 f0
 
 * cross pairs

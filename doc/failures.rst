@@ -169,4 +169,4 @@ Once a negative flicker part failed the bench, the first run stopped on xmn1 at 
 
 pn_1m margin at ff_cold after the reference noise was counted once
 ------------------------------------------------------------------
-With one term for each source and the drawn tree, pn_1m at ff_cold came to -117.87 dBc/Hz, 2.87 dB under the -115 dBc/Hz limit, against the 3 dB the design keeps (phase_noise at ff_cold, extracted, commit 53e310e). The reference device is -118.7 dBc/Hz of it at 1 MHz. Its noise reaches the frequency mostly through VREF, which follows the diode voltage one for one and biases the varactor gates, so its sensitivity is close to Kvco times the diode's 1/gm (-82.8 MHz/mA). The reference and tail fingers were widened from 10 to 15 um at the same ratio, to raise the reference's gm and lower its flicker. The reference sits in moderate inversion at 500 uA, so its gm barely moved: the term and pn_1m stayed within 0.2 dB (-117.89 dBc/Hz, phase_noise at ff_cold, extracted). The wider tail was kept, because it carries more current in triode at ss_cold and raised the loop gain at 1.57 V from 2.123 to 2.211 (core_dc at ss_cold, extracted). A VREF filter that reaches 1 MHz needs over 100 pF at VREF's 1 kohm, which would also slow VREF's settling further, so the margin stays open on the pending list.
+With one term for each source and the drawn tree, pn_1m at ff_cold came to -117.87 dBc/Hz, 2.87 dB under the -115 dBc/Hz limit, against the 3 dB the design keeps (phase_noise at ff_cold, extracted, commit 53e310e). The reference device is -118.7 dBc/Hz of it at 1 MHz. Its noise reaches the frequency mostly through VREF, which follows the diode voltage one for one and biases the varactor gates, so its sensitivity is close to Kvco times the diode's 1/gm (-82.8 MHz/mA). The reference and tail fingers were widened from 10 to 15 um at the same ratio, to raise the reference's gm and lower its flicker. The reference sits in moderate inversion at 500 uA, so its gm barely moved, and the term and pn_1m stayed within 0.2 dB (-117.89 dBc/Hz, phase_noise at ff_cold, extracted). The wider tail raised the ss_cold loop gain at 1.57 V from 2.123 to 2.211 (core_dc at ss_cold, extracted), but the model bench's transistor run at ss_cold then left its envelope moving 2.12% over the last 20 cycles, over the 2% of its liveness check (CI run of commit eda9ab4), so the fingers went back to 10 um. A VREF filter that reaches 1 MHz needs over 100 pF at VREF's 1 kohm, which would also slow VREF's settling further, so the margin stays open on the pending list.

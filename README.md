@@ -63,12 +63,12 @@ The tail carries 5 mA, more than the 3.5 mA of the specification's description, 
 
 | tail | loop gain, ss_cold, 1.57 V | ss_hot coverage | ss_hot code-7 swing | ff_cold coverage |
 |---|---|---|---|---|
-| 3.5 mA | 1.947 | none, not live | 0.378 V | 6.31 MHz |
-| 4.0 mA | 2.053 | none, not live | 0.394 V | 8.09 MHz |
-| 4.5 mA | 2.139 | 13.42 MHz | 0.438 V | 10.79 MHz |
-| 5.0 mA | 2.211 | 12.74 MHz | 0.506 V | 11.42 MHz |
+| 3.5 mA | 1.863 | none, not live | 0.378 V | 5.31 MHz |
+| 4.0 mA | 1.966 | none, not live | 0.392 V | 6.96 MHz |
+| 4.5 mA | 2.051 | 13.06 MHz | 0.434 V | 9.60 MHz |
+| 5.0 mA | 2.123 | 12.36 MHz | 0.501 V | 10.57 MHz |
 
-4.5 mA is the lowest of these currents that keeps every hard limit, but it leaves the code-7 swing under 0.45 V, the margin that the design keeps, so the tail stays at 5 mA.
+4.5 mA is the lowest of these currents that keeps every hard limit, but it leaves the code-7 swing under 0.45 V and the ff_cold coverage under 10 MHz, the margins that the design keeps, so the tail stays at 5 mA.
 
 VREF is the IBIAS pin seen through a small poly resistor. A 0.8 kohm res_high_po in series with the reference diode lifts it 0.4 V above the diode, to about 1.2 V, independent of VDD. It biases the varactor gates through 5.4 kohm and the off-state bank drains through inverters powered from VREF, so no bank switch ever sees the supply plus the tank swing. The inverters' PMOS sit in their own wells on VREF, because a bit pin that dips a few millivolts below ground would otherwise put more than the supply across the gate and body at ff_cold. Each switch gate is driven at 0.95 of its bit level through a MIM-bypassed divider, because overlap capacitance otherwise lifts a gate tied to the pin above the supply.
 
@@ -125,13 +125,13 @@ The branches from each tank pin to its devices, as the layout script writes them
 | branch | TP, tt | TN, tt | TP, ss_cold | TN, ss_cold |
 |---|---|---|---|---|
 | NMOS pair drains | 1.223 ohm | 1.223 ohm | 1.855 ohm | 1.855 ohm |
-| NMOS pair gate bar | 2.337 ohm | 2.337 ohm | 3.081 ohm | 3.081 ohm |
+| NMOS pair gate bar | 2.336 ohm | 2.336 ohm | 3.080 ohm | 3.080 ohm |
 | PMOS pair drains | 1.744 ohm | 1.748 ohm | 2.226 ohm | 2.231 ohm |
 | PMOS pair gate bar | 1.012 ohm | 1.016 ohm | 1.284 ohm | 1.289 ohm |
-| fixed MIM, half A | 0.239 ohm | 0.596 ohm | 0.221 ohm | 0.553 ohm |
+| fixed MIM, half A | 0.239 ohm | 0.596 ohm | 0.220 ohm | 0.553 ohm |
 | fixed MIM, half B | 0.613 ohm | 0.257 ohm | 0.569 ohm | 0.236 ohm |
-| varactor coupler units | 0.296, 0.320 ohm | 0.296, 0.320 ohm | 0.291, 0.312 ohm | 0.291, 0.312 ohm |
-| bank bit 2 units | 0.051 to 0.101 ohm | 0.053 to 0.102 ohm | 0.055 to 0.098 ohm | 0.058 to 0.101 ohm |
+| varactor coupler units | 0.296, 0.318 ohm | 0.296, 0.318 ohm | 0.291, 0.308 ohm | 0.291, 0.308 ohm |
+| bank bit 2 units | 0.050 to 0.101 ohm | 0.052 to 0.102 ohm | 0.053 to 0.098 ohm | 0.056 to 0.101 ohm |
 | bank bit 1 units | 0.117, 0.135 ohm | 0.119, 0.137 ohm | 0.112, 0.129 ohm | 0.116, 0.132 ohm |
 | bank bit 0 unit | 0.178 ohm | 0.180 ohm | 0.167 ohm | 0.171 ohm |
 | bank MIM bottom plate to its switch | 1.91 to 5.55 ohm | 1.82 to 6.07 ohm | 2.08 to 5.44 ohm | 2.00 to 5.91 ohm |
