@@ -66,140 +66,9 @@ Operating conditions
 Results
 -------
 
-Every figure comes from ``signoff run --release`` on each configuration at commit c38da8b (the release run in the document "gadrect-vco", section "Sign-off"), on the extracted core unless its view says otherwise. The model has since changed only in how it holds its phase in the operating point and in a bound on its time step, and the CI run of commit db47555 reproduced every figure of the table. Phase noise is an estimate from impulse-sensitivity functions and .noise, never a measurement. The model rows compare the Verilog-A model with fresh transistor runs at the same corner.
+The result of every row at every corner, with its view, bench and margin, is in the document "gadrect-vco", section "Results", from the CI run of commit 12edfae on the extracted core with its drawn tank tree. Phase noise is an estimate from impulse-sensitivity functions and .noise, never a measurement.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 26 14 9 9 9 9 24
-
-   * - figure (row)
-     - limit
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-     - view and bench
-   * - LO frequency, code 4, VTUNE 0.8 V (main_tt)
-     - 1550 to 1650 MHz
-     - 1562.9
-     -
-     -
-     -
-     - extracted, top
-   * - band coverage margin (coverage)
-     - at least 0 MHz
-     - 12.42
-     - 12.79
-     - 12.23
-     - 10.78
-     - extracted, tuning
-   * - phase noise at 1 MHz (pn_1m)
-     - at most -115 dBc/Hz
-     - -121.86
-     - -119.25
-     - -122.41
-     - -118.54
-     - extracted, phase_noise, estimate
-   * - phase noise at 1 MHz, stretch (pn_1m_stretch)
-     - at most -122 dBc/Hz
-     - -121.86
-     -
-     -
-     -
-     - extracted, phase_noise, estimate; missed
-   * - 100 kHz gain over the baseline (pn_gain_100k)
-     - at least 4 dB
-     - no figure
-     -
-     -
-     -
-     - schematic, baseline; unmet, pending
-   * - start-up t90 from a supply step (startup)
-     - at most 300 ns
-     - 40.1
-     - 52.9
-     - 44.3
-     - 32.5
-     - extracted, top
-   * - start-up t90, worst of 8 mismatch samples (startup_mismatch)
-     - at most 300 ns
-     -
-     - 53.4
-     - 45.4
-     -
-     - extracted, top
-   * - LO swing at the mixer's gates (lo_swing)
-     - at least 600 mVpp
-     - 1421
-     - 1493
-     - 1551
-     - 1261
-     - extracted, top
-   * - supply pushing, code 4 (pushing)
-     - at most 40 MHz/V
-     - 2.81
-     - 12.85
-     - 22.41
-     - 1.00
-     - extracted, pushing
-   * - supply current, core and buffer (supply_current)
-     - at most 11 mA
-     - 7.63
-     -
-     -
-     -
-     - extracted, top
-   * - model frequency error, worst code (model_agreement)
-     - at most 1.5%
-     - 0.087
-     - 0.033
-     - 0.039
-     - 0.104
-     - model against extracted, model
-   * - band coverage margin of the fitted model (model_coverage)
-     - at least 0 MHz
-     - 12.29
-     - 12.70
-     - 11.90
-     - 10.63
-     - model, model
-   * - largest MOS terminal-pair voltage (device_voltage)
-     - at most 1.98 V
-     - 1.790
-     - 1.612
-     - 1.676
-     - 1.967
-     - extracted, top
-   * - mixer switch on-resistance (lo_switch_on)
-     - at most 200 ohm
-     - 94.8
-     - 106.7
-     - 71.3
-     - 93.6
-     - extracted, lo_switch
-   * - mixer switch off-resistance (lo_switch_off)
-     - at least 10 kohm
-     - 3.97 M
-     - 4.28 M
-     - 31.7 M
-     - 10.1 M
-     - extracted, lo_switch
-   * - loop gain at VDD less 50 mV (loop_gain)
-     - at least 2
-     -
-     -
-     - 2.008
-     -
-     - extracted, core_dc
-   * - core alone, loop gain at 1.57 V (vco_core core_loop_gain)
-     - at least 2
-     -
-     -
-     - 2.044
-     -
-     - extracted, core_alone
-
-The same runs give these diagnostics, which no row judges. All but the last are at code 4 and VTUNE 0.8 V.
+The same run gives these diagnostics, which no row judges. All but the last are at code 4 and VTUNE 0.8 V.
 
 .. list-table::
    :header-rows: 1
@@ -211,37 +80,42 @@ The same runs give these diagnostics, which no row judges. All but the last are 
      - ss_cold
      - ff_cold
    * - tank fundamental V1, differential peak (top)
-     - 0.703 V
-     - 0.516 V
-     - 0.741 V
-     - 0.887 V
+     - 0.729 V
+     - 0.539 V
+     - 0.757 V
+     - 0.912 V
    * - V3/V1 of the tank voltage (top)
-     - 0.0244
-     - 0.0195
-     - 0.0268
-     - 0.0331
+     - 0.0252
+     - 0.0204
+     - 0.0251
+     - 0.0401
    * - share of each cycle in triode, NMOS / PMOS pair device (top)
-     - 0 / 0.311
-     - 0 / 0.228
-     - 0 / 0.134
-     - 0.156 / 0.347
+     - 0 / 0.320
+     - 0 / 0.244
+     - 0 / 0.147
+     - 0.175 / 0.353
    * - K_tail, frequency against a DC current into the tail (phase_noise)
-     - 1.35 MHz/mA
-     - -1.50 MHz/mA
-     - -0.73 MHz/mA
-     - 6.73 MHz/mA
+     - 2.25 MHz/mA
+     - -1.05 MHz/mA
+     - 0.17 MHz/mA
+     - 6.89 MHz/mA
+   * - phase noise at 100 kHz (phase_noise, estimate)
+     - -96.52 dBc/Hz
+     - -99.08 dBc/Hz
+     - -98.56 dBc/Hz
+     - -91.27 dBc/Hz
    * - VREF within 10 mV of its final cycle mean, from the supply step (top)
-     - 143 ns
-     - 182 ns
-     - 172 ns
-     - 111 ns
+     - 143.5 ns
+     - 182.3 ns
+     - 172.0 ns
+     - 111.1 ns
    * - code 7 final swing at VTUNE 0.3 V, peak (tuning)
-     - 0.664 V
-     - 0.459 V
-     - 0.691 V
-     - 0.842 V
+     - 0.704 V
+     - 0.501 V
+     - 0.723 V
+     - 0.872 V
 
-The baseline oscillator, the same netlist with each trap shorted at equal current, swings 0.221 V peak at tt, under the 0.4 V at which the benches call an oscillator live, so pn_gain_100k has no figure. The class-F3 side on the schematic core is -96.67 dBc/Hz at 100 kHz. The row stays on the pending list with its best figure, -7.4 dB, from the first circuit.
+The baseline oscillator, the same netlist with each trap shorted at equal current, runs under the 0.4 V at which the benches call an oscillator live, so pn_gain_100k has no figure. The class-F3 side on the schematic core is -93.53 dBc/Hz at 100 kHz at 1639.6 MHz (baseline bench, same run). The row stays on the pending list with its best figure, -7.4 dB, from the first circuit.
 
 Tuning
 ------
@@ -355,18 +229,18 @@ Tank waveforms
 
 .. image:: plots/tank_waveforms.png
 
-At tt, code 4 and VTUNE 0.8 V the class-F3 tank swings 0.694 V peak at 1563.1 MHz (extracted core). The baseline, with its traps shorted and only the 0.381 nH main inductors left, runs at 3561.0 MHz and swings 0.214 V peak (schematic core, as the baseline bench builds it). Both come from transients of ``make plots`` on the netlist of commit feeb3d7, whose circuit is the released one.
+At tt, code 4 and VTUNE 0.8 V the class-F3 tank swings 0.716 V peak at 1565.75 MHz (extracted core). The baseline, with its traps shorted and only the 0.381 nH main inductors left, runs at 3607.93 MHz and swings 0.307 V peak (schematic core, as the baseline bench builds it). Both come from transients of ``make plots`` on the header and cells of the phase_noise run at tt in the CI run of commit 12edfae.
 
 Phase-noise estimate
 --------------------
 
 .. image:: plots/phase_noise_terms.png
 
-At tt the estimate is -99.75 dBc/Hz at 100 kHz and -121.86 dBc/Hz at 1 MHz (phase_noise, extracted, commit feeb3d7). At 100 kHz the slow sources lead: VREF (-104.0 dBc/Hz), the tail current (-108.4) and the two varactor gates (-109.1 and -109.3). At 1 MHz the VREF, varactor-gate, tank-loss and VTUNE-feed terms lie within 4 dB of each other. The baseline has no estimate on this netlist, because it runs under the liveness floor.
+At tt one term leads at both offsets: the reference device, -97.5 dBc/Hz at 100 kHz and -124.1 dBc/Hz at 1 MHz (phase_noise, extracted, CI run of commit 12edfae). Its noise moves the diode voltage, which VREF follows one for one onto the varactor gates, and the tail current, and both paths lower the frequency, so they add. The next terms at 100 kHz, the two varactor gate resistors (-112.0 dBc/Hz each), the VTUNE feed (-112.4) and the tank loss (-113.2), lie 14.5 dB and more below it. The baseline has no estimate on this netlist, because it runs under the liveness floor.
 
 Layout
 ------
 
 .. image:: ../layout/vco_core.png
 
-The core is 148.6 by 417.8 um (62084 um²), with an LVS match of 142 devices and 11 ports and 3863 fF of extracted wiring (vco_core release run). The KLayout deck reports no error. Magic's full rules report each of the 96 varactor fingers as an uncontacted tap (licon.16), which the kit's own cap_var_lvt cell shows as well, and the item stays on the pending list as a tool row.
+The core is 148.6 by 420.0 um (62411 um²), with an LVS match of 143 devices and 11 ports and 3891 fF of extracted wiring (vco_core, CI run of commit 12edfae). The extracted wiring capacitance of TP and TN totals 779.60 and 780.39 fF (``make tank-capacitance`` on that extraction). Magic's full rules report each of the 96 varactor fingers as an uncontacted tap (licon.16), which the kit's own cap_var_lvt cell shows as well, and the item stays on the pending list as a tool row. The kit's KLayout deck (sky130A_mr.drc with its front-end and back-end rules) reports no error on the GDS of that run.

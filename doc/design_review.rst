@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who worked concrete cases through it by hand. A second review of the plan added three cases (R2-1 to R2-3), a review of the first whole circuit eight more (R3-1 to R3-8), and a review of the behavioural model, once its frequency had become an S-curve in VTUNE instead of the planned quadratic, four more (R4-1 to R4-4). Each row gives the failing case, its severity, the fix and the test or run that covers it, with that test's present result. Results name the run that made them and whether they come from the schematic or the extracted core.
+The plan was reviewed before any design work by reviewers who worked concrete cases through it by hand. A second review of the plan added three cases (R2-1 to R2-3), a review of the first whole circuit eight more (R3-1 to R3-8), a review of the behavioural model, once its frequency had become an S-curve in VTUNE instead of the planned quadratic, four more (R4-1 to R4-4), and a review of the drawn and extracted core and of the plan revised after it fourteen more (R5-1 to R5-10, R6-1 to R6-4). R5-7, R5-8, R5-10 and R6-4 are not built yet and stand on the pending list ``signoff/pending``. Each row gives the failing case, its severity, the fix and the test or run that covers it, with that test's present result. Results name the run that made them and whether they come from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -169,4 +169,64 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
      - $bound_step of a twentieth of a period.
      - tests/test_model_fit.py, a 100 ns model run with tstep 1 ns
      - passes within 0.1% (pytest); without the bound the same run fails
+   * - R5-1
+     - The pair drain bands floated on met4, 0.3 um short of their trunk blocks, so the tank current reached the pairs through the met1 gate bars (about 3.4 and 4.9 ohm a side by hand count) while the extracted rows simulated 0.33 ohm. LVS passed, because the drain strips join the gate bars.
+     - high
+     - Each drain band joins its trunk block on met4, and the tank path is simulated as the drawn resistor tree inside the merged core.
+     - tests/test_layout_paths.py (each drain strip's own via stack and met2 to met4 to its trunk, and a copy with one band's via2 array removed); loop_gain row
+     - the path test passes on the drawn core and finds exactly the strips of the altered band open on the copy (pytest); loop gain 2.123 at ss_cold and 1.57 V (CI run of commit 12edfae, extracted)
+   * - R5-2
+     - The drawn resistance was the largest pin-to-device path of a side, without contacts and at tt, in series with every device of that side.
+     - medium
+     - A resistor tree a side with contacts, from the kit's sheet and per-cut values written as its ngspice parameters, so that every corner reads its own values.
+     - every row rerun on the tree
+     - results table of the document "gadrect-vco" (CI run of commit 12edfae, extracted)
+   * - R5-3
+     - The fixed MIM sat in the TP column with a met4 strap of its TN plate across the core, the bit-1 switch had 10 drain strips on one side and 9 on the other, the pairs had no tap ring, and the layout fault opened only some drain strips.
+     - medium
+     - Fixed MIM in two anti-parallel halves, one a column, and one unit of the tail and of the VREF capacitor in each column; equal drain strips; closed tap rings; a layout fault that removes the only via4 array of one varactor coupler unit.
+     - LVS of vco_core and its layout fault; make tank-capacitance
+     - LVS passes and finds the planted fault (CI run of commit 12edfae, extracted); wiring capacitance of TP and TN 779.60 and 780.39 fF, within 0.1% (extraction of commit eda9ab4)
+   * - R5-4
+     - The estimate counted the reference's noise up to three times as independent powers: through the tail probe (NBIAS not held), through VREF, and in each varactor gate term over a resistance that included VREF's source.
+     - high
+     - One term for each physical source, from a current injected across it in the running circuit, with NBIAS held in the device-noise run.
+     - tests/test_phase_noise.py, one source with two paths of opposite sign; phase_noise prints each term at both offsets
+     - the two paths cancel within the test's tolerance (pytest); the paths of the reference device add: -47.6 MHz/mA and -97.5 dBc/Hz at 100 kHz at tt, where the VREF term gave -104.0 and the tail term -108.4 dBc/Hz on the core of commit eb9031b (CI run of commit 12edfae, extracted)
+   * - R5-5
+     - Checks that could not fail: the tail check was only printed, the flicker part was clamped at zero, a negative term passed, top_post never checked that its run reached its stop time, and a batch failed only on log lines that started with "Error".
+     - medium
+     - The bench fails on a negative term, on a flicker part below zero by more than a millionth of the core's largest white density, and on a tail ratio outside a factor of 1.414; top_post checks the stop time; every run log is read for failed analyses, a transient operating point and a time step too small.
+     - tests/test_phase_noise.py, tests/test_runlog.py (three bad decks and a good one), tests/test_raw.py (missing, truncated and non-finite files)
+     - pass (pytest); tail ratio 0.970 at tt (CI run of commit 12edfae, extracted)
+   * - R5-6
+     - Worst-of picks had no test with the worst value in both orders (mixer switch on-resistance, LO swing over cycles), the settling test's window passed a dropped start offset, and the baseline gain arithmetic had no known-answer test.
+     - medium
+     - Tests with unequal values in both orders, a settling window of half a ringing period, and known answers for the baseline gain and floor_and_corner.
+     - tests/test_switch.py, tests/test_measure.py, tests/test_settling.py, tests/test_baseline.py
+     - pass (pytest)
+   * - R5-9
+     - ``.ci/run`` installed its packages into the first python3 on PATH, which a stock Debian interpreter refuses (PEP 668) with PATH=/usr/local/bin:/usr/bin:/bin and an empty HOME.
+     - medium
+     - A virtual environment under build/ made with /usr/bin/python3, first on PATH.
+     - ``.ci/run`` on a clean clone under that PATH and an empty HOME
+     - green in 21.7 minutes on 8 cores at commit 12edfae, both configurations SIGNOFF OPEN
+   * - R6-1
+     - A star of per-path resistances charges a shared trunk only with each group's own current and drops about two thirds of a shared square's loss.
+     - high
+     - The resistor tree of R5-2, each shared trunk segment once.
+     - loop_gain row on the tree
+     - loop gain 2.123 at ss_cold and 1.57 V (CI run of commit 12edfae, extracted)
+   * - R6-2
+     - Once the bands join, a dropped via array under one drain band still passes LVS, so the planted layout fault could never be caught.
+     - high
+     - The GDS test of R5-1 follows each drain strip's own via stack; the layout fault removes a link with no second path.
+     - tests/test_layout_paths.py on a copy with a via2 array removed; the layout fault of vco_core
+     - both caught (pytest; LVS in CI run of commit 12edfae, extracted)
+   * - R6-3
+     - A tail ISF at every corner and a transient-noise check inside CI would take CI past 30 minutes.
+     - high
+     - Tail ISF at tt only; the transient-noise check is to be a make target outside CI.
+     - CPU time of each bench, printed by CI
+     - phase_noise 1221 CPU-seconds at tt with the tail ISF and 898 to 918 at the other corners (CI run of commit 12edfae, extracted); the transient-noise check is not built yet
 

@@ -145,11 +145,11 @@ In the first drawn core the met4 drain bands of both pairs ended 0.3 um short of
 
 Drawn resistance as one figure a side
 -------------------------------------
-The layout script first wrote the largest pin-to-device resistance of each side (0.33 ohm on the NMOS drains, 0.41 ohm on the TN strap of the fixed MIM) and the top cell put it in series with the whole side, at the tt values of the kit's Magic technology file and without contacts. It charged every device of a side with the worst path, including the tank capacitors, whose current is about Q times the pair's, and it gave no corner its own resistance. The side is now a resistor tree with contacts and the kit's corner values inside the merged core. The pair branches grew to 1.22 to 1.75 ohm at tt, mostly diffusion contacts, but they carry only the pair's own current, and the ss_cold loop gain at 1.57 V rose from 2.008 to 2.123 (core_dc at ss_cold, extracted, before and after the tree).
+The layout script first wrote the largest pin-to-device resistance of each side (0.33 ohm on the NMOS drains, 0.41 ohm on the TN strap of the fixed MIM) and the top cell put it in series with the whole side, at the tt values of the kit's Magic technology file and without contacts. It charged every device of a side with the worst path, including the tank capacitors, whose current is about Q times the pair's, and it gave no corner its own resistance. The side is now a resistor tree with contacts and the kit's corner values inside the merged core. The pair branches grew to 1.22 to 1.75 ohm at tt, mostly diffusion contacts, but they carry only the pair's own current, and the ss_cold loop gain at 1.57 V rose from 2.008 to 2.123 (core_dc at ss_cold, extracted, release run of commit c38da8b and CI run of commit 12edfae).
 
 Fixed MIM strap and bias capacitors on one side each
 ----------------------------------------------------
-The fixed MIM sat in the TP column, and its TN plate crossed the core on a met4 strap over the rails, about 40 fF more on TN by area estimate. The first cut of the two anti-parallel halves brought the totals within 0.1%, but the parts still differed, because both tail capacitor units sat under the TP trunk and both VREF capacitor units under the TN trunk (TP to tail 124.4 against 42.5 fF on TN, TN to VREF 95.7 against 13.8 fF on TP, make tank-capacitance). Each column now holds one unit of each, which gives 83.06 and 83.08 fF to the tail and 55.18 fF to VREF on each side, and TP and TN totals of 779.60 and 780.39 fF.
+The fixed MIM sat in the TP column, and its TN plate crossed the core on a met4 strap over the rails, about 40 fF more on TN by area estimate. The first cut of the two anti-parallel halves brought the totals within 0.1%, but the parts still differed, because both tail capacitor units sat under the TP trunk and both VREF capacitor units under the TN trunk (TP to tail 124.4 against 42.5 fF on TN, TN to VREF 95.7 against 13.8 fF on TP, make tank-capacitance). Each column now holds one unit of each, which gives 83.06 and 83.08 fF to the tail and 55.18 fF to VREF on each side, and TP and TN totals of 779.60 and 780.39 fF (make tank-capacitance on the extraction of commit 12edfae).
 
 Tap ring ends over the tap rows' contacts
 -----------------------------------------
@@ -169,4 +169,4 @@ Once a negative flicker part failed the bench, the first run stopped on xmn1 at 
 
 pn_1m margin at ff_cold after the reference noise was counted once
 ------------------------------------------------------------------
-With one term for each source and the drawn tree, pn_1m at ff_cold came to -117.87 dBc/Hz, 2.87 dB under the -115 dBc/Hz limit, against the 3 dB the design keeps (phase_noise at ff_cold, extracted, commit 53e310e). The reference device is -118.7 dBc/Hz of it at 1 MHz. Its noise reaches the frequency mostly through VREF, which follows the diode voltage one for one and biases the varactor gates, so its sensitivity is close to Kvco times the diode's 1/gm (-82.8 MHz/mA). The reference and tail fingers were widened from 10 to 15 um at the same ratio, to raise the reference's gm and lower its flicker. The reference sits in moderate inversion at 500 uA, so its gm barely moved, and the term and pn_1m stayed within 0.2 dB (-117.89 dBc/Hz, phase_noise at ff_cold, extracted). The wider tail raised the ss_cold loop gain at 1.57 V from 2.123 to 2.211 (core_dc at ss_cold, extracted), but the model bench's transistor run at ss_cold then left its envelope moving 2.12% over the last 20 cycles, over the 2% of its liveness check (CI run of commit eda9ab4), so the fingers went back to 10 um. A VREF filter that reaches 1 MHz needs over 100 pF at VREF's 1 kohm, which would also slow VREF's settling further, so the margin stays open on the pending list.
+With one term for each source and the drawn tree, pn_1m at ff_cold came to -117.87 dBc/Hz, 2.87 dB under the -115 dBc/Hz limit, against the 3 dB the design keeps (phase_noise at ff_cold, extracted, commit 53e310e). The reference device is -118.7 dBc/Hz of it at 1 MHz. Its noise reaches the frequency mostly through VREF, which follows the diode voltage one for one and biases the varactor gates, so its sensitivity is close to Kvco times the diode's 1/gm (-82.8 MHz/mA). The reference and tail fingers were widened from 10 to 15 um at the same ratio, to raise the reference's gm and lower its flicker. The reference sits in moderate inversion at 500 uA, so its gm barely moved, and the term and pn_1m stayed within 0.2 dB (-117.89 dBc/Hz, phase_noise at ff_cold, extracted, commit dee36aa). The wider tail raised the ss_cold loop gain at 1.57 V from 2.123 to 2.211 (core_dc at ss_cold, extracted, commit dee36aa), but the model bench's transistor run at ss_cold then left its envelope moving 2.12% over the last 20 cycles, over the 2% of its liveness check (CI run of commit eda9ab4), so the fingers went back to 10 um. A VREF filter that reaches 1 MHz needs over 100 pF at VREF's 1 kohm, which would also slow VREF's settling further, so the margin stays open on the pending list.

@@ -15,39 +15,62 @@ The core (vco_core) is drawn, and every row except pn_gain_100k simulates its ca
 
 ## Pins and results
 
-The pins, operating conditions, results at every corner, tuning curves, model figures and plots are in the document "gadrect-vco datasheet". The IP has no logic. The bank bits are static pins, so there is no SystemVerilog, no digital flow and no logic fault.
+The pins, operating conditions, diagnostics at every corner, tuning curves, model figures and plots are in the document "gadrect-vco datasheet", and every row's result is in the section "Results" below. The IP has no logic. The bank bits are static pins, so there is no SystemVerilog, no digital flow and no logic fault.
 
 ## Sign-off
 
-CI (`.ci/run`) installs the Python packages and calls `make test`, which runs the pytest suite, prints the tank's trap sweep, builds the gm/ID tables, the Verilog-A model and the drawn core with its merged extraction, and runs `signoff run` on `signoff/gadrect_vco.toml` and `signoff/vco_core.toml`. The first holds the whole circuit and the model to the locked limits at tt, ss_hot, ss_cold and ff_cold, with eight mismatch samples at each slow corner for start-up. The second checks the drawn core alone (DRC, LVS, extraction and its loop gain). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
+CI (`.ci/run`) makes a virtual environment under `build/` with the system's `/usr/bin/python3`, installs the Python packages there and calls `make test`, which runs the pytest suite, prints the tank's trap sweep, builds the gm/ID tables, the Verilog-A model and the drawn core with its merged extraction, and runs `signoff run` on `signoff/gadrect_vco.toml` and `signoff/vco_core.toml`. The first holds the whole circuit and the model to the locked limits at tt, ss_hot, ss_cold and ff_cold, with eight mismatch samples at each slow corner for start-up. The second checks the drawn core alone (DRC, LVS, the merged extraction and its loop gain). Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list `signoff/pending`, which CI prints.
 
-`signoff run --release` was run once on each configuration, at commit c38da8b on a clean clone with an empty HOME, after `make tables model extracted`. It took 25.6 minutes on 8 cores, and both configurations ended SIGNOFF FAIL, because a release allows nothing open:
+### Results
 
-| configuration | passed | open, and so failed at the release |
-|---|---|---|
-| gadrect_vco | 14 of 15 rows, each at all of its corners, and 3 of 3 faults | pn_gain_100k, which has no figure because the baseline tank runs under the liveness floor (unmet after three attempts, on the pending list with its best figure of -7.4 dB) |
-| vco_core | LVS, extraction, its loop-gain row and its layout fault | Magic's licon.16 on the 96 varactor fingers, a tool row on the pending list |
+CI ran on a clean clone of commit 12edfae with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin. It took 21.7 minutes on 8 cores, and both configurations ended SIGNOFF OPEN. Every figure below comes from that run, on the extracted core with its drawn tank tree unless the view says otherwise. Phase noise is an estimate from impulse-sensitivity functions and .noise, never a measurement. The margin is the least distance from the limit over the corners.
 
-CI then ran on a clean clone of commit db47555 with an empty HOME, which differs from c38da8b in the model's operating point and time-step bound and in documents. It ended with exit 0 in 24.6 minutes on 8 cores, both configurations SIGNOFF OPEN with only pending items open, and every figure equal to the release run's.
+| row | limit | tt | ss_hot | ss_cold | ff_cold | view and bench | margin |
+|---|---|---|---|---|---|---|---|
+| main_tt, LO frequency at code 4, VTUNE 0.8 V | 1550 to 1650 MHz | 1565.55 | | | | extracted, top | 15.55 MHz |
+| coverage, band coverage margin | at least 0 MHz | 12.06 | 12.36 | 12.09 | 10.57 | extracted, tuning | 10.57 MHz |
+| pn_1m, phase noise at 1 MHz | at most -115 dBc/Hz | -120.95 | -120.27 | -122.25 | -117.87 | extracted, phase_noise, estimate | 2.87 dB |
+| pn_1m_stretch | at most -122 dBc/Hz | -120.95 | | | | extracted, phase_noise, estimate | missed by 1.05 dB |
+| pn_gain_100k, gain at 100 kHz over the baseline | at least 4 dB | no figure | | | | schematic, baseline | unmet, pending |
+| startup, t90 from a supply step | at most 300 ns | 40.08 | 51.72 | 44.50 | 32.83 | extracted, top | 248.3 ns |
+| startup_mismatch, worst of 8 samples | at most 300 ns | | 52.09 | 44.70 | | extracted, top | 247.9 ns |
+| lo_swing at the mixer's gates | at least 600 mVpp | 1430.1 | 1511.0 | 1556.8 | 1267.5 | extracted, top | 667.5 mV |
+| pushing at code 4 | at most 40 MHz/V | 2.53 | 11.60 | 20.15 | 0.92 | extracted, pushing | 19.85 MHz/V |
+| supply_current, core and buffer | at most 11 mA | 7.635 | | | | extracted, top | 3.365 mA |
+| model_agreement, worst code | at most 1.5% | 0.083 | 0.034 | 0.040 | 0.108 | model against extracted, model | 1.392% |
+| model_coverage | at least 0 MHz | 11.95 | 12.29 | 11.79 | 10.47 | model, model | 10.47 MHz |
+| device_voltage, largest MOS terminal pair | at most 1.98 V | 1.790 | 1.612 | 1.679 | 1.967 | extracted, top | 0.013 V |
+| lo_switch_on, mixer switch on-resistance | at most 200 ohm | 94.27 | 105.42 | 70.99 | 92.91 | extracted, lo_switch | 94.58 ohm |
+| lo_switch_off, mixer switch off-resistance | at least 10 kohm | 4.18 M | 4.38 M | 22.4 M | 12.5 M | extracted, lo_switch | 4.17 Mohm |
+| loop_gain at 1.57 V | at least 2 | | | 2.123 | | extracted, core_dc | 6.2% |
+| core_loop_gain, core alone at 1.57 V (vco_core) | at least 2 | | | 2.152 | | extracted, core_alone | 7.6% |
 
-The pending list also holds the varactor-bias aims (the VREF term at 100 kHz and VREF's settling), which are no rows of the specification and are unmet after three recorded attempts. The stretch row pn_1m_stretch is missed by 0.14 dB at tt.
+The three faults of gadrect_vco and the layout fault of vco_core were each caught (table below). `signoff run --release`, which allows nothing open, was last run at commit c38da8b and was not rerun on this core. It fails on pn_gain_100k and on Magic's licon.16 tool row.
+
+The pending list holds:
+
+- pn_gain_100k, which has no figure, because the baseline tank runs under the 0.4 V liveness floor (unmet after three attempts, with its best figure of -7.4 dB).
+- Magic's licon.16 on the 96 varactor fingers, a tool row.
+- The varactor-bias aims, which are no rows of the specification: VREF settles in 143.5, 182.3, 172.0 and 111.1 ns at tt, ss_hot, ss_cold and ff_cold against 100 ns (unmet after three attempts). The VREF resistor's own noise term now meets its -112 dBc/Hz aim at 100 kHz.
+- The 3 dB margin of pn_1m, which ff_cold misses by 0.13 dB, because the reference device's noise reaches the frequency through VREF.
+- The review items R5-7, R5-8, R5-10 and R6-4 of the document "Design review", which are not built yet.
 
 The planted faults, each a patch that signoff applies to a copy:
 
-| fault | patch | must fail |
-|---|---|---|
-| bank bits 1 and 2 swapped at the switch gates | tests/faults/swap_bank_bits.patch | main_tt |
-| bank bits decoded in reversed order in the model | tests/faults/reversed_model_bits.patch | model_agreement |
-| the MSB capacitors at half their size, two MIM units a side | tests/faults/half_msb_mim.patch | model_coverage |
-| no via4 from one varactor coupler unit's top plate to the TP trunk, its only link | tests/faults/drop_coupler_via4.patch | LVS of vco_core |
+| fault | patch | must fail | caught in the run |
+|---|---|---|---|
+| bank bits 1 and 2 swapped at the switch gates | tests/faults/swap_bank_bits.patch | main_tt | 1684.05 MHz at tt |
+| bank bits decoded in reversed order in the model | tests/faults/reversed_model_bits.patch | model_agreement | 5.001 to 5.766% |
+| the MSB capacitors at half their size, two MIM units a side | tests/faults/half_msb_mim.patch | model_coverage | -44.5 MHz at ff_cold |
+| no via4 from one varactor coupler unit's top plate to the TP trunk, its only link | tests/faults/drop_coupler_via4.patch | LVS of vco_core | 16 MIMs in the layout against 15 |
 
-In the release run every fault was caught: main_tt read 1683.46 MHz, model_agreement 5.02 to 5.985% at the four corners, model_coverage -44.88 MHz at ff_cold (the other corners still covered the band), and LVS found the unconnected drain. The CPU time of each bench over its corners in that run: phase_noise 5392 s, top 2324 s (with the 16 mismatch samples), model 594 s, tuning 396 s, lo_switch 180 s, pushing 160 s, core_dc and core_alone under 3 s. The baseline bench's time is not recorded, because it stops before it prints it. The faults took 185 s of wall time after the rows.
+CPU time of each bench over its corners in that run: phase_noise 3948 s (1221 s at tt, where the tail ISF is measured, and 898 to 918 s elsewhere), top 1954 s with the 16 mismatch samples, model 539 s, tuning 403 s, lo_switch 177 s, pushing 154 s, core_dc and core_alone under 2 s. The baseline bench's time is not recorded, because it stops before it prints it. The faults took 151 s of wall time after the rows.
 
 ## Commands
 
-`make run` builds the gm/ID tables and simulates the whole circuit at tt, printing its results table. `make test` runs the pytest suite, prints the tank's trap sweep, draws and extracts the core, runs `signoff run` on every configuration in `signoff/` and prints the CPU time of each bench. `make layout` draws the core into `build/layout/`, writes its drawn-resistance include and its picture, and `make extracted` adds the merged extraction. `make tank` prints the trap sweep alone, `make buffer` runs the buffer's block bench at tt, `make tables` builds the gm/ID tables into `build/gmid/` and `make model` compiles the Verilog-A model into `build/model/`.
+`make run` builds the gm/ID tables and simulates the whole circuit at tt, printing its results table. `make test` runs the pytest suite, prints the tank's trap sweep, draws and extracts the core, runs `signoff run` on every configuration in `signoff/` and prints the CPU time of each bench. `make layout` draws the core into `build/layout/` with its tank tree and writes its picture, `make extracted` adds the merged extraction with the tree inside, and `make tank-capacitance` prints the extracted wiring capacitance of TP and TN side by side. `make tank` prints the trap sweep alone, `make buffer` runs the buffer's block bench at tt, `make tables` builds the gm/ID tables into `build/gmid/` and `make model` compiles the Verilog-A model into `build/model/`.
 
-Design runs outside CI: `make ksweep` (trap-ratio sweep, about 50 minutes on two cores), `make substitution` (third-harmonic and tail substitutions at tt), `make budget` (series resistance budget a side), `make mismatch` (phase noise with 8 seeded mismatch samples at tt), `make crossings` (each block's shortest bench at the four crossing corners), `make model-records` (the model bench at every corner, then the model's tuning curves and Kvco on a fine VTUNE grid, a 50 mV grid of transistor runs at tt and code 4, and a supply step, about 8 minutes on two cores; it rewrites `model/cards/` and two plots) and `make plots` (the tank waveforms and the phase-noise terms, from the log of a phase_noise run at tt named by PN_LOG).
+Design runs outside CI: `make ksweep` (trap-ratio sweep, about 50 minutes on two cores), `make substitution` (third-harmonic and tail substitutions at tt), `make budget` (series resistance budget a side), `make mismatch` (phase noise with 8 seeded mismatch samples at tt), `make crossings` (each block's shortest bench at the four crossing corners), `make tail-current` (loop gain, coverage and code-7 swing against the tail current on the extracted core, about 15 minutes), `make model-records` (the model bench at every corner, then the model's tuning curves and Kvco on a fine VTUNE grid, a 50 mV grid of transistor runs at tt and code 4, and a supply step, about 8 minutes on two cores; it rewrites `model/cards/` and two plots) and `make plots` (the tank waveforms and the phase-noise terms, from the log of a phase_noise run at tt named by PN_LOG).
 
 ## Tools
 
@@ -59,7 +82,7 @@ The flow needs ngspice, OpenVAF, Magic, netgen and `signoff`, and Python 3.11 wi
 
 The pair is complementary. Both halves use the low-threshold flavours (nfet_01v8_lvt at L 0.15 um, pfet_01v8_lvt at L 0.35 um), because the standard devices need more than 1.62 V of stacked gate drive at ss and -40 C. The tail is an nfet_01v8 of L 2 um mirrored 10:1 from the 500 uA bench current (5 mA) by finger count, in two devices because the kit has no model bin wider than 1000 um, with a 2 pF MIM on its drain. The reference has the tail's finger width and length. The long tail and reference keep their flicker low, because the tail current reaches the frequency through AM-to-FM conversion and is the largest slow source of the estimate. There is no gate filter in the mirror, so the bias follows the supply step within the start-up budget.
 
-The tail carries 5 mA, more than the 3.5 mA of the specification's description, because the lead and the drawn tank path cost loop gain at ss_cold and swing at ss_hot. `make tail-current` scales the two tail devices of the merged core and runs core_dc at ss_cold and the tuning bench at ss_hot and ff_cold (extracted, commit e87f0a3):
+The tail carries 5 mA, more than the 3.5 mA of the specification's description, because the lead and the drawn tank path cost loop gain at ss_cold and swing at ss_hot. `make tail-current` scales the two tail devices of the merged core and runs core_dc at ss_cold and the tuning bench at ss_hot and ff_cold (extracted, working tree of commit e87f0a3, whose core is the one signed off):
 
 | tail | loop gain, ss_cold, 1.57 V | ss_hot coverage | ss_hot code-7 swing | ff_cold coverage |
 |---|---|---|---|---|
@@ -72,7 +95,7 @@ The tail carries 5 mA, more than the 3.5 mA of the specification's description, 
 
 VREF is the IBIAS pin seen through a small poly resistor. A 0.8 kohm res_high_po in series with the reference diode lifts it 0.4 V above the diode, to about 1.2 V, independent of VDD. It biases the varactor gates through 5.4 kohm and the off-state bank drains through inverters powered from VREF, so no bank switch ever sees the supply plus the tank swing. The inverters' PMOS sit in their own wells on VREF, because a bit pin that dips a few millivolts below ground would otherwise put more than the supply across the gate and body at ff_cold. Each switch gate is driven at 0.95 of its bit level through a MIM-bypassed divider, because overlap capacitance otherwise lifts a gate tied to the pin above the supply.
 
-The varactor bias sets how strongly the tail current pulls the frequency. With the gates 0.2 V higher than in the first drawn core, K_tail at tt falls from 4.58 to 1.75 MHz/mA and the tail term at 100 kHz from -97.7 to -106.2 dBc/Hz, while moving the off bank drains by the same step changes nothing (phase_noise at tt, extracted, netlist of commit e152488). The null holds near tt and at the slow corners only. At ff_cold, where the swing is largest, K_tail is 6.73 MHz/mA and the tail current is the largest term at 100 kHz. The price is a slower VREF, which charges the varactor couplers through a higher source resistance (1.17 kohm), and a tuning curve whose mid-code point at VTUNE 0.8 V lies in the lower part of each code's range.
+The varactor bias sets how strongly the tail current pulls the frequency. With the gates 0.2 V higher than in the first drawn core, K_tail at tt falls from 4.58 to 1.75 MHz/mA and the tail term at 100 kHz from -97.7 to -106.2 dBc/Hz, while moving the off bank drains by the same step changes nothing (phase_noise at tt, extracted, netlist of commit e152488). The null holds near tt and at the slow corners only. With every noise source counted once, K_tail (a dc current into the tail) is 2.25, -1.05, 0.17 and 6.89 MHz/mA at tt, ss_hot, ss_cold and ff_cold, and the largest term at 100 kHz at every corner is the reference device, whose noise reaches the frequency through VREF as well as through the tail current (phase_noise, extracted, CI run of commit 12edfae). The price is a slower VREF, which charges the varactor couplers through a higher source resistance (1.17 kohm), and a tuning curve whose mid-code point at VTUNE 0.8 V lies in the lower part of each code's range.
 
 ### Tank and trap
 
@@ -144,4 +167,4 @@ The pair branches are the largest because of their diffusion contacts, but each 
 
 ### Phase-noise estimate
 
-The estimate adds two parts as powers. Fast sources (the pairs, the tail's harmonic noise, the bank switches and the tank loss) go through single-ended ISFs measured by charge kicks at TP, TN and the tail (32 phases, kicks of both signs, 12 cycles apart, maxstep T/400, a reference run on the same breakpoints), and device noise from .noise at 16 instants of a cycle with every terminal of the probed devices held. A device between nodes a and b sees the ISF difference of a and b. Slow sources (VTUNE through its 1 kohm feed, each varactor gate resistor, the tail current and VREF) go through their measured frequency sensitivity as K² S / (2 Δf²). The baseline is the same netlist with each trap shorted, at equal current, referred to the class-F3 carrier by 20 log of the frequency ratio.
+The estimate adds two parts as powers. Fast sources (the pairs, the tail's harmonic noise, the bank switches and the tank loss) go through single-ended ISFs measured by charge kicks at TP and TN, and at the tail at tt (32 phases, kicks of both signs, 12 cycles apart, maxstep T/400, a reference run on the same breakpoints); at the other corners the tail's ISF is modelled from the tank nodes. Device noise comes from .noise at 16 instants of a cycle with every terminal of the probed devices held, NBIAS included. A device between nodes a and b sees the ISF difference of a and b. Each slow source (the reference device, the lifting resistor, the VREF resistor, each varactor gate resistor, the tail device's baseband noise and the VTUNE feed) has one term, K² S / (2 Δf²), whose sensitivity K comes from a current injected across that source in the running circuit, so a source that reaches the frequency through several paths (the reference through the tail current and through VREF) has them summed before it is squared. The bench fails on a negative term, on a negative flicker part larger than a millionth of the core's largest white density, and at tt on a tail check (the mean tail ISF against a dc current into the tail) outside a factor of 1.414. The baseline is the same netlist with each trap shorted, at equal current, referred to the class-F3 carrier by 20 log of the frequency ratio.
