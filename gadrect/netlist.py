@@ -269,51 +269,6 @@ def find(text, cell, roles):
     return found
 
 
-def insert_probes(text, cell, roles):
-    """Put one 0 V source in series with the probe net of each role.
-
-    Every device that fits a role (the fingers of an extracted device, for
-    example) moves its terminal on the probe net to a new net, and the
-    source joins that net to the probe net, so it carries the whole
-    group's current. Returns (netlist, {role: source name}).
-    """
-    groups = find(text, cell, roles)
-    aliases = drawn_nets(text, cell)
-    owner, nets = {}, {}
-    for name, group in groups.items():
-        probe = roles[name].probe.lower()
-        for device in group:
-            if device.name in owner:
-                raise NetlistError(f"{device.name} fits both {owner[device.name]} and {name}")
-            owner[device.name] = name
-            ends = [device.nodes[0], device.nodes[2]] if MOS.match(device.model) else device.nodes[:2]
-            nets.setdefault(name, set()).update(net for net in ends if aliases.get(net, net) == probe)
-        if len(nets[name]) != 1:
-            raise NetlistError(f"{name} sits on {len(nets[name])} branches of {probe}, so one probe cannot carry it")
-
-    start, end = subcircuit_block(text, cell)
-    lines = logical_lines(text[start:end])
-    rewritten = [lines[0]]
-    for line in lines[1:-1]:
-        words = line.split()
-        name = owner.get(words[0])
-        if name is None:
-            rewritten.append(line)
-            continue
-        net = next(iter(nets[name]))
-        moved = f"{net}_probe_{name}"
-        # extraction may list either end of the channel first, so the terminal
-        # on the probe net moves, drain or source
-        words[1 if words[1] == net else 3] = moved
-        rewritten.append(" ".join(words))
-    for name in roles:
-        net = next(iter(nets[name]))
-        rewritten.append(f"vprobe_{name} {net}_probe_{name} {net} 0")
-    rewritten.append(lines[-1])
-    sources = {name: f"vprobe_{name}" for name in roles}
-    return text[:start] + "\n".join(rewritten) + "\n" + text[end:], sources
-
-
 def capacitance(device):
     """Capacitance of one cap_mim_m3_1 instance, from the kit's 2 fF/um2 and its fringe allowance."""
     if device.model != "sky130_fd_pr__cap_mim_m3_1":

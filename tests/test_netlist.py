@@ -49,26 +49,6 @@ def test_schematic_has_one_device_a_role():
         "xms0": ["xms0"], "xms1": ["xms1"], "xms2": ["xms2"]}
 
 
-def test_probe_moves_only_the_channel_end_on_its_net():
-    probed, sources = netlist.insert_probes(FLAT, "vco_core", roles())
-    lines = {line.split()[0]: line.split() for line in probed.splitlines() if line.strip()}
-    # x1 lists the tail first, so its source moves; x2's gate stays on tp
-    assert lines["x0"][1:5] == ["tp_probe_xmn1", "tn", "tail", "vss"]
-    assert lines["x1"][1:5] == ["tail", "tn", "tp_probe_xmn1", "vss"]
-    assert lines["x2"][1:5] == ["tn_probe_xmn2", "tp", "tail", "vss"]
-    assert lines["x13"][1:5] == ["d0n", "g0", "d0p_probe_xms0", "vss"]
-    assert lines["x4"][1:5] == ["tail", "vss", "tail", "vss"]
-    assert lines["vprobe_xmn1"] == ["vprobe_xmn1", "tp_probe_xmn1", "tp", "0"]
-    assert sources["xmtail"] == "vprobe_xmtail"
-    assert sum(line.startswith("vprobe_") for line in probed.splitlines()) == 8
-
-
-def test_probed_netlist_keeps_every_other_line():
-    probed, _ = netlist.insert_probes(FLAT, "vco_core", roles())
-    kept = {line.split()[0] for line in probed.splitlines() if line.strip() and not line.startswith("*")}
-    assert {"x4", "x8", "x11", "x16", "x21", "x22", "cw0", "rtie0", ".ends"} <= kept
-
-
 def test_bank_coupling_sums_units():
     coupling = bench().bank_coupling(FLAT)
     unit = 2e-15 * 15.0 ** 2
@@ -123,14 +103,6 @@ def test_tree_branches_count_as_their_pin():
     assert aliases == {"tp": "tp", "tp_trunk": "tp", "tp_nmos": "tp", "tp_b2_0": "tp", "tn": "tn", "tn_ngate": "tn"}
     role = {"xmn1": Role("sky130_fd_pr__nfet_01v8_lvt", "tp", "tail", gate="tn")}
     assert [device.name for device in netlist.find(DRAWN, "vco_core", role)["xmn1"]] == ["xmn1"]
-
-
-def test_tree_probe_sits_on_the_device_branch():
-    role = {"xmn1": Role("sky130_fd_pr__nfet_01v8_lvt", "tp", "tail", gate="tn")}
-    probed, _ = netlist.insert_probes(DRAWN, "vco_core", role)
-    lines = {line.split()[0]: line.split() for line in probed.splitlines() if line.strip()}
-    assert lines["xmn1"][1:3] == ["tp_nmos_probe_xmn1", "tn_ngate"]
-    assert lines["vprobe_xmn1"] == ["vprobe_xmn1", "tp_nmos_probe_xmn1", "tp_nmos", "0"]
 
 
 def test_pins_joined_by_drawn_resistors_fail():
