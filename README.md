@@ -2,7 +2,7 @@
 
 gadrect-vco is a 1.6 GHz LC VCO hard block on SKY130 for the frequency synthesizer of a GNSS L1 receiver. It drives the LO port of a passive mixer. A complementary cross-coupled pair drives a class-F3 tank: a parallel trap in series with each main inductor adds a second resonance near three times the carrier, so the tank voltage is squared up and the pair spends less of each cycle in triode, where it injects most of its noise (Kim et al., "A Low Phase Noise LC VCO in 65 nm CMOS Process Using Rectangular Switching Technique", section II). Tuning is coarse by a 3-bit MIM bank on static pins and fine by an AC-coupled MOS varactor on VTUNE. A CML buffer AC-couples the LO to the mixer's switch gates.
 
-The core (vco_core) is drawn, and every row except pn_gain_100k simulates its capacitance-only extraction, with the drawn series resistance of each tank side and of each bank plate's path to its switch from the layout, and the lead resistance to each inductor port in the top cell. The tank inductors, the buffer and the top cell are schematics. pn_gain_100k is judged on the schematic core, as its row says.
+The core (vco_core) is drawn, and every row except pn_gain_100k simulates its capacitance-only extraction with the drawn tank path of each side inside it, as a resistor tree from the layout that includes each bank plate's path to its switch, and the lead resistance to each inductor port in the top cell. The tank inductors, the buffer and the top cell are schematics. pn_gain_100k is judged on the schematic core, as its row says.
 
 ```
  IBIAS ─► bias: 10:1 NMOS mirror, VREF ──┐
