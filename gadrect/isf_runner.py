@@ -9,7 +9,7 @@ import numpy as np
 
 from gadrect.measure import crossings, frequency
 from gadrect.phase_noise import TWO_PI, isf_from_kicks
-from gadrect.runlog import RunLogError, check_log
+from gadrect.runlog import RunLogError, check_log, check_reached
 from gadrect.wave import read_wrdata
 
 NGSPICE = os.environ.get("NGSPICE", "ngspice")
@@ -335,8 +335,10 @@ def run_batch(folder, decks, jobs, stop=None):
         if not output.is_file():
             raise SimulationError(f"{name} wrote no {output.name}, see {folder / name}.log")
         waves = read_wrdata(output)
-        if waves["time"][-1] < stop * (1 - 1e-9):
-            raise SimulationError(f"{name} stopped at {waves['time'][-1]:.6g} s of {stop:.6g} s")
+        try:
+            check_reached(waves["time"], stop, name)
+        except RunLogError as error:
+            raise SimulationError(str(error)) from None
         return name, waves
 
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
