@@ -170,3 +170,15 @@ Once a negative flicker part failed the bench, the first run stopped on xmn1 at 
 pn_1m margin at ff_cold after the reference noise was counted once
 ------------------------------------------------------------------
 With one term for each source and the drawn tree, pn_1m at ff_cold came to -117.87 dBc/Hz, 2.87 dB under the -115 dBc/Hz limit, against the 3 dB the design keeps (phase_noise at ff_cold, extracted, commit 53e310e). The reference device is -118.7 dBc/Hz of it at 1 MHz. Its noise reaches the frequency mostly through VREF, which follows the diode voltage one for one and biases the varactor gates, so its sensitivity is close to Kvco times the diode's 1/gm (-82.8 MHz/mA). The reference and tail fingers were widened from 10 to 15 um at the same ratio, to raise the reference's gm and lower its flicker. The reference sits in moderate inversion at 500 uA, so its gm barely moved, and the term and pn_1m stayed within 0.2 dB (-117.89 dBc/Hz, phase_noise at ff_cold, extracted, commit dee36aa). The wider tail raised the ss_cold loop gain at 1.57 V from 2.123 to 2.211 (core_dc at ss_cold, extracted, commit dee36aa), but the model bench's transistor run at ss_cold then left its envelope moving 2.12% over the last 20 cycles, over the 2% of its liveness check (CI run of commit eda9ab4), so the fingers went back to 10 um. A VREF filter that reaches 1 MHz needs over 100 pF at VREF's 1 kohm, which would also slow VREF's settling further, so the margin stays open on the pending list.
+
+Top bench could not read the pair terminals on the tree
+-------------------------------------------------------
+With the tree inside the merged core, the pair devices' terminals sit on branch nodes (tp_pgate and the like) that the top deck did not save, so top_post stopped on every corner and sample and the rows of the top bench gave no value (make signoff in the working tree of commit 53e310e). The deck now saves the eight pair branch nodes, which the schematic lacks and ngspice skips there.
+
+Varactor expression overflow in the loop-gain decks
+---------------------------------------------------
+From a zero start the cap_var_lvt model's cosh overflowed in the first Newton step of the operating point, and ngspice went on to gmin stepping, which converged. The log check now fails a run on any error line, so core_dc and core_alone failed although their figures were sound (core_dc at ss_cold, extracted, commit dee36aa). Both decks now set the varactor gates and VREF to 1 V with .nodeset, as the top deck already did, and their logs are clean.
+
+Core extraction refused by its own configuration
+------------------------------------------------
+Once signoff/vco_core.toml named the merged netlist as its extraction, ``signoff extract`` on that configuration first checked the existing merged file, which on a clean clone does not exist and after a schematic change is stale, and stopped. ``make extracted`` now extracts from layout/extract.toml, which names the layout and the schematic only.
