@@ -143,7 +143,7 @@ Each pair sits in a closed tap ring, of substrate tap round the NMOS pair and of
 
 Extraction is capacitance-only, so the layout script writes the tank path of each side as a resistor tree (`build/layout/vco_core_tree.json`), and `make extracted` places it inside the merged core between each tank pin and its devices. A trunk segment that several device groups share appears once, and each group has its own branch: the drains and the gate bar of each pair, each half of the fixed capacitor, each coupler unit and each bank MIM unit, whose bottom plate reaches its switch through its own drawn path. Every metal, via and contact is counted with the kit's sheet and per-cut values, written as the kit's ngspice parameters, so each corner reads its own resistance and temperature coefficients. Licon to diffusion is counted at the kit's per-cut value, because the transistor models add no contact resistance with nrd and nrs at zero. A run of series resistors is summed into one resistor, which is exact at every temperature and leaves the transient about a hundred fewer nodes. Each pair's drain bands join their trunk blocks on met4. `tests/test_layout_paths.py` follows every pair drain strip from its own via stack through met2 to met4 to its trunk without the met1 gate bars, and on a copy with the via2 array of one band removed it finds exactly that band's strips open.
 
-The branches from each tank pin to its devices, as the layout script writes them (`build/layout/vco_core_tree.txt`):
+The branches from each tank pin to its devices, as the layout script writes them (`build/layout/vco_core_tree.txt`, layout of commit 12edfae, the same as the signed-off one):
 
 | branch | TP, tt | TN, tt | TP, ss_cold | TN, ss_cold |
 |---|---|---|---|---|
