@@ -38,6 +38,11 @@ inoisen xdut.tn 0 dc 0 trrandom(2 25p 0 1.94u 0)
 .save v(xdut.xbuffer.pg) v(xdut.xbuffer.rs) v(xdut.xbuffer.tail) v(xdut.xbuffer.vb)
 .save v(xdut.xcore.gp) v(xdut.xcore.gn)
 
+* filtered bias nodes and the fast start
+.save v(xdut.xcore.tail_gate) v(xdut.xcore.var_bias)
+.save v(xdut.xcore.start) v(xdut.xcore.start_b) v(xdut.xcore.early) v(xdut.xcore.early_b) v(xdut.xcore.timer) v(xdut.xcore.detect)
+.save v(xdut.xcore.divide) v(xdut.xcore.mirror)
+
 * pair terminals on the branches of the extracted core's drawn tree; the schematic
 * has no such nodes, and ngspice skips them there
 .save v(xdut.xcore.tp_nmos) v(xdut.xcore.tn_nmos) v(xdut.xcore.tp_ngate) v(xdut.xcore.tn_ngate)

@@ -7,9 +7,48 @@ XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
 XRVREF IBIAS VREF VSS sky130_fd_pr__res_high_po w=5.73 l=0.51 $ shortest body that magic draws legal
 
 * tail
-XMTAIL_0 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=88.8 as=88.8 pd=630.3 ps=630.3 $ 10:1 in two, 5 ma for the ss_hot code-7 swing; the kit bins no single device over 1000 um
-XMTAIL_1 TAIL NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=88.8 as=88.8 pd=630.3 ps=630.3
+XMTAIL_0 TAIL TAIL_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=88.8 as=88.8 pd=630.3 ps=630.3 $ 10:1 in two, 5 ma for the ss_hot code-7 swing; the kit bins no single device over 1000 um
+XMTAIL_1 TAIL TAIL_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=88.8 as=88.8 pd=630.3 ps=630.3
 XCTAIL TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ 2 pf, shorts tail noise at 2 f0
+
+* tail gate filter
+* no dc current flows in the filter resistors, so each is a long pmos in triode with its
+* gate on vss and its well on the unfiltered side, which leaves its drain junction unbiased
+XMFT TAIL_GATE VSS NBIAS NBIAS sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 23 mohm hot to 0.5 gohm cold, with the tail's 20 pf a pole under 350 hz
+XMST NBIAS START TAIL_GATE VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 0.5 kohm at ss_cold, so the tail gates follow the diode
+
+* varactor bias filter
+XMFV VREF NBIAS VAR_BIAS VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak inversion on the 0.4 v lift
+XCFV_0 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0 $ 3.4 pf a device in inversion, 20 pf in all
+XCFV_1 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
+XCFV_2 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
+XCFV_3 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
+XCFV_4 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
+XCFV_5 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
+XMSV VAR_BIAS START_B VREF VREF sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 kohm, the pmos because vref sits above vdd less vtn at ss_cold
+
+* fast start
+* a divider compares vdd with the reference diode through a device at the reference's density;
+* while vdd is under about 1.5 v the timer is held at zero, and it counts from the detector
+XRDT VDD DIVIDE VSS sky130_fd_pr__res_high_po w=0.35 l=95 $ 1.5 v threshold between the 1.4 v dip and the 1.62 v floor
+XRDB DIVIDE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XMSINK MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.2 ua, the reference's density
+XMPD MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPU DETECT MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMDET DETECT DIVIDE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the reference density, so detect falls once the divider nears nbias
+XMPT TIMER MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ua into the timer
+XMRST TIMER DETECT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCT TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pf, 1 ua ramps it by 2.5 mv/ns
+* the gate resistor bypasses open first, at a low threshold, because the varactor gates rectify
+* through them; the tail and varactor bias bypasses open later and take back that charge
+XMI4P EARLY TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ threshold near 0.5 v
+XMI4N EARLY TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI5P EARLY_B EARLY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI5N EARLY_B EARLY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI6P START TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ threshold near 1.2 v
+XMI6N START TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI7P START_B START VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMI7N START_B START VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * cross pairs
 * both pairs are low-threshold, because vtn + |vtp| of the standard devices exceeds 1.62 v at ss and -40 c
@@ -21,8 +60,10 @@ XMP2 TN TP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=300 l=0.35 nf=60 ad=43.5 as=43.
 * varactors
 XCCP TP GP sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ 2 pf, half the varactor's top, so the tank sees less of its accumulation loss
 XCCN TN GN sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
-XRGP VREF GP VSS sky130_fd_pr__res_high_po w=0.69 l=8.6 $ 5.4 kohm, its noise stays near -130 dbc/hz at 1 mhz
-XRGN VREF GN VSS sky130_fd_pr__res_high_po w=0.69 l=8.6
+XRGP VAR_BIAS GP VSS sky130_fd_pr__res_high_po w=0.69 l=8.6 $ 5.4 kohm, its noise stays near -130 dbc/hz at 1 mhz
+XRGN VAR_BIAS GN VSS sky130_fd_pr__res_high_po w=0.69 l=8.6
+XMSGP VAR_BIAS EARLY_B GP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 kohm past the gate resistor; well on vdd, because the gate swing would forward a junction to vref
+XMSGN VAR_BIAS EARLY_B GN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XVARP_0 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 $ 48 fingers, 0.54 to 3.9 pf, 55 to 72 mhz a code at tt; one instance a finger for lvs; benches fold them into m
 XVARP_1 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARP_2 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
