@@ -95,6 +95,19 @@ def frequency(time, signal, edge, cycles, live_cycles=LIVE_CYCLES):
     return cycles / (edges[-1] - edges[-1 - cycles])
 
 
+def frequency_at(time, signal, edge, moment, cycles):
+    """Mean frequency over ``cycles`` whole cycles centred on ``moment``, which
+    must have that many cycles of the run on both sides."""
+    edges = crossings(time, signal, edge)
+    if cycles < 2:
+        raise MeasurementError(f"{cycles} cycles asked, at least two needed")
+    middle = int(np.searchsorted(edges, moment))
+    first, last = middle - cycles // 2, middle - cycles // 2 + cycles
+    if first < 0 or last >= len(edges):
+        raise MeasurementError(f"{cycles} cycles around {moment:.4g} s reach past the {len(edges)} crossings")
+    return cycles / (edges[last] - edges[first])
+
+
 def final_swing(time, signal, edge, live_cycles=LIVE_CYCLES):
     """Mean peak-to-peak swing over the settled cycles checked by check_alive."""
     return check_alive(time, signal, edge, cycles=live_cycles)

@@ -269,3 +269,29 @@ def test_least_swing_needs_its_cycles():
         measure.least_swing(time, tone(time), "rise", 50)
     with pytest.raises(MeasurementError):
         measure.least_swing(time, tone(time), "rise", 0)
+
+
+def test_frequency_at_a_step():
+    time = grid(400e-9)
+    change, step = 200e-9, 0.5e6
+    # phase stays continuous through the step
+    phase = 2 * np.pi * (F0 * time + step * np.clip(time - change, 0, None))
+    signal = 0.9 * np.sin(phase + 0.3)
+    assert measure.frequency_at(time, signal, "rise", 100e-9, 64) == pytest.approx(F0, abs=2e3)
+    assert measure.frequency_at(time, signal, "rise", 300e-9, 64) - F0 == pytest.approx(step, abs=2e3)
+    assert measure.frequency_at(time, signal, "fall", 300e-9, 64) - F0 == pytest.approx(step, abs=2e3)
+    doubled = 0.9 * np.sin(2 * phase)
+    assert measure.frequency_at(time, doubled, "rise", 300e-9, 64) == pytest.approx(2 * (F0 + step), abs=4e3)
+
+
+def test_frequency_at_needs_cycles_around():
+    time = grid(100e-9)
+    signal = tone(time)
+    with pytest.raises(MeasurementError):
+        measure.frequency_at(time, signal, "rise", 95e-9, 64)
+    with pytest.raises(MeasurementError):
+        measure.frequency_at(time, signal, "rise", 50e-9, 1)
+    with pytest.raises(MeasurementError):
+        measure.frequency_at(time, signal, "up", 50e-9, 16)
+    with pytest.raises(MeasurementError):
+        measure.frequency_at(time[:-1], signal, "rise", 50e-9, 16)
