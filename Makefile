@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all tables model model-records run tank buffer layout extracted tank-capacitance test pytest signoff clean budget mismatch crossings ksweep substitution plots tail-current
+.PHONY: all tables model model-records run tank buffer layout extracted tank-capacitance test pytest signoff clean budget mismatch crossings ksweep substitution plots tail-current fold bias-start code-step
 
 all: tables
 
@@ -97,3 +97,21 @@ PN_LOG ?= build/pn_tt/spec/phase_noise/tt/command.log
 # signoff sim signoff/gadrect_vco.toml phase_noise --corner tt --samples 0 -j 1 --out build/pn_tt
 plots:
 	$(PYTHON) tools/datasheet_plots.py $(PN_LOG)
+
+# schematic with the varactor fingers folded, at most three ngspice at once: the
+# code-step corners run one deck each, two at a time, and the bias corners one at a time
+FOLD_CONFIG := benches/bias.toml
+BIAS_CORNERS := ss_cold,ff_cold,tt,ss_hot,ff_hot_1v62
+
+fold:
+	$(PYTHON) tools/fold_cells.py
+
+# fast start of the core alone with its tank held: supply step, ramps and dip, filter settling, leakage
+bias-start: tables model fold
+	signoff sim -j 1 --out build/bias_start $(FOLD_CONFIG) bias_start --corner $(BIAS_CORNERS) --samples 0; \
+	status=$$?; $(PYTHON) tools/bias_record.py bias_start build/bias_start && exit $$status
+
+# bank code changes on the oscillating whole circuit, about 15 minutes a corner
+code-step: tables model fold
+	signoff sim -j 2 --out build/code_step $(FOLD_CONFIG) code_step --corner tt,ss_hot --samples 0; \
+	status=$$?; $(PYTHON) tools/bias_record.py code_step build/code_step && exit $$status

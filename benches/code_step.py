@@ -1,0 +1,147 @@
+import json
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from gadrect import circuit, measure  # noqa: E402
+from gadrect.isf_runner import SimulationError, run_batch  # noqa: E402
+from gadrect.raw import RawError, read_raw  # noqa: E402
+from gadrect.runlog import RunLogError, check_reached  # noqa: E402
+
+CHANGE_AT = 1.5e-6
+AFTER = 1e-6
+STOP = 4e-6
+EDGE = 1e-9
+STEPS_PER_CYCLE = 50
+CYCLES = 64
+FINAL_CYCLES = 200
+NODE_WINDOW = 40e-9
+
+# bit, its level before and after, the code before the change
+CHANGES = {
+    "b0_rise": ("b0", 0, 1, 4),
+    "b0_fall": ("b0", 1, 0, 5),
+    "b2_fall": ("b2", 1, 0, 4),
+}
+SAVED = ("xdut.tp", "xdut.tn", "xdut.xcore.tail_gate", "xdut.xcore.var_bias", "xdut.nbias", "xdut.vref",
+         "xdut.xcore.start", "b0", "b2")
+
+
+def new_code(code, bit, after):
+    position = {"b2": 2, "b1": 1, "b0": 0}[bit]
+    return (code & ~(1 << position)) | (after << position)
+
+
+def deck(header, vdd, code, change=None):
+    """The whole circuit at ``code`` from its operating point, with the timer held at zero
+    there so that the fast start runs as after a supply step; ``change`` steps one bit pin."""
+    netlist = circuit.stimuli(vdd, code, 0.8, noise=False)
+    if change is not None:
+        bit, before, after, _ = change
+        source = (f"pwl(0 {before * vdd} {CHANGE_AT:.6g} {before * vdd} "
+                  f"{CHANGE_AT + EDGE:.6g} {after * vdd})")
+        netlist, found = re.subn(rf"(?m)^(vbit_{bit} bit_{bit} 0) dc \S+$", rf"\1 {source}", netlist)
+        if found != 1:
+            raise SystemExit(f"no dc source for pin {bit} in the stimuli")
+    step = circuit.PERIOD / STEPS_PER_CYCLE
+    lines = ["* code step", header, netlist, circuit.KICK, ".ic v(xdut.xcore.timer)=0", ".control",
+             "set num_threads=1", "save " + " ".join(f"v({node})" for node in SAVED),
+             f"tran {step:.6g} {STOP:.6g} 0 {step:.6g}", "set filetype=binary", "write {output}",
+             "rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def run(folder, name, text):
+    _, seconds = run_batch(folder, {name: text.replace("{output}", f"{name}.raw")}, 1)
+    waves = read_raw(folder / f"{name}.raw")
+    check_reached(waves["time"], STOP, name)
+    return waves, seconds
+
+
+def tank(waves):
+    return waves["time"], waves["xdut.tp"] - waves["xdut.tn"]
+
+
+def node_mean(waves, node, moment):
+    """Mean of a node over NODE_WINDOW centred on ``moment``, which averages out the carrier's ripple."""
+    time = waves["time"]
+    inside = (time >= moment - NODE_WINDOW / 2) & (time <= moment + NODE_WINDOW / 2)
+    if np.count_nonzero(inside) < 2:
+        raise measure.MeasurementError(f"no samples of {node} around {moment:.4g} s")
+    return float(np.trapezoid(waves[node][inside], time[inside]) / (time[inside][-1] - time[inside][0]))
+
+
+def main():
+    corner, vdd, folder = circuit.corner()
+    header = circuit.signoff_header()
+    record = {"corner": corner, "vdd": vdd, "change_at_us": CHANGE_AT * 1e6, "stop_us": STOP * 1e6,
+              "steady": {}, "changes": {}, "failures": []}
+    cpu = 0.0
+    errors = (SimulationError, RawError, RunLogError, measure.MeasurementError)
+
+    steady = {}
+    codes = sorted({code for *_, code in CHANGES.values()} |
+                   {new_code(code, bit, after) for bit, _, after, code in CHANGES.values()})
+    for code in codes:
+        name = f"steady_{code}"
+        try:
+            waves, seconds = run(folder, name, deck(header, vdd, code))
+            cpu += seconds
+            time, signal = tank(waves)
+            final = measure.frequency(time, signal, "rise", FINAL_CYCLES)
+            at_change = measure.frequency_at(time, signal, "rise", CHANGE_AT, CYCLES)
+            at_after = measure.frequency_at(time, signal, "rise", CHANGE_AT + AFTER, CYCLES)
+        except errors as error:
+            record["steady"][code] = {"failed": str(error)}
+            record["failures"].append(f"{name}: {error}")
+            print(f"failed {name}: {error}")
+            continue
+        steady[code] = (waves, final)
+        record["steady"][code] = {"final_mhz": final / 1e6, "drift_mhz": (final - at_change) / 1e6,
+                                  "at_after_mhz": (at_after - final) / 1e6}
+        print(f"f_code{code}_mhz = {final / 1e6:.4f}")
+        print(f"drift_code{code}_mhz = {(final - at_change) / 1e6:.4f}")
+
+    for label, change in CHANGES.items():
+        bit, before, after, code = change
+        target = new_code(code, bit, after)
+        try:
+            if target not in steady or code not in steady:
+                raise measure.MeasurementError(f"no final frequency for code {target if target not in steady else code}")
+            waves, seconds = run(folder, label, deck(header, vdd, code, change))
+            cpu += seconds
+            time, signal = tank(waves)
+            old_waves, _ = steady[code]
+            final = steady[target][1]
+            early = CHANGE_AT - 0.1e-6
+            matched = (measure.frequency_at(time, signal, "rise", early, CYCLES)
+                       - measure.frequency_at(*tank(old_waves), "rise", early, CYCLES))
+            moved = measure.frequency_at(time, signal, "rise", CHANGE_AT + AFTER, CYCLES) - final
+            end = measure.frequency(time, signal, "rise", FINAL_CYCLES) - final
+            result = {"from_code": code, "to_code": target, "error_mhz": moved / 1e6, "end_error_mhz": end / 1e6,
+                      "before_match_mhz": matched / 1e6}
+            for node in ("xdut.xcore.tail_gate", "xdut.xcore.var_bias"):
+                error = node_mean(waves, node, CHANGE_AT + AFTER) - node_mean(steady[target][0], node, CHANGE_AT + AFTER)
+                result[f"{node.split('.')[-1]}_error_mv"] = error * 1e3
+        except errors as error:
+            record["changes"][label] = {"failed": str(error)}
+            record["failures"].append(f"{label}: {error}")
+            print(f"failed {label}: {error}")
+            continue
+        record["changes"][label] = result
+        print(f"{label}_error_mhz = {moved / 1e6:.4f}")
+        print(f"{label}_end_error_mhz = {end / 1e6:.4f}")
+
+    record["cpu_s"] = cpu
+    (folder / "results.json").write_text(json.dumps(record, indent=1))
+    print(f"cpu_s = {cpu:.1f}")
+    if record["failures"]:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,265 @@
+import argparse
+import json
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = {"step": "step", "ramp_10us": "10 us ramp", "ramp_100us": "100 us ramp", "dip": "dip to 1.4 V"}
+CHANGES = {"b0_rise": "B0 0 to 1", "b0_fall": "B0 1 to 0", "b2_fall": "B2 1 to 0"}
+CORNER_ORDER = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_1v62")
+AIM_MHZ = 0.5
+AIM_RELEASE_US = 2.0
+AIM_LEAK_MV = 2.0
+
+
+def revision():
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                            check=True).stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
+                             capture_output=True, text=True, check=True).stdout.strip()
+    return f"commit {commit} with uncommitted changes" if changed else f"commit {commit}"
+
+
+def results(folder, bench):
+    found = {}
+    for path in (Path(folder) / "spec" / bench).glob("*/results.json"):
+        found[path.parent.name] = json.loads(path.read_text())
+    if not found:
+        raise SystemExit(f"no results under {folder}/spec/{bench}")
+    return dict(sorted(found.items(), key=lambda item: CORNER_ORDER.index(item[0])
+                       if item[0] in CORNER_ORDER else len(CORNER_ORDER)))
+
+
+def table(header, rows):
+    lines = [".. list-table::", "   :header-rows: 1", ""]
+    for row in [header, *rows]:
+        lines.append(f"   * - {row[0]}")
+        lines += [f"     - {cell}" for cell in row[1:]]
+    return lines + [""]
+
+
+def error_cell(result, node, label):
+    return f"{result[f'{node}_{label}_mv']:.2f} mV ({result[f'{node}_{label}_mhz']:.2f} MHz)"
+
+
+def bias_start(folder, out, run_name):
+    found = results(folder, "bias_start")
+    rows, missed = [], []
+    for corner, record in found.items():
+        for case, title in CASES.items():
+            if case not in record["cases"]:
+                continue
+            result = record["cases"][case]
+            if "failed" in result:
+                rows.append([corner, title, f"failed: {result['failed']}", "", "", "", "", "", "", ""])
+                missed.append(f"{title} at {corner} failed")
+                continue
+            verdict = []
+            if abs(result["implied_release_mhz"]) >= AIM_MHZ:
+                verdict.append("error at release")
+            if result["release_after_crossing_us"] > AIM_RELEASE_US:
+                verdict.append("late release")
+            if abs(result["implied_2us_mhz"]) >= AIM_MHZ:
+                verdict.append("error at 2 us")
+            if verdict:
+                missed.append(f"{title} at {corner} ({', '.join(verdict)})")
+            rows.append([corner, title, f"{result['crossing_us']:.3f}", f"{result['release_us']:.3f}",
+                         f"{result['release_after_crossing_us']:.3f}",
+                         error_cell(result, "tail_gate", "release"), error_cell(result, "var_bias", "release"),
+                         f"{result['implied_release_mhz']:.2f}",
+                         error_cell(result, "tail_gate", "2us"), error_cell(result, "var_bias", "2us"),
+                         f"{result['implied_2us_mhz']:.2f}"])
+    for row in rows:
+        row += [""] * (11 - len(row))
+
+    filters = [[corner, f"{record['vdd_final']:.4f} V", f"{record['level']:.4f} V",
+                f"{record['tail_gate_mohm']:.1f} Mohm", f"{record['tail_gate_pf']:.2f} pF",
+                f"{record['tail_gate_tau_ms']:.3g} ms", f"{record['var_bias_mohm']:.1f} Mohm",
+                f"{record['var_bias_pf']:.2f} pF", f"{record['var_bias_tau_ms']:.3g} ms"]
+               for corner, record in found.items()]
+
+    settling = []
+    for corner, record in found.items():
+        result = record.get("settling")
+        if result is None:
+            continue
+        if "failed" in result:
+            settling.append([corner, f"{result['stop_ms']:.3g} ms", f"failed: {result['failed']}", "", ""])
+            missed.append(f"frequency settling at {corner} failed")
+            continue
+        settling.append([corner, f"{result['stop_ms']:.3g} ms", f"{result['settle_1mhz_ms']:.3f} ms",
+                         f"{result['settle_0p1mhz_ms']:.3f} ms", f"{result['end_mhz']:.3f} MHz"])
+
+    leakage = []
+    for corner, record in found.items():
+        worst = max(abs(record["tail_gate_leak_mv"]), abs(record["var_bias_leak_mv"]))
+        if worst >= AIM_LEAK_MV:
+            missed.append(f"leakage drop at {corner}")
+        leakage.append([corner, f"{record['tail_gate_leak_mv']:.4f} mV", f"{record['var_bias_leak_mv']:.4f} mV",
+                        f"{record['tail_gate_drop_mv']:.4f} mV", f"{record['var_bias_drop_mv']:.4f} mV"])
+
+    gains = {corner: record["gains"] for corner, record in found.items() if "gains" in record}
+    cpu = ", ".join(f"{record['cpu_s']:.0f} s at {corner}" for corner, record in found.items())
+
+    lines = ["Fast start of the filtered bias", "===============================", "",
+             "The tail gates (TAIL_GATE) are fed from NBIAS through the long PMOS XMFT, and the varactor gates "
+             "from VREF through XMFV onto VAR_BIAS, so both nodes sit behind poles far below 1 kHz. A fast start "
+             "bypasses both filter resistors and the varactor-gate resistors while a timer is low. The timer is "
+             "held at zero while the supply detector sees VDD under about 1.5 V and then ramps from a 1 uA current. "
+             "EARLY falls first and opens the gate-resistor bypasses, and START falls later and releases the "
+             "filters. The bias start bench checks that each filtered node is at its final value when START falls, "
+             "and how long the frequency that the two nodes imply takes to settle after that.", "",
+             "Testbench", "---------", "",
+             "``make bias-start`` runs ``benches/bias_start.py`` through ``signoff sim`` on ``benches/bias.toml``, "
+             "a configuration on the schematic with the varactor fingers of each side folded into one instance "
+             "with m=48 (``build/fold/``, written by ``tools/fold_cells.py``). The core runs alone. The bench "
+             "current of 500 uA is drawn from VDD, as in the top bench, and is full 1 ns after time zero in every "
+             "case, so the ramps exercise the detector and the timer and not the start of the current reference. "
+             "B2 is driven from VDD through 1 kohm, B1 and B0 are low through 1 kohm, and VTUNE is 0.8 V through "
+             "1 kohm. TP and TN are held by sources at their share of VDD in an operating point with an inductor "
+             "across them, so nothing oscillates and the tank level follows the supply on a ramp.", ""]
+    lines += table(["case", "supply", "corners"], [
+        ["step", "0 V to the corner's VDD in 1 ns", "ss_cold, ff_cold; runs on at tt, ss_hot and ff_cold"],
+        ["10 us ramp", "0 V to VDD in 10 us", "ss_cold, ff_cold"],
+        ["100 us ramp", "0 V to VDD in 100 us", "ss_cold, ff_cold"],
+        ["dip to 1.4 V", "settled at VDD from the operating point, down to 1.4 V in 10 ns at 1 us, held for "
+                         "1 us, back in 10 ns", "ss_cold, ff_cold"]])
+    lines += [
+        "VDD counts as up at its first crossing of 1.62 V at the core's pin, or of 99% of its final value "
+        "where that is lower. Only ss_cold takes the lower level, because its 1.62 V source leaves about "
+        "1.619 V behind the 0.2 ohm source resistance. The release is the last fall of START through VDD/2, "
+        "and in the dip case the crossing and the release are the first after the dip. Each node's error is "
+        "taken against its own value in the operating point at the corner's VDD, at the release and 2 us after "
+        "the crossing. The implied frequency error is the sum of each node's error times its K, with its sign. "
+        "K comes from ``benches/bias_gains.toml`` (the planning values, until the estimator measures them).", ""]
+    lines += table(["corner", "K at TAIL_GATE", "K at VAR_BIAS"],
+                   [[corner, f"{gain['tail_gate'] / 1e6:g} MHz/V", f"{gain['var_bias'] / 1e6:g} MHz/V"]
+                    for corner, gain in gains.items()])
+    lines += [
+        "The aims are an implied error under 0.5 MHz at the release and a release within 2 us of the crossing. "
+        "At tt, ss_hot and ff_cold the step case also runs on for five of the larger filter time constant at "
+        "that corner, with at most 20000 steps. Each time constant is R·C at the corner, R being the filter "
+        "device's channel resistance in the operating point (1/gds) and C the capacitance that the filter "
+        "charges, read from a 1 MHz AC current probe at the node. The frequency settling is then the time "
+        "from the crossing after which the implied error stays within 1 MHz and within 0.1 MHz. It is the "
+        "circuit's own settling and can differ from the time constant, because the filter devices are "
+        "nonlinear and the errors of the two nodes can cancel.", "",
+        "The leakage drop on each filtered node is NBIAS less TAIL_GATE and VREF less VAR_BIAS in the operating "
+        "point, with ngspice's gmin lowered from 1e-12 to 1e-15 S so that only the kit's own leakage flows. The "
+        "aim is under 2 mV at ss_hot and at the fast and hot crossing (ff, 1.62 V, 85 C, resistors and "
+        "capacitors low). The transients keep the default gmin, which by itself lifts VAR_BIAS by about "
+        "3 mV at ss_cold. Their final values come from an operating point with the same gmin, so the errors "
+        "are not moved by it.", "",
+        "Results", "-------", "",
+        f"Every figure in this section comes from the run of ``make bias-start`` at {run_name}, on the schematic "
+        f"with folded varactor fingers. CPU time: {cpu}.", "",
+        "Start cases (crossing and release in us from time zero, errors against the final value, K times the "
+        "error in parentheses):", ""]
+    lines += table(["corner", "case", "crossing", "release", "release after crossing", "TAIL_GATE at release",
+                    "VAR_BIAS at release", "implied at release, MHz", "TAIL_GATE at 2 us", "VAR_BIAS at 2 us",
+                    "implied at 2 us, MHz"], rows)
+    lines += ["Filter time constants at each corner, from the operating point:", ""]
+    lines += table(["corner", "final VDD at the pin", "crossing level", "R of XMFT", "C at TAIL_GATE",
+                    "tau at TAIL_GATE", "R of XMFV", "C at VAR_BIAS", "tau at VAR_BIAS"], filters)
+    lines += ["Frequency settling of the step case (times from the crossing):", ""]
+    lines += table(["corner", "run length", "within 1 MHz", "within 0.1 MHz", "implied error at the end"], settling)
+    lines += ["Leakage drop on each filtered node in the operating point, with the drop at ngspice's default gmin "
+              "for comparison:", ""]
+    lines += table(["corner", "NBIAS less TAIL_GATE", "VREF less VAR_BIAS", "NBIAS less TAIL_GATE, gmin 1e-12",
+                    "VREF less VAR_BIAS, gmin 1e-12"], leakage)
+    if missed:
+        lines += ["Missed aims and failed measurements in this run:", ""]
+        lines += [f"- {item}" for item in missed] + [""]
+    else:
+        lines += ["Every case meets its aims in this run.", ""]
+    Path(out).write_text("\n".join(lines))
+
+
+def code_step(folder, out, run_name):
+    found = results(folder, "code_step")
+    rows, finals, missed = [], [], []
+    for corner, record in found.items():
+        for code, result in sorted(record["steady"].items()):
+            if "failed" in result:
+                finals.append([corner, code, f"failed: {result['failed']}", ""])
+                missed.append(f"steady run of code {code} at {corner} failed")
+                continue
+            finals.append([corner, code, f"{result['final_mhz']:.3f} MHz", f"{result['drift_mhz'] * 1e3:.1f} kHz"])
+        for change, title in CHANGES.items():
+            result = record["changes"].get(change)
+            if result is None:
+                continue
+            if "failed" in result:
+                rows.append([corner, title, f"failed: {result['failed']}", "", "", "", "", ""])
+                missed.append(f"{title} at {corner} failed")
+                continue
+            if abs(result["error_mhz"]) >= AIM_MHZ:
+                missed.append(f"{title} at {corner}, {result['error_mhz']:.3f} MHz")
+            rows.append([corner, title, f"{result['from_code']} to {result['to_code']}",
+                         f"{result['error_mhz']:.3f}", f"{result['end_error_mhz']:.3f}",
+                         f"{result['tail_gate_error_mv']:.2f} mV", f"{result['var_bias_error_mv']:.2f} mV",
+                         f"{result['before_match_mhz'] * 1e3:.1f} kHz"])
+    cpu = ", ".join(f"{record['cpu_s']:.0f} s at {corner}" for corner, record in found.items())
+    some = next(iter(found.values()))
+    change_at, stop = some["change_at_us"], some["stop_us"]
+
+    lines = ["Bank code steps", "===============", "",
+             "A synthesizer's band search moves the bank code every few microseconds, so the frequency must reach "
+             "the new code's value soon after a change. A bit that turns off lifts both of its drains to VREF "
+             "through the bank capacitors, and any charge that reaches a filtered node (TAIL_GATE or VAR_BIAS) "
+             "stays there for the filter's time constant, which is milliseconds. The bank inverters therefore "
+             "sit on the unfiltered VREF. The code-step bench measures the frequency error that remains 1 us "
+             "after a change, against an aim of 0.5 MHz.", "",
+             "Testbench", "---------", "",
+             "``make code-step`` runs ``benches/code_step.py`` through ``signoff sim`` on ``benches/bias.toml`` at tt "
+             "and ss_hot, on the whole circuit (``cells/gadrect_vco.spice`` with ``benches/mixer_lo_load.spice``, "
+             "as in the top bench) and the schematic core with the varactor fingers of each side folded into one "
+             "instance with m=48. Supply, bench current and VTUNE (0.8 V through 1 kohm) are DC, so each run "
+             "starts from its operating point. The timer is held at zero in that operating point by an initial "
+             "condition, so the fast start runs as after a supply step and the filtered nodes take their values "
+             "while the oscillator starts. A 1.5 pC differential kick starts the oscillation, and the tank noise "
+             "sources are left out so that the runs are repeatable. The maximum step is a fiftieth of a "
+             f"period (12.5 ps), every run lasts {stop:g} us and takes one ngspice thread.", "",
+             f"Each change is its own run. The bit pin's source steps at {change_at:g} us with a 1 ns edge behind "
+             "the pin's 1 kohm. The changes are B0 from 0 to 1 (code 4 to 5), B0 from 1 to 0 (code 5 to 4) and "
+             "B2 from 1 to 0 (code 4 to 0). The final frequency of each new code comes from a run that holds "
+             f"that code throughout, as the mean over its last 200 cycles, which end at {stop:g} us. Its drift "
+             f"from {change_at:g} us to the end is listed to show that it has settled. The error 1 us after a "
+             "change is the mean frequency over the 64 cycles centred on that moment less the new code's final "
+             "frequency. The error at the end uses the last 200 cycles of both runs. Before the change each "
+             "step run must match the run that holds its old code, and the difference 100 ns before the change "
+             "is listed as a check. The node errors are the means of TAIL_GATE and VAR_BIAS over 40 ns "
+             "1 us after the change, less the same means in the run that holds the new code.", "",
+             "Results", "-------", "",
+             f"Every figure in this section comes from the run of ``make code-step`` at {run_name}, on the "
+             f"schematic with folded varactor fingers. CPU time: {cpu}.", "",
+             "Final frequency of each code:", ""]
+    lines += table(["corner", "code", "final frequency", f"drift from {change_at:g} us to the end"], finals)
+    lines += ["Frequency error after each change, against the new code's final frequency:", ""]
+    lines += table(["corner", "change", "codes", "error 1 us after, MHz", "error at the end, MHz",
+                    "TAIL_GATE error 1 us after", "VAR_BIAS error 1 us after", "match before the change"], rows)
+    if missed:
+        lines += ["Missed aims and failed measurements in this run:", ""]
+        lines += [f"- {item}" for item in missed] + [""]
+    else:
+        lines += ["Every change meets the 0.5 MHz aim in this run.", ""]
+    Path(out).write_text("\n".join(lines))
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=("bias_start", "code_step"))
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--out", type=Path)
+    args = parser.parse_args()
+    out = args.out or ROOT / "doc" / f"{args.bench}.rst"
+    run_name = revision()
+    if args.bench == "bias_start":
+        bias_start(args.folder, out, run_name)
+    else:
+        code_step(args.folder, out, run_name)
+    print(f"record written to {out}")
+
+
+if __name__ == "__main__":
+    main()
