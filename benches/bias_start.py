@@ -4,6 +4,8 @@ import re
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from gadrect import bias, circuit, settling  # noqa: E402
@@ -120,13 +122,20 @@ def cases(vdd):
 
 
 def start_case(waves, final, gains, level, after):
-    """Crossing, release and node errors of one start case."""
+    """Crossing, release and node errors of one start case. A release that cannot be
+    found leaves the errors 2 us after the crossing in the result, under "failed"."""
     time = waves["time"]
     crossing = bias.first_rise(time, waves["vdd"], level, after)
-    release = bias.release_time(time, waves["xdut.start"], waves["vdd"], after)
-    result = {"crossing_us": crossing * 1e6, "release_us": release * 1e6,
-              "release_after_crossing_us": (release - crossing) * 1e6}
-    for label, moment in (("release", release), ("2us", crossing + AFTER_CROSSING)):
+    result = {"crossing_us": crossing * 1e6}
+    moments = {"2us": crossing + AFTER_CROSSING}
+    try:
+        release = bias.release_time(time, waves["xdut.start"], waves["vdd"], after)
+        moments["release"] = release
+        result.update(release_us=release * 1e6, release_after_crossing_us=(release - crossing) * 1e6)
+    except MeasurementError as error:
+        peak = float(np.max(waves["xdut.start"][time >= after]))
+        result["failed"] = f"no release ({error}); START peaks at {peak:.3f} V after {after * 1e6:g} us"
+    for label, moment in moments.items():
         errors = {name: bias.error_at(time, waves[FILTERS[name][0]], final[name], moment) for name in FILTERS}
         for name, error in errors.items():
             result[f"{name}_{label}_mv"] = error * 1e3
@@ -202,8 +211,12 @@ def main():
                 print(f"failed {case}: {error}")
                 continue
             record["cases"][case] = result
+            if "failed" in result:
+                record["failures"].append(f"{case}: {result['failed']}")
+                print(f"failed {case}: {result['failed']}")
             for key in ("release_us", "implied_release_mhz", "implied_2us_mhz"):
-                print(f"{case}_{key} = {result[key]:.4g}")
+                if key in result:
+                    print(f"{case}_{key} = {result[key]:.4g}")
 
     if corner in SETTLING_CORNERS:
         stop = float(f"{TIME_CONSTANTS * max(taus.values()):.3g}")

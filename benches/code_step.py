@@ -36,9 +36,10 @@ def new_code(code, bit, after):
     return (code & ~(1 << position)) | (after << position)
 
 
-def deck(header, vdd, code, change=None):
+def deck(header, vdd, code, change=None, hold=False):
     """The whole circuit at ``code`` from its operating point, with the timer held at zero
-    there so that the fast start runs as after a supply step; ``change`` steps one bit pin."""
+    there so that the fast start runs as after a supply step. ``change`` steps one bit pin,
+    and ``hold`` keeps START high, so that both filters stay bypassed."""
     netlist = circuit.stimuli(vdd, code, 0.8, noise=False)
     if change is not None:
         bit, before, after, _ = change
@@ -47,11 +48,14 @@ def deck(header, vdd, code, change=None):
         netlist, found = re.subn(rf"(?m)^(vbit_{bit} bit_{bit} 0) dc \S+$", rf"\1 {source}", netlist)
         if found != 1:
             raise SystemExit(f"no dc source for pin {bit} in the stimuli")
+    lines = ["* code step", header, netlist, circuit.KICK, ".ic v(xdut.xcore.timer)=0"]
+    if hold:
+        # the source overrides the timer's inverter, whose pull-down then draws from it and not from vdd
+        lines.append(f"vhold_start xdut.xcore.start 0 {vdd}")
     step = circuit.PERIOD / STEPS_PER_CYCLE
-    lines = ["* code step", header, netlist, circuit.KICK, ".ic v(xdut.xcore.timer)=0", ".control",
-             "set num_threads=1", "save " + " ".join(f"v({node})" for node in SAVED),
-             f"tran {step:.6g} {STOP:.6g} 0 {step:.6g}", "set filetype=binary", "write {output}",
-             "rusage time", ".endc", ".end", ""]
+    lines += [".control", "set num_threads=1", "save " + " ".join(f"v({node})" for node in SAVED),
+              f"tran {step:.6g} {STOP:.6g} 0 {step:.6g}", "set filetype=binary", "write {output}",
+              "rusage time", ".endc", ".end", ""]
     return "\n".join(lines)
 
 
@@ -79,53 +83,49 @@ def main():
     corner, vdd, folder = circuit.corner()
     header = circuit.signoff_header()
     record = {"corner": corner, "vdd": vdd, "change_at_us": CHANGE_AT * 1e6, "stop_us": STOP * 1e6,
-              "steady": {}, "changes": {}, "failures": []}
+              "final": {}, "changes": {}, "failures": []}
     cpu = 0.0
     errors = (SimulationError, RawError, RunLogError, measure.MeasurementError)
 
-    steady = {}
+    final = {}
     codes = sorted({code for *_, code in CHANGES.values()} |
                    {new_code(code, bit, after) for bit, _, after, code in CHANGES.values()})
     for code in codes:
-        name = f"steady_{code}"
+        name = f"final_{code}"
         try:
-            waves, seconds = run(folder, name, deck(header, vdd, code))
+            waves, seconds = run(folder, name, deck(header, vdd, code, hold=True))
             cpu += seconds
             time, signal = tank(waves)
-            final = measure.frequency(time, signal, "rise", FINAL_CYCLES)
-            at_change = measure.frequency_at(time, signal, "rise", CHANGE_AT, CYCLES)
-            at_after = measure.frequency_at(time, signal, "rise", CHANGE_AT + AFTER, CYCLES)
+            frequency = measure.frequency(time, signal, "rise", FINAL_CYCLES)
+            drift = frequency - measure.frequency_at(time, signal, "rise", CHANGE_AT, CYCLES)
         except errors as error:
-            record["steady"][code] = {"failed": str(error)}
+            record["final"][code] = {"failed": str(error)}
             record["failures"].append(f"{name}: {error}")
             print(f"failed {name}: {error}")
             continue
-        steady[code] = (waves, final)
-        record["steady"][code] = {"final_mhz": final / 1e6, "drift_mhz": (final - at_change) / 1e6,
-                                  "at_after_mhz": (at_after - final) / 1e6}
-        print(f"f_code{code}_mhz = {final / 1e6:.4f}")
-        print(f"drift_code{code}_mhz = {(final - at_change) / 1e6:.4f}")
+        final[code] = (waves, frequency)
+        record["final"][code] = {"final_mhz": frequency / 1e6, "drift_mhz": drift / 1e6}
+        print(f"f_code{code}_mhz = {frequency / 1e6:.4f}")
+        print(f"drift_code{code}_mhz = {drift / 1e6:.4f}")
 
     for label, change in CHANGES.items():
         bit, before, after, code = change
         target = new_code(code, bit, after)
         try:
-            if target not in steady or code not in steady:
-                raise measure.MeasurementError(f"no final frequency for code {target if target not in steady else code}")
+            for needed in (code, target):
+                if needed not in final:
+                    raise measure.MeasurementError(f"no final frequency for code {needed}")
             waves, seconds = run(folder, label, deck(header, vdd, code, change))
             cpu += seconds
             time, signal = tank(waves)
-            old_waves, _ = steady[code]
-            final = steady[target][1]
-            early = CHANGE_AT - 0.1e-6
-            matched = (measure.frequency_at(time, signal, "rise", early, CYCLES)
-                       - measure.frequency_at(*tank(old_waves), "rise", early, CYCLES))
-            moved = measure.frequency_at(time, signal, "rise", CHANGE_AT + AFTER, CYCLES) - final
-            end = measure.frequency(time, signal, "rise", FINAL_CYCLES) - final
+            moment = CHANGE_AT + AFTER
+            before_change = measure.frequency_at(time, signal, "rise", CHANGE_AT - 0.1e-6, CYCLES) - final[code][1]
+            moved = measure.frequency_at(time, signal, "rise", moment, CYCLES) - final[target][1]
+            end = measure.frequency(time, signal, "rise", FINAL_CYCLES) - final[target][1]
             result = {"from_code": code, "to_code": target, "error_mhz": moved / 1e6, "end_error_mhz": end / 1e6,
-                      "before_match_mhz": matched / 1e6}
+                      "before_mhz": before_change / 1e6}
             for node in ("xdut.xcore.tail_gate", "xdut.xcore.var_bias"):
-                error = node_mean(waves, node, CHANGE_AT + AFTER) - node_mean(steady[target][0], node, CHANGE_AT + AFTER)
+                error = node_mean(waves, node, moment) - node_mean(final[target][0], node, moment)
                 result[f"{node.split('.')[-1]}_error_mv"] = error * 1e3
         except errors as error:
             record["changes"][label] = {"failed": str(error)}
@@ -135,6 +135,7 @@ def main():
         record["changes"][label] = result
         print(f"{label}_error_mhz = {moved / 1e6:.4f}")
         print(f"{label}_end_error_mhz = {end / 1e6:.4f}")
+        print(f"{label}_before_mhz = {before_change / 1e6:.4f}")
 
     record["cpu_s"] = cpu
     (folder / "results.json").write_text(json.dumps(record, indent=1))

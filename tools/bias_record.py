@@ -51,7 +51,10 @@ def bias_start(folder, out, run_name):
                 continue
             result = record["cases"][case]
             if "failed" in result:
-                rows.append([corner, title, f"failed: {result['failed']}", "", "", "", "", "", "", ""])
+                later = ([error_cell(result, "tail_gate", "2us"), error_cell(result, "var_bias", "2us"),
+                          f"{result['implied_2us_mhz']:.2f}"] if "implied_2us_mhz" in result else [])
+                crossing = f"{result['crossing_us']:.3f}" if "crossing_us" in result else ""
+                rows.append([corner, title, crossing, f"failed: {result['failed']}", "", "", "", "", *later])
                 missed.append(f"{title} at {corner} failed")
                 continue
             verdict = []
@@ -179,10 +182,10 @@ def code_step(folder, out, run_name):
     found = results(folder, "code_step")
     rows, finals, missed = [], [], []
     for corner, record in found.items():
-        for code, result in sorted(record["steady"].items()):
+        for code, result in sorted(record["final"].items()):
             if "failed" in result:
                 finals.append([corner, code, f"failed: {result['failed']}", ""])
-                missed.append(f"steady run of code {code} at {corner} failed")
+                missed.append(f"final run of code {code} at {corner} failed")
                 continue
             finals.append([corner, code, f"{result['final_mhz']:.3f} MHz", f"{result['drift_mhz'] * 1e3:.1f} kHz"])
         for change, title in CHANGES.items():
@@ -194,11 +197,10 @@ def code_step(folder, out, run_name):
                 missed.append(f"{title} at {corner} failed")
                 continue
             if abs(result["error_mhz"]) >= AIM_MHZ:
-                missed.append(f"{title} at {corner}, {result['error_mhz']:.3f} MHz")
+                missed.append(f"{title} at {corner}, {result['error_mhz']:.3f} MHz 1 us after the change")
             rows.append([corner, title, f"{result['from_code']} to {result['to_code']}",
-                         f"{result['error_mhz']:.3f}", f"{result['end_error_mhz']:.3f}",
-                         f"{result['tail_gate_error_mv']:.2f} mV", f"{result['var_bias_error_mv']:.2f} mV",
-                         f"{result['before_match_mhz'] * 1e3:.1f} kHz"])
+                         f"{result['before_mhz']:.3f}", f"{result['error_mhz']:.3f}", f"{result['end_error_mhz']:.3f}",
+                         f"{result['tail_gate_error_mv']:.2f} mV", f"{result['var_bias_error_mv']:.2f} mV"])
     cpu = ", ".join(f"{record['cpu_s']:.0f} s at {corner}" for corner, record in found.items())
     some = next(iter(found.values()))
     change_at, stop = some["change_at_us"], some["stop_us"]
@@ -219,25 +221,29 @@ def code_step(folder, out, run_name):
              "condition, so the fast start runs as after a supply step and the filtered nodes take their values "
              "while the oscillator starts. A 1.5 pC differential kick starts the oscillation, and the tank noise "
              "sources are left out so that the runs are repeatable. The maximum step is a fiftieth of a "
-             f"period (12.5 ps), every run lasts {stop:g} us and takes one ngspice thread.", "",
+             f"period (12.5 ps), and every run lasts {stop:g} us on one ngspice thread.", "",
              f"Each change is its own run. The bit pin's source steps at {change_at:g} us with a 1 ns edge behind "
              "the pin's 1 kohm. The changes are B0 from 0 to 1 (code 4 to 5), B0 from 1 to 0 (code 5 to 4) and "
-             "B2 from 1 to 0 (code 4 to 0). The final frequency of each new code comes from a run that holds "
-             f"that code throughout, as the mean over its last 200 cycles, which end at {stop:g} us. Its drift "
-             f"from {change_at:g} us to the end is listed to show that it has settled. The error 1 us after a "
-             "change is the mean frequency over the 64 cycles centred on that moment less the new code's final "
-             "frequency. The error at the end uses the last 200 cycles of both runs. Before the change each "
-             "step run must match the run that holds its old code, and the difference 100 ns before the change "
-             "is listed as a check. The node errors are the means of TAIL_GATE and VAR_BIAS over 40 ns "
-             "1 us after the change, less the same means in the run that holds the new code.", "",
+             "B2 from 1 to 0 (code 4 to 0).", "",
+             "The filters settle over milliseconds, which no transient of the oscillator can reach, so the final "
+             "frequency of each code comes from a run in which a source holds START high. Both filters then stay "
+             "bypassed, and TAIL_GATE and VAR_BIAS sit at the mean of NBIAS and VREF, which is where the filters "
+             "settle, less the leakage drop that the bias start bench prints (about 0.1 mV at ss_hot). The final "
+             f"frequency is the mean over the last 200 cycles of that run, which end at {stop:g} us, and its drift "
+             f"from {change_at:g} us to the end is listed to show that it has settled.", "",
+             "The error 1 us after a change is the mean frequency over the 64 cycles centred on that moment, less "
+             "the new code's final frequency. The error at the end uses the last 200 cycles of the run. The error "
+             "100 ns before the change, against the old code's final frequency, is what the start-up left behind "
+             "and is in the later errors too. The node errors are the means of TAIL_GATE and VAR_BIAS over 40 ns "
+             "around 1 us after the change, less the same means in the new code's final run.", "",
              "Results", "-------", "",
              f"Every figure in this section comes from the run of ``make code-step`` at {run_name}, on the "
              f"schematic with folded varactor fingers. CPU time: {cpu}.", "",
-             "Final frequency of each code:", ""]
+             "Final frequency of each code, with START held high:", ""]
     lines += table(["corner", "code", "final frequency", f"drift from {change_at:g} us to the end"], finals)
-    lines += ["Frequency error after each change, against the new code's final frequency:", ""]
-    lines += table(["corner", "change", "codes", "error 1 us after, MHz", "error at the end, MHz",
-                    "TAIL_GATE error 1 us after", "VAR_BIAS error 1 us after", "match before the change"], rows)
+    lines += ["Frequency error of each change against the final frequencies:", ""]
+    lines += table(["corner", "change", "codes", "100 ns before, MHz", "1 us after, MHz", "at the end, MHz",
+                    "TAIL_GATE error 1 us after", "VAR_BIAS error 1 us after"], rows)
     if missed:
         lines += ["Missed aims and failed measurements in this run:", ""]
         lines += [f"- {item}" for item in missed] + [""]
