@@ -7,14 +7,16 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from gadrect import measure, netlist, raw, runlog  # noqa: E402
-from gadrect.settling import settling_time  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 
 import tank_diagnostics  # noqa: E402
 
 CYCLES = 50
-VARACTOR_FEED = "xdut.vref"
+START = "xdut.xcore.start"
+# each filtered node and the unfiltered node it settles to
+FILTERED = {"xdut.xcore.tail_gate": "xdut.nbias", "xdut.xcore.var_bias": "xdut.vref"}
+ERROR_AT = 300e-9
 # the deck saves the parameters of these only
 PAIR = ("xmn1", "xmp1")
 
@@ -53,15 +55,17 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.4f}")
 
-    # the varactor gates' feed must hold within 10 mV from 100 ns after the supply step,
-    # judged on its cycle means, because it carries ripple at the carrier
-    means, middle = cycle_means(time, waves[VARACTOR_FEED], edges)
-    final = float(means[-CYCLES:].mean())
-    print(f"varactor feed {VARACTOR_FEED} settles to {final:.4f} V")
-    try:
-        print(f"feed_settle_ns = {settling_time(middle, means, final, 0.01) * 1e9:.2f}")
-    except measure.MeasurementError as error:
-        print(f"varactor feed not settled within 10 mV: {error}")
+    # fast start: release time, and each filtered node against its source's final level
+    release = measure.last_crossing(time, waves[START] - 0.5 * waves["vdd"], "fall")
+    print(f"release_ns = {release * 1e9:.1f}")
+    for node, source in FILTERED.items():
+        means, middle = cycle_means(time, waves[node], edges)
+        source_means, _ = cycle_means(time, waves[source], edges)
+        final = float(source_means[-CYCLES:].mean())
+        at = float(np.interp(ERROR_AT, middle, means))
+        name = node.rsplit(".", 1)[-1]
+        print(f"{name}_error_mv = {(at - final) * 1e3:.3f}")
+        print(f"{name}_final_error_mv = {(means[-CYCLES:].mean() - final) * 1e3:.3f}")
 
 
 def finished_run(folder):

@@ -34,6 +34,14 @@ def crossings(time, signal, edge, level=0.0):
     return time[index] - before * (time[index + 1] - time[index]) / (after - before)
 
 
+def last_crossing(time, signal, edge, level=0.0):
+    """Time of the last crossing of ``level`` on ``edge``; fails when there is none."""
+    found = crossings(time, signal, edge, level)
+    if len(found) == 0:
+        raise MeasurementError(f"no {edge} crossing of {level}")
+    return float(found[-1])
+
+
 def swing_envelope(time, signal, edge):
     """Peak-to-peak swing of each whole cycle between consecutive crossings.
 

@@ -269,3 +269,17 @@ def test_least_swing_needs_its_cycles():
         measure.least_swing(time, tone(time), "rise", 50)
     with pytest.raises(MeasurementError):
         measure.least_swing(time, tone(time), "rise", 0)
+
+
+def test_last_crossing_takes_the_last_edge_of_its_kind():
+    time = np.linspace(0, 10e-9, 10001)
+    signal = np.where((time > 2e-9) & (time < 4e-9), 1.0, 0.0) + np.where(time > 6e-9, 1.0, 0.0) - 0.5
+    assert measure.last_crossing(time, signal, "fall") == pytest.approx(4e-9, abs=2e-12)
+    assert measure.last_crossing(time, signal, "rise") == pytest.approx(6e-9, abs=2e-12)
+    assert measure.last_crossing(time, -signal, "fall") == pytest.approx(6e-9, abs=2e-12)
+
+
+def test_last_crossing_without_an_edge_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.last_crossing(time, np.ones_like(time), "fall")
