@@ -16,7 +16,7 @@ XCTAIL TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ 2 pf, shorts tail noi
 * no dc current flows in the filter resistors, so each is a long pmos in triode with its
 * gate on vss and its well on the unfiltered side, which leaves its drain junction unbiased
 XMFT TAIL_GATE VSS NBIAS NBIAS sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 23 mohm hot to 0.5 gohm cold, with the tail's 20 pf a pole under 350 hz
-XMST NBIAS START TAIL_GATE VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 0.5 kohm at ss_cold, so the tail gates follow the diode
+XMST NBIAS START_B TAIL_GATE NBIAS sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9 $ 1 kohm at ss_cold from the diode's own level, so it closes at any vdd; well on nbias, no junction bias
 
 * varactor bias filter
 XMFV VREF LIFT VAR_BIAS VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak inversion on 0.3 v of the lift
