@@ -15,17 +15,15 @@ XCTAIL TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ 2 pf, shorts tail noi
 * no dc current flows in the filter resistors, so each is a long pmos in triode with its
 * gate on vss and its well on the unfiltered side, which leaves its drain junction unbiased
 XMFT TAIL_GATE VSS NBIAS NBIAS sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 23 mohm hot to 0.5 gohm cold, with the tail's 20 pf a pole under 350 hz
-XMST NBIAS START TAIL_GATE VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 0.5 kohm at ss_cold, so the tail gates follow the diode
+XMST NBIAS START_B TAIL_GATE NBIAS sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9 $ 1 kohm at ss_cold from the diode's own level, so it closes at any vdd; well on nbias, no junction bias
 
 * varactor bias filter
 XMFV VREF NBIAS VAR_BIAS VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak inversion on the 0.4 v lift
-XCFV_0 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0 $ 3.4 pf a device in inversion, 20 pf in all
+XCFV_0 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0 $ 3.4 pf a device in inversion
 XCFV_1 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
 XCFV_2 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
 XCFV_3 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
-XCFV_4 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
-XCFV_5 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
-XMSV VAR_BIAS START_B VREF VREF sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 kohm, the pmos because vref sits above vdd less vtn at ss_cold
+XMSV VAR_BIAS START_B VREF VREF sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ 1 kohm, the pmos because vref sits above vdd less vtn at ss_cold
 
 * fast start
 * a divider compares vdd with the reference diode through a device at the reference's density;
@@ -38,7 +36,7 @@ XMPU DETECT MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.
 XMDET DETECT DIVIDE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the reference density, so detect falls once the divider nears nbias
 XMPT TIMER MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ua into the timer
 XMRST TIMER DETECT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pf, 1 ua ramps it by 2.5 mv/ns
+XCT TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ 0.6 pf, 1 ua ramps it by 1.6 mv/ns
 * the gate resistor bypasses open first, at a low threshold, because the varactor gates rectify
 * through them; the tail and varactor bias bypasses open later and take back that charge
 XMI4P EARLY TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ threshold near 0.5 v

@@ -295,3 +295,17 @@ def test_frequency_at_needs_cycles_around():
         measure.frequency_at(time, signal, "up", 50e-9, 16)
     with pytest.raises(MeasurementError):
         measure.frequency_at(time[:-1], signal, "rise", 50e-9, 16)
+
+
+def test_last_crossing_takes_the_last_edge_of_its_kind():
+    time = np.linspace(0, 10e-9, 10001)
+    signal = np.where((time > 2e-9) & (time < 4e-9), 1.0, 0.0) + np.where(time > 6e-9, 1.0, 0.0) - 0.5
+    assert measure.last_crossing(time, signal, "fall") == pytest.approx(4e-9, abs=2e-12)
+    assert measure.last_crossing(time, signal, "rise") == pytest.approx(6e-9, abs=2e-12)
+    assert measure.last_crossing(time, -signal, "fall") == pytest.approx(6e-9, abs=2e-12)
+
+
+def test_last_crossing_without_an_edge_fails():
+    time = np.linspace(0, 10e-9, 101)
+    with pytest.raises(measure.MeasurementError):
+        measure.last_crossing(time, np.ones_like(time), "fall")
