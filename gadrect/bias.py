@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from gadrect.measure import MeasurementError, _waveform, crossings
+from gadrect.measure import MeasurementError, _waveform, crossings, last_crossing
 
 NODES = ("tail_gate", "var_bias")
 
@@ -43,10 +43,10 @@ def release_time(time, start, supply, after=0.0):
     time, offset = time[keep], start[keep] - 0.5 * supply[keep]
     if offset[-1] > 0:
         raise MeasurementError("START is still high at the end")
-    falls = crossings(time, offset, "fall")
-    if len(falls) == 0:
-        raise MeasurementError(f"START does not fall after {after:.4g} s")
-    return float(falls[-1])
+    try:
+        return last_crossing(time, offset, "fall")
+    except MeasurementError:
+        raise MeasurementError(f"START does not fall after {after:.4g} s") from None
 
 
 def error_at(time, value, final, moment):

@@ -129,9 +129,10 @@ def bias_start(folder, out, run_name):
                          "1 us, back in 10 ns", "ss_cold, ff_cold"]])
     lines += [
         "VDD counts as up at its first crossing of 1.62 V at the core's pin, or of 99% of its final value "
-        "where that is lower. Only ss_cold takes the lower level, because its 1.62 V source leaves about "
-        "1.619 V behind the 0.2 ohm source resistance. The release is the last fall of START through VDD/2, "
-        "and in the dip case the crossing and the release are the first after the dip. Each node's error is "
+        "where that is lower. The corners at 1.62 V take the lower level, because their source leaves about "
+        "1.619 V at the pin behind the 0.2 ohm source resistance. The release is the last fall of START "
+        "through VDD/2. In the dip case the crossing and the release are both sought after the dip begins. "
+        "Each node's error is "
         "taken against its own value in the operating point at the corner's VDD, at the release and 2 us after "
         "the crossing. The implied frequency error is the sum of each node's error times its K, with its sign. "
         "K comes from ``benches/bias_gains.toml`` (the planning values, until the estimator measures them).", ""]
