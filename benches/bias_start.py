@@ -34,28 +34,34 @@ FINE_STEP = 1e-9
 TIME_CONSTANTS = 5
 LONG_POINTS = 20000
 TOLERANCES = (1e6, 0.1e6)
+LEVEL_STEP = 0.02
+LEVEL_MARGIN = 0.1
+LEVEL_RAMP = 200e-6
+LEVEL_LAG = 2e-3
 SAVED = ("vdd", "nbias", "vref", "xdut.tail_gate", "xdut.var_bias", "xdut.start", "xdut.early", "xdut.timer",
          "xdut.detect")
 
 
 def circuit_lines(supply, current, tank):
-    """The core alone with its bench pins. ``tank`` is "hold" for an inductor across the
-    tank pins, as in the operating point, or the share of VDD at which sources hold them."""
+    """The core alone with its bench pins. ``tank`` is None for a short across the tank
+    pins, where the inductors put one at dc, or pairs of VDD and the tank's dc level at
+    that VDD, along which sources hold both pins."""
     lines = [f"vsupply supply 0 {supply}", "rsupply supply vdd 0.2", f"ibias vdd ibias {current}",
              "ebit2 bit2 0 vdd 0 1", "rbit2 bit2 b2 1k", "rbit1 0 b1 1k", "rbit0 0 b0 1k",
              "vtune tune 0 0.8", "rtune tune vtune 1k",
              "xdut tp tn vdd 0 ibias vtune b2 b1 b0 nbias vref vco_core",
              ".nodeset v(xdut.gp)=1 v(xdut.gn)=1 v(vref)=1"]
-    if tank == "hold":
-        lines.append("lhold tp tn 1")
+    if tank is None:
+        lines.append("rhold tp tn 1m")
     else:
-        lines += [f"etp tp 0 vdd 0 {tank:.9g}", f"etn tn 0 vdd 0 {tank:.9g}"]
+        points = ", ".join(f"{supply:.6f}, {level:.6f}" for supply, level in tank)
+        lines += [f"btp tp 0 v = pwl(v(vdd), {points})", f"btn tn 0 v = pwl(v(vdd), {points})"]
     return lines
 
 
 def operating_deck(header, vdd):
     """Operating point at the corner's supply: tank level, final values, filter R and C, leakage drops."""
-    lines = ["* bias operating point", header, *circuit_lines(f"dc {vdd}", "dc 500u", "hold")]
+    lines = ["* bias operating point", header, *circuit_lines(f"dc {vdd}", "dc 500u", None)]
     for name, (node, *_rest) in FILTERS.items():
         lines.append(f"iprobe_{name} 0 {node} dc 0 ac 0")
     lines += [".control", "set num_threads=1", "op",
@@ -79,8 +85,37 @@ def operating_deck(header, vdd):
     return "\n".join(lines)
 
 
-def transient_deck(header, title, supply, current, share, stop, step):
-    lines = [f"* {title}", header, *circuit_lines(supply, current, share), ".control", "set num_threads=1",
+def level_deck(header, vdd):
+    """The operating point's circuit on a slow supply ramp down from above the corner's VDD, for the tank's dc level.
+
+    A dc sweep would do, but in the kit's compatibility mode it falls back on gmin stepping at
+    most points, and there the varactor model leaves the range of cosh at ff_cold.
+    """
+    top = vdd + LEVEL_MARGIN
+    lines = ["* tank level against vdd", header,
+             *circuit_lines(f"pwl(0 {top:.4f} {LEVEL_RAMP:.6g} 0)", "dc 500u", None),
+             # start held high, so that the filters follow their sources on the ramp
+             "ehold_start xdut.start 0 vdd 0 1", ".control",
+             "set num_threads=1", "save v(vdd) v(tp)", f"tran {LEVEL_RAMP / 2000:.6g} {LEVEL_RAMP:.6g}",
+             "set filetype=binary", "write {output}", "rusage time", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def level_table(waves, final_supply, final_level):
+    """Tank level on a grid of VDD from the slow ramp, checked against the operating point."""
+    order = np.argsort(waves["vdd"])
+    supply, level = waves["vdd"][order], waves["tp"][order]
+    if not supply[0] <= final_supply <= supply[-1]:
+        raise MeasurementError(f"the ramp spans {supply[0]:.3f} to {supply[-1]:.3f} V, not {final_supply:.3f} V")
+    lag = float(np.interp(final_supply, supply, level)) - final_level
+    if abs(lag) > LEVEL_LAG:
+        raise MeasurementError(f"the ramp's tank level is {lag * 1e3:.2f} mV off the operating point")
+    grid = np.arange(0.0, supply[-1], LEVEL_STEP)
+    return list(zip(grid, np.interp(grid, supply, level))), lag
+
+
+def transient_deck(header, title, supply, current, tank, stop, step):
+    lines = [f"* {title}", header, *circuit_lines(supply, current, tank), ".control", "set num_threads=1",
              "save " + " ".join(f"v({node})" for node in SAVED),
              f"tran {step:.6g} {stop:.6g} 0 {step:.6g}", "set filetype=binary", "write {output}",
              "rusage time", ".endc", ".end", ""]
@@ -122,12 +157,13 @@ def cases(vdd):
 
 
 def start_case(waves, final, gains, level, after):
-    """Crossing, release and node errors of one start case. A release that cannot be
-    found leaves the errors 2 us after the crossing in the result, under "failed"."""
+    """Crossing, release and node errors of one start case, with the errors at the end of the
+    run for a ramp's remaining rise. A release that cannot be found leaves the other errors
+    in the result, under "failed"."""
     time = waves["time"]
     crossing = bias.first_rise(time, waves["vdd"], level, after)
     result = {"crossing_us": crossing * 1e6}
-    moments = {"2us": crossing + AFTER_CROSSING}
+    moments = {"2us": crossing + AFTER_CROSSING, "end": float(time[-1])}
     try:
         release = bias.release_time(time, waves["xdut.start"], waves["vdd"], after)
         moments["release"] = release
@@ -151,8 +187,8 @@ def frequency_settling(waves, final, gains, level):
     implied = bias.implied_error(errors, gains)
     result = {"crossing_us": crossing * 1e6, "end_mhz": float(implied[-1]) / 1e6}
     for tolerance in TOLERANCES:
-        label = f"settle_{tolerance / 1e6:g}mhz_ms".replace(".", "p")
-        result[label] = settling.settling_time(time, implied, 0.0, tolerance, start=crossing) * 1e3
+        label = f"settle_{tolerance / 1e6:g}mhz_us".replace(".", "p")
+        result[label] = settling.settling_time(time, implied, 0.0, tolerance, start=crossing) * 1e6
     return result
 
 
@@ -173,7 +209,13 @@ def main():
     missing = [name for name in wanted if name not in point]
     if missing:
         raise SystemExit(f"operating point printed no {missing}, see {folder}/operating_point.log")
-    share = point["tank_v"] / point["vdd_v"]
+    waves, seconds = run(folder, "tank_level", level_deck(header, vdd), LEVEL_RAMP)
+    cpu += seconds
+    try:
+        tank, lag = level_table(waves, point["vdd_v"], point["tank_v"])
+    except MeasurementError as error:
+        raise SystemExit(f"tank level: {error}") from None
+    record["tank_lag_mv"] = lag * 1e3
     level = bias.supply_level(point["vdd_v"])
     final = {name: point[f"{name}_v"] for name in FILTERS}
     record.update(tank_v=point["tank_v"], vdd_final=point["vdd_v"], level=level)
@@ -200,7 +242,7 @@ def main():
 
     if corner in CASE_CORNERS:
         for case, (supply, current, after, stop) in cases(vdd).items():
-            deck = transient_deck(header, f"bias start, {case}", supply, current, share, stop, FINE_STEP)
+            deck = transient_deck(header, f"bias start, {case}", supply, current, tank, stop, FINE_STEP)
             try:
                 waves, seconds = run(folder, case, deck, stop)
                 cpu += seconds
@@ -222,7 +264,7 @@ def main():
         stop = float(f"{TIME_CONSTANTS * max(taus.values()):.3g}")
         step = stop / LONG_POINTS
         deck = transient_deck(header, "bias start, step, run on", f"pwl(0 0 1n {vdd})", "pwl(0 0 1n 500u)",
-                              share, stop, step)
+                              tank, stop, step)
         try:
             waves, seconds = run(folder, "step_long", deck, stop)
             cpu += seconds

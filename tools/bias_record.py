@@ -52,7 +52,8 @@ def bias_start(folder, out, run_name):
             result = record["cases"][case]
             if "failed" in result:
                 later = ([error_cell(result, "tail_gate", "2us"), error_cell(result, "var_bias", "2us"),
-                          f"{result['implied_2us_mhz']:.2f}"] if "implied_2us_mhz" in result else [])
+                          f"{result['implied_2us_mhz']:.2f}", f"{result['implied_end_mhz']:.2f}"]
+                         if "implied_end_mhz" in result else [])
                 crossing = f"{result['crossing_us']:.3f}" if "crossing_us" in result else ""
                 rows.append([corner, title, crossing, f"failed: {result['failed']}", "", "", "", "", *later])
                 missed.append(f"{title} at {corner} failed")
@@ -62,6 +63,8 @@ def bias_start(folder, out, run_name):
                 verdict.append("error at release")
             if result["release_after_crossing_us"] > AIM_RELEASE_US:
                 verdict.append("late release")
+            elif result["release_after_crossing_us"] < 0:
+                verdict.append(f"release {-result['release_after_crossing_us']:.2f} us before the crossing")
             if abs(result["implied_2us_mhz"]) >= AIM_MHZ:
                 verdict.append("error at 2 us")
             if verdict:
@@ -71,9 +74,9 @@ def bias_start(folder, out, run_name):
                          error_cell(result, "tail_gate", "release"), error_cell(result, "var_bias", "release"),
                          f"{result['implied_release_mhz']:.2f}",
                          error_cell(result, "tail_gate", "2us"), error_cell(result, "var_bias", "2us"),
-                         f"{result['implied_2us_mhz']:.2f}"])
+                         f"{result['implied_2us_mhz']:.2f}", f"{result['implied_end_mhz']:.2f}"])
     for row in rows:
-        row += [""] * (11 - len(row))
+        row += [""] * (12 - len(row))
 
     filters = [[corner, f"{record['vdd_final']:.4f} V", f"{record['level']:.4f} V",
                 f"{record['tail_gate_mohm']:.1f} Mohm", f"{record['tail_gate_pf']:.2f} pF",
@@ -90,8 +93,8 @@ def bias_start(folder, out, run_name):
             settling.append([corner, f"{result['stop_ms']:.3g} ms", f"failed: {result['failed']}", "", ""])
             missed.append(f"frequency settling at {corner} failed")
             continue
-        settling.append([corner, f"{result['stop_ms']:.3g} ms", f"{result['settle_1mhz_ms']:.3f} ms",
-                         f"{result['settle_0p1mhz_ms']:.3f} ms", f"{result['end_mhz']:.3f} MHz"])
+        settling.append([corner, f"{result['stop_ms']:.3g} ms", f"{result['settle_1mhz_us']:.3g} us",
+                         f"{result['settle_0p1mhz_us']:.3g} us", f"{result['end_mhz']:.4f} MHz"])
 
     leakage = []
     for corner, record in found.items():
@@ -119,8 +122,12 @@ def bias_start(folder, out, run_name):
              "current of 500 uA is drawn from VDD, as in the top bench, and is full 1 ns after time zero in every "
              "case, so the ramps exercise the detector and the timer and not the start of the current reference. "
              "B2 is driven from VDD through 1 kohm, B1 and B0 are low through 1 kohm, and VTUNE is 0.8 V through "
-             "1 kohm. TP and TN are held by sources at their share of VDD in an operating point with an inductor "
-             "across them, so nothing oscillates and the tank level follows the supply on a ramp.", ""]
+             "1 kohm. TP and TN are held by sources at the tank's dc level for the VDD of each moment, so "
+             "nothing oscillates and the tank level follows the supply on a ramp as it would at dc. The level "
+             "comes from the core with its tank pins shorted, as the inductors short them at dc, on a supply "
+             "ramp down from 0.1 V above the corner's VDD to zero in 200 us with START held high, so that the "
+             "filters follow. It is tabulated every 20 mV and must match the operating point within 2 mV at "
+             "the corner's VDD.", ""]
     lines += table(["case", "supply", "corners"], [
         ["step", "0 V to the corner's VDD in 1 ns", "ss_cold, ff_cold; runs on at tt, ss_hot and ff_cold"],
         ["10 us ramp", "0 V to VDD in 10 us", "ss_cold, ff_cold"],
@@ -134,7 +141,9 @@ def bias_start(folder, out, run_name):
         "through VDD/2. In the dip case the crossing and the release are both sought after the dip begins. "
         "Each node's error is "
         "taken against its own value in the operating point at the corner's VDD, at the release and 2 us after "
-        "the crossing. The implied frequency error is the sum of each node's error times its K, with its sign. "
+        "the crossing, and at the end of the run (10 us, 20 us, 108 us and 10 us for the four cases), "
+        "which on a ramp includes the rest of the supply's rise. The implied frequency error is the sum of "
+        "each node's error times its K, with its sign. "
         "K comes from ``benches/bias_gains.toml`` (the planning values, until the estimator measures them).", ""]
     lines += table(["corner", "K at TAIL_GATE", "K at VAR_BIAS"],
                    [[corner, f"{gain['tail_gate'] / 1e6:g} MHz/V", f"{gain['var_bias'] / 1e6:g} MHz/V"]
@@ -161,7 +170,7 @@ def bias_start(folder, out, run_name):
         "error in parentheses):", ""]
     lines += table(["corner", "case", "crossing", "release", "release after crossing", "TAIL_GATE at release",
                     "VAR_BIAS at release", "implied at release, MHz", "TAIL_GATE at 2 us", "VAR_BIAS at 2 us",
-                    "implied at 2 us, MHz"], rows)
+                    "implied at 2 us, MHz", "implied at the end, MHz"], rows)
     lines += ["Filter time constants at each corner, from the operating point:", ""]
     lines += table(["corner", "final VDD at the pin", "crossing level", "R of XMFT", "C at TAIL_GATE",
                     "tau at TAIL_GATE", "R of XMFV", "C at VAR_BIAS", "tau at VAR_BIAS"], filters)
@@ -172,7 +181,7 @@ def bias_start(folder, out, run_name):
     lines += table(["corner", "NBIAS less TAIL_GATE", "VREF less VAR_BIAS", "NBIAS less TAIL_GATE, gmin 1e-12",
                     "VREF less VAR_BIAS, gmin 1e-12"], leakage)
     if missed:
-        lines += ["Missed aims and failed measurements in this run:", ""]
+        lines += ["Cases that miss an aim, release before the crossing or fail a measurement in this run:", ""]
         lines += [f"- {item}" for item in missed] + [""]
     else:
         lines += ["Every case meets its aims in this run.", ""]
