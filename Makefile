@@ -108,10 +108,12 @@ fold:
 
 # fast start of the core alone with its tank held: supply step, ramps and dip, filter settling, leakage
 bias-start: tables model fold
+	run=$$($(PYTHON) tools/bias_record.py revision); \
 	signoff sim -j 1 --out build/bias_start $(FOLD_CONFIG) bias_start --corner $(BIAS_CORNERS) --samples 0; \
-	status=$$?; $(PYTHON) tools/bias_record.py bias_start build/bias_start && exit $$status
+	status=$$?; $(PYTHON) tools/bias_record.py bias_start build/bias_start --run "$$run" && exit $$status
 
-# bank code changes on the oscillating whole circuit, about 15 minutes a corner
+# bank code changes on the oscillating whole circuit, about 12 CPU minutes a corner
 code-step: tables model fold
+	run=$$($(PYTHON) tools/bias_record.py revision); \
 	signoff sim -j 2 --out build/code_step $(FOLD_CONFIG) code_step --corner tt,ss_hot --samples 0; \
-	status=$$?; $(PYTHON) tools/bias_record.py code_step build/code_step && exit $$status
+	status=$$?; $(PYTHON) tools/bias_record.py code_step build/code_step --run "$$run" && exit $$status

@@ -13,10 +13,10 @@ AIM_LEAK_MV = 2.0
 
 
 def revision():
+    """The checked-out commit, and whether tracked files outside doc/ differ from it."""
     commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
                             check=True).stdout.strip()
-    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                             capture_output=True, text=True, check=True).stdout.strip()
+    changed = subprocess.run(["git", "diff", "--quiet", "HEAD", "--", ".", ":(exclude)doc"], cwd=ROOT).returncode
     return f"commit {commit} with uncommitted changes" if changed else f"commit {commit}"
 
 
@@ -36,6 +36,11 @@ def table(header, rows):
         lines.append(f"   * - {row[0]}")
         lines += [f"     - {cell}" for cell in row[1:]]
     return lines + [""]
+
+
+def microvolts(millivolts):
+    value = round(millivolts * 1e3, 1)
+    return f"{value if value else 0.0:.1f} uV"
 
 
 def error_cell(result, node, label):
@@ -90,10 +95,11 @@ def bias_start(folder, out, run_name):
         if result is None:
             continue
         if "failed" in result:
-            settling.append([corner, f"{result['stop_ms']:.3g} ms", f"failed: {result['failed']}", "", ""])
+            settling.append([corner, f"{result['stop_ms']:.3g} ms", "", f"failed: {result['failed']}", "", ""])
             missed.append(f"frequency settling at {corner} failed")
             continue
-        settling.append([corner, f"{result['stop_ms']:.3g} ms", f"{result['settle_1mhz_us']:.3g} us",
+        settling.append([corner, f"{result['stop_ms']:.3g} ms", f"{result['step_us']:.3g} us",
+                         f"{result['settle_1mhz_us']:.3g} us",
                          f"{result['settle_0p1mhz_us']:.3g} us", f"{result['end_mhz']:.4f} MHz"])
 
     leakage = []
@@ -101,8 +107,8 @@ def bias_start(folder, out, run_name):
         worst = max(abs(record["tail_gate_leak_mv"]), abs(record["var_bias_leak_mv"]))
         if worst >= AIM_LEAK_MV:
             missed.append(f"leakage drop at {corner}")
-        leakage.append([corner, f"{record['tail_gate_leak_mv']:.4f} mV", f"{record['var_bias_leak_mv']:.4f} mV",
-                        f"{record['tail_gate_drop_mv']:.4f} mV", f"{record['var_bias_drop_mv']:.4f} mV"])
+        leakage.append([corner, *(microvolts(record[key]) for key in
+                                  ("tail_gate_leak_mv", "var_bias_leak_mv", "tail_gate_drop_mv", "var_bias_drop_mv"))])
 
     gains = {corner: record["gains"] for corner, record in found.items() if "gains" in record}
     cpu = ", ".join(f"{record['cpu_s']:.0f} s at {corner}" for corner, record in found.items())
@@ -175,7 +181,8 @@ def bias_start(folder, out, run_name):
     lines += table(["corner", "final VDD at the pin", "crossing level", "R of XMFT", "C at TAIL_GATE",
                     "tau at TAIL_GATE", "R of XMFV", "C at VAR_BIAS", "tau at VAR_BIAS"], filters)
     lines += ["Frequency settling of the step case (times from the crossing):", ""]
-    lines += table(["corner", "run length", "within 1 MHz", "within 0.1 MHz", "implied error at the end"], settling)
+    lines += table(["corner", "run length", "largest step", "within 1 MHz", "within 0.1 MHz",
+                    "implied error at the end"], settling)
     lines += ["Leakage drop on each filtered node in the operating point, with the drop at ngspice's default gmin "
               "for comparison:", ""]
     lines += table(["corner", "NBIAS less TAIL_GATE", "VREF less VAR_BIAS", "NBIAS less TAIL_GATE, gmin 1e-12",
@@ -197,7 +204,8 @@ def code_step(folder, out, run_name):
                 finals.append([corner, code, f"failed: {result['failed']}", ""])
                 missed.append(f"final run of code {code} at {corner} failed")
                 continue
-            finals.append([corner, code, f"{result['final_mhz']:.3f} MHz", f"{result['drift_mhz'] * 1e3:.1f} kHz"])
+            drift = round(result["drift_mhz"] * 1e3, 1)
+            finals.append([corner, code, f"{result['final_mhz']:.3f} MHz", f"{drift if drift else 0.0:.1f} kHz"])
         for change, title in CHANGES.items():
             result = record["changes"].get(change)
             if result is None:
@@ -208,6 +216,9 @@ def code_step(folder, out, run_name):
                 continue
             if abs(result["error_mhz"]) >= AIM_MHZ:
                 missed.append(f"{title} at {corner}, {result['error_mhz']:.3f} MHz 1 us after the change")
+            elif abs(result["end_error_mhz"]) >= AIM_MHZ:
+                missed.append(f"{title} at {corner}, within the aim 1 us after the change but "
+                              f"{result['end_error_mhz']:.3f} MHz at the end of the run")
             rows.append([corner, title, f"{result['from_code']} to {result['to_code']}",
                          f"{result['before_mhz']:.3f}", f"{result['error_mhz']:.3f}", f"{result['end_error_mhz']:.3f}",
                          f"{result['tail_gate_error_mv']:.2f} mV", f"{result['var_bias_error_mv']:.2f} mV"])
@@ -255,21 +266,28 @@ def code_step(folder, out, run_name):
     lines += table(["corner", "change", "codes", "100 ns before, MHz", "1 us after, MHz", "at the end, MHz",
                     "TAIL_GATE error 1 us after", "VAR_BIAS error 1 us after"], rows)
     if missed:
-        lines += ["Missed aims and failed measurements in this run:", ""]
+        lines += ["Changes that miss the aim, or leave the band of the aim later in the run, and failed "
+                  "measurements:", ""]
         lines += [f"- {item}" for item in missed] + [""]
     else:
-        lines += ["Every change meets the 0.5 MHz aim in this run.", ""]
+        lines += ["Every change stays within 0.5 MHz from 1 us after it to the end of the run.", ""]
     Path(out).write_text("\n".join(lines))
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("bias_start", "code_step"))
-    parser.add_argument("folder", type=Path)
+    parser.add_argument("bench", choices=("bias_start", "code_step", "revision"))
+    parser.add_argument("folder", type=Path, nargs="?")
     parser.add_argument("--out", type=Path)
+    parser.add_argument("--run", help="the revision that the run simulated, taken before it started")
     args = parser.parse_args()
     out = args.out or ROOT / "doc" / f"{args.bench}.rst"
-    run_name = revision()
+    run_name = args.run or revision()
+    if args.bench == "revision":
+        print(run_name)
+        return
+    if args.folder is None:
+        parser.error("the run's folder is needed")
     if args.bench == "bias_start":
         bias_start(args.folder, out, run_name)
     else:
