@@ -4,7 +4,7 @@
 XRREF IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=5.73 l=13 $ 0.8 kohm, lifts vref 0.4 v above the diode, where the varactor halves the tail pull
 XMREF NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=20.3 as=20.3 pd=144.1 ps=144.1 $ 4.2 ua/um, gm/id 7.6; tail's finger and length, for the ratio
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
-XRVREF IBIAS VREF VSS sky130_fd_pr__res_high_po w=5.73 l=0.51 $ shortest body that magic draws legal
+XRVREF IBIAS VREF VSS sky130_fd_pr__res_high_po w=5.73 l=7.5 $ 0.5 kohm, leaves the tail gates most of the bench current while the varactor bias charges
 
 * tail
 XMTAIL_0 TAIL TAIL_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=88.8 as=88.8 pd=630.3 ps=630.3 $ 10:1 in two, 5 ma for the ss_hot code-7 swing; the kit bins no single device over 1000 um
@@ -14,12 +14,12 @@ XCTAIL TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ 2 pf, shorts tail noi
 * tail gate filter
 * no dc current flows in the filter resistors, so each is a long pmos in triode with its
 * gate on vss and its well on the unfiltered side, which leaves its drain junction unbiased
-XMFT TAIL_GATE VSS NBIAS NBIAS sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 23 mohm hot to 0.5 gohm cold, with the tail's 20 pf a pole under 350 hz
+XMFT TAIL_GATE VSS NBIAS NBIAS sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 23 mohm (ss_hot) to 0.5 gohm (ff_cold) on the tail's 20 pf, pole 16 to 350 hz, leakage drop under 1 uv
 XMST NBIAS START_B TAIL_GATE NBIAS sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9 $ 1 kohm at ss_cold from the diode's own level, so it closes at any vdd; well on nbias, no junction bias
 
 * varactor bias filter
-XMFV VREF NBIAS VAR_BIAS VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak inversion on the 0.4 v lift
-XCFV_0 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0 $ 3.4 pf a device in inversion
+XMFV VREF NBIAS VAR_BIAS VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak inversion on the 0.4 v lift, 11 mohm (ff_hot) to 2.4 gohm (ss_cold), pole 5 hz to 1.1 khz, r c^2 4e-15 at ss_hot
+XCFV_0 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0 $ 3.4 pf a device in inversion, 13.6 pf in all, the charge that the fast start can move in time
 XCFV_1 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
 XCFV_2 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
 XCFV_3 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0

@@ -182,3 +182,23 @@ From a zero start the cap_var_lvt model's cosh overflowed in the first Newton st
 Core extraction refused by its own configuration
 ------------------------------------------------
 Once signoff/vco_core.toml named the merged netlist as its extraction, ``signoff extract`` on that configuration first checked the existing merged file, which on a clean clone does not exist and after a schematic change is stale, and stopped. ``make extracted`` now extracts from layout/extract.toml, which names the layout and the schematic only.
+
+Filter resistor chains with floating nodes
+------------------------------------------
+The first varactor bias filter was a chain of eight pfet_01v8 of L 20 um with their gates on VSS, and the tail filter a chain of two. In the supply-step transient the nodes between the devices ran to -2 to -11 V within a few nanoseconds and recovered only over microseconds, while the same chain driven by a 50 ns ramp stayed sane, so a fast step breaks the long-channel model on a node that has only the devices' own capacitance. Each filter is now one device, so every filter node carries a capacitor. The tail filter keeps its gate on VSS (L 19 um), and the varactor bias filter is a pfet_01v8_lvt with its gate on NBIAS, in weak inversion on the 0.4 V lift, which gives the resistance that the chain would have had.
+
+Long pfet_01v8 at L 20 um fails at the slow corner
+--------------------------------------------------
+A pfet_01v8 of W 0.42 um and L 20 um stops every ss run at model check (negative Pclm in the bin at the top of the length range). The filter devices use L 19 um.
+
+Varactor gates pumped through their bypass switches
+---------------------------------------------------
+With the gate resistor bypasses closed while the tank oscillates, each varactor gate swings about 0.35 V around its bias, and the switch's on-resistance follows that swing, so it rectifies about 4 uA out of each gate. The varactor bias settled 10 to 19 mV under VREF at the release and kept that error behind its filter (1.4 MHz at tt). A first try put the switch wells on VREF, where the gate peaks also forward the drain junctions. The switches now sit in a well on VDD and open first (EARLY, at a timer level near 0.5 V), and the varactor bias bypass from VREF stays closed about 200 ns longer (START, near 1.2 V) to put back the pumped charge. The varactor bias now ends within 1 mV of VREF at the release (schematic, folded varactor fingers, bias bench at tt, ss_hot, ss_cold and ff_cold).
+
+Tail gate bypass open on slow ramps at ss_cold
+----------------------------------------------
+The first tail gate bypass was an nfet_01v8_lvt driven from VDD. At ss and -40 C its gate drive at VDD 1.5 V is about 0.7 V against a threshold near 0.7 V with body effect, so on 10 and 100 us supply ramps the tail gates followed NBIAS only through the 140 Mohm filter and stood 12 mV low at the release. The bypass is now a pfet_01v8_lvt with its gate pulled to VSS and its well on NBIAS, so its drive is the diode's own level, independent of VDD.
+
+Fast start current-limited by the bench current
+-----------------------------------------------
+With 20 pF on the varactor bias, the fast start had to move about 38 pC from the IBIAS node, which the 500 uA bench current shares with the reference diode. VREF crept at 0.5 mV/ns and the varactor bias stood 25 mV short at a release near 380 ns. The filter capacitor went to 13.6 pF, the bypass from VREF to W 24 um, and the timer to 0.6 pF, which releases at 450 to 590 ns, and the top bench runs to 700 ns so that the release falls inside it.
