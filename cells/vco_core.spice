@@ -28,8 +28,8 @@ XMSV VAR_BIAS START_B VREF VREF sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48
 * fast start
 * a divider compares vdd with the reference diode through a device at the reference's density;
 * while vdd is under about 1.5 v the timer is held at zero, and it counts from the detector
-XRDT VDD DIVIDE VSS sky130_fd_pr__res_high_po w=0.35 l=95 $ 1.5 v threshold between the 1.4 v dip and the 1.62 v floor
-XRDB DIVIDE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=105
+XRDT VDD DIVIDE VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ trips at 1.35 v (hot) to 1.51 v (ss_cold), under the 1.57 v of the loop gain and pushing runs
+XRDB DIVIDE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
 XMSINK MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.2 ua, the reference's density
 XMPD MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMPU DETECT MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

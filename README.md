@@ -80,7 +80,7 @@ The flow needs ngspice, OpenVAF, Magic, netgen and `signoff`, and Python 3.11 wi
 
 ### Core
 
-The pair is complementary. Both halves use the low-threshold flavours (nfet_01v8_lvt at L 0.15 um, pfet_01v8_lvt at L 0.35 um), because the standard devices need more than 1.62 V of stacked gate drive at ss and -40 C. The tail is an nfet_01v8 of L 2 um mirrored 10:1 from the 500 uA bench current (5 mA) by finger count, in two devices because the kit has no model bin wider than 1000 um, with a 2 pF MIM on its drain. The reference has the tail's finger width and length. The long tail and reference keep their flicker low, because the tail current reaches the frequency through AM-to-FM conversion and is the largest slow source of the estimate. There is no gate filter in the mirror, so the bias follows the supply step within the start-up budget.
+The pair is complementary. Both halves use the low-threshold flavours (nfet_01v8_lvt at L 0.15 um, pfet_01v8_lvt at L 0.35 um), because the standard devices need more than 1.62 V of stacked gate drive at ss and -40 C. The tail is an nfet_01v8 of L 2 um mirrored 10:1 from the 500 uA bench current (5 mA) by finger count, in two devices because the kit has no model bin wider than 1000 um, with a 2 pF MIM on its drain. The reference has the tail's finger width and length. The long tail and reference keep their flicker low, because the tail current reaches the frequency through AM-to-FM conversion and is the largest slow source of the estimate. The tail gates sit behind a low-pass filter (section "Bias filters and fast start").
 
 The tail carries 5 mA, more than the 3.5 mA of the specification's description, because the lead and the drawn tank path cost loop gain at ss_cold and swing at ss_hot. `make tail-current` scales the two tail devices of the merged core and runs core_dc at ss_cold and the tuning bench at ss_hot and ff_cold (extracted, working tree of commit e87f0a3, whose core is the one signed off):
 
@@ -93,7 +93,20 @@ The tail carries 5 mA, more than the 3.5 mA of the specification's description, 
 
 4.5 mA is the lowest of these currents that keeps every hard limit, but it leaves the code-7 swing under 0.45 V and the ff_cold coverage under 10 MHz, the margins that the design keeps, so the tail stays at 5 mA.
 
-VREF is the IBIAS pin seen through a small poly resistor. A 0.8 kohm res_high_po in series with the reference diode lifts it 0.4 V above the diode, to about 1.2 V, independent of VDD. It biases the varactor gates through 5.4 kohm and the off-state bank drains through inverters powered from VREF, so no bank switch ever sees the supply plus the tank swing. The inverters' PMOS sit in their own wells on VREF, because a bit pin that dips a few millivolts below ground would otherwise put more than the supply across the gate and body at ff_cold. Each switch gate is driven at 0.95 of its bit level through a MIM-bypassed divider, because overlap capacitance otherwise lifts a gate tied to the pin above the supply.
+VREF is the IBIAS pin seen through a 0.5 kohm res_high_po. A 0.8 kohm res_high_po in series with the reference diode lifts it 0.4 V above the diode, to about 1.2 V, independent of VDD. It feeds the varactor gates through a filter and 5.4 kohm, and the off-state bank drains through inverters powered from VREF itself, so no bank switch ever sees the supply plus the tank swing. The inverters' PMOS sit in their own wells on VREF, because a bit pin that dips a few millivolts below ground would otherwise put more than the supply across the gate and body at ff_cold. Each switch gate is driven at 0.95 of its bit level through a MIM-bypassed divider, because overlap capacitance otherwise lifts a gate tied to the pin above the supply.
+
+### Bias filters and fast start
+
+The reference diode's noise reaches the frequency through the tail current and through the varactor bias, so both paths are filtered. The tail gates (node TAIL_GATE) hang on NBIAS through a pfet_01v8 of W 0.42 um and L 19 um with its gate on VSS and its well on NBIAS, in triode with no dc current, and their own 20 pF of gate capacitance is the filter capacitor. The varactor gates hang on VAR_BIAS, which follows VREF through a pfet_01v8_lvt of the same size with its gate on NBIAS, in weak inversion on the 0.4 V lift, and carries four MOS capacitors of 3.4 pF. The buffer's tail and the bank inverters stay on the unfiltered NBIAS and VREF, because a bank bit that turns off draws its drains' charge from VREF, and a filtered node would keep that step for its whole time constant.
+
+| node | filter resistor | C | pole | R·C² |
+|---|---|---|---|---|
+| TAIL_GATE | 23 Mohm (ss_hot) to 0.5 Gohm (ff_cold) | 20 pF | 16 to 350 Hz | 9e-15 to 2e-13 ohm·F² |
+| VAR_BIAS | 11 Mohm (fast and hot) to 2.4 Gohm (ss_cold) | 13.6 pF | 5 Hz to 1.1 kHz | 4e-15 ohm·F² at ss_hot |
+
+Each well sits on the unfiltered side of its resistor, so the drain junction on the filtered node has no bias. The leakage drop across each filter resistor, read from the operating point, stays under 0.1 mV at ss_hot and at the fast and hot crossing (schematic).
+
+A fast start bypasses both filter resistors and the varactor gate resistors while the bias comes up. A divider of VDD drives an NMOS at half the reference diode's current density, so it trips when VDD passes about 1.5 V at every corner, between the 1.4 V dip of the bias bench and the 1.62 V floor. Below that level a timer capacitor of 0.6 pF is held at zero. Above it, a current mirrored from the reference diode (1 uA) ramps the timer, so the timer counts from the bias's own start rather than from VDD's rise. Two inverters of different thresholds release the bypasses in two steps. The gate resistor bypasses open first (EARLY), because the varactor gates swing with the tank and rectify a few microamps through a closed switch. The tail and varactor bias bypasses (START) open about 200 ns later, after they have put back that charge. The tail bypass is a pfet_01v8_lvt whose gate drive is the diode's own level, so it closes at ss_cold on a slow supply ramp. A dip under the detector's level re-arms the timer.
 
 The varactor bias sets how strongly the tail current pulls the frequency. With the gates 0.2 V higher than in the first drawn core, K_tail at tt falls from 4.58 to 1.75 MHz/mA and the tail term at 100 kHz from -97.7 to -106.2 dBc/Hz, while moving the off bank drains by the same step changes nothing (phase_noise at tt, extracted, netlist of commit e152488). The null holds near tt and at the slow corners only. With every noise source counted once, K_tail (a dc current into the tail) is 2.25, -1.05, 0.17 and 6.89 MHz/mA at tt, ss_hot, ss_cold and ff_cold, and the largest term at 100 kHz at every corner is the reference device, whose noise reaches the frequency through VREF as well as through the tail current (phase_noise, extracted, CI run of commit 12edfae). The price is a slower VREF, which charges the varactor couplers through a higher source resistance (1.17 kohm), and a tuning curve whose mid-code point at VTUNE 0.8 V lies in the lower part of each code's range.
 
