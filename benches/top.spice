@@ -55,8 +55,8 @@ inoisen xdut.tn 0 dc 0 trrandom(2 25p 0 1.94u 0)
 
 .control
 set num_threads=1
-* 1120 cycles of 625 ps, maxstep t/100; the fast start releases near 500 ns
-tran 10p 700n 0 6.25p
+* 1280 cycles of 625 ps, maxstep t/100; the fast start releases at 450 to 650 ns
+tran 10p 800n 0 6.25p
 set filetype=binary
 write top.raw
 rusage time

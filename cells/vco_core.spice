@@ -28,13 +28,13 @@ XMSV VAR_BIAS START_B VREF VREF sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48
 * fast start
 * a divider compares vdd with the reference diode through a device at the reference's density;
 * while vdd is under about 1.5 v the timer is held at zero, and it counts from the detector
-XRDT VDD DIVIDE VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ trips at 1.35 v (hot) to 1.51 v (ss_cold), under the 1.57 v of the loop gain and pushing runs
+XRDT VDD DIVIDE VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ trips at 1.31 v (fast and hot) to 1.51 v (ss_cold), under the 1.57 v of the loop gain and pushing runs
 XRDB DIVIDE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
-XMSINK MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.2 ua, the reference's density
-XMPD MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPU DETECT MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDET DETECT DIVIDE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the reference density, so detect falls once the divider nears nbias
-XMPT TIMER MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ua into the timer
+XMSINK MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 ua, near the reference's density; large for matching
+XMPD MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPU DETECT MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDET DETECT DIVIDE VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ under half the reference density, so detect falls once the divider nears nbias
+XMPT TIMER MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 ua into the timer
 XMRST TIMER DETECT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCT TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ 0.6 pf, 1 ua ramps it by 1.6 mv/ns
 * the gate resistor bypasses open first, at a low threshold, because the varactor gates rectify
