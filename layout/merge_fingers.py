@@ -6,7 +6,9 @@ slower than the schematic. Fingers with the same model, length, finger width,
 gate, bulk and channel nets become one instance with the summed width,
 diffusion areas and perimeters and nf set to their count, as the schematic
 writes them, so a finger group keeps one mismatch draw scaled by its whole
-area. Parallel varactor fingers become one instance with m set to their
+area. A group whose width the repeated schematic instances of its nets
+share out evenly, such as the units of a MOS capacitor, is split among them.
+Parallel varactor fingers become one instance with m set to their
 count (see gadrect.netlist.merge_varactors). With --tree, the drawn tank
 path of each side, from layout/vco_core.py, is put between the tank pins and
 the devices: each pair drain and gate and each MIM plate of the tank moves to
@@ -109,9 +111,21 @@ def describe(key):
 class Names:
     """Hands out schematic names, each at most once."""
 
-    def __init__(self, names):
+    def __init__(self, names, sizes=None):
         self.names = names
+        self.sizes = sizes or {}
         self.owner = {}
+
+    def pieces(self, key, width, fingers):
+        """Devices that a group of parallel fingers makes: as few as the kit's largest bin allows,
+        or one for each schematic instance that the group's width and fingers share out evenly,
+        as among the repeated units of a MOS capacitor."""
+        pieces = math.ceil(width / MAX_WIDTH)
+        found = self.names.get(key, [])
+        if len(found) > pieces and fingers % len(found) == 0 and all(name in self.sizes for name in found):
+            if abs(sum(self.sizes[name][0] for name in found) - width) <= 1e-6 * width:
+                return len(found)
+        return pieces
 
     def take(self, key, pieces, finger):
         found = self.names.get(key)
@@ -159,8 +173,9 @@ def merge(text, names):
             continue
         members = groups[line]
         bare, values = members[0]
-        pieces = math.ceil(sum(float(v["w"]) for _, v in members) / MAX_WIDTH)
-        chosen = names.take(signature(bare[-1], bare[1:5], values["l"]), pieces, bare[0])
+        key = signature(bare[-1], bare[1:5], values["l"])
+        pieces = names.pieces(key, sum(float(v["w"]) for _, v in members), len(members))
+        chosen = names.take(key, pieces, bare[0])
         for piece, name in enumerate(chosen):
             part = members[piece::pieces]
             width = sum(float(v["w"]) for _, v in part)
@@ -282,7 +297,7 @@ def tank_tree(text, tree):
 
 def rename(text, schematic, tree=None):
     """Merged fingers and varactors of ``text``, each named after its schematic instance."""
-    names = Names(schematic_names(schematic))
+    names = Names(schematic_names(schematic), schematic_sizes(schematic))
     text, before, after = merge(text, names)
     text, varactors = merge_varactors(text)
     text = name_varactors(text, names)

@@ -53,6 +53,25 @@ def test_split_needs_as_many_schematic_instances():
         merger().rename(narrow, SCHEMATIC)
 
 
+def test_capacitor_units_split_among_their_schematic_instances():
+    units = "".join(f"XCFV_{unit} VSS VB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=10 nf=2\n" for unit in range(3))
+    fingers = "".join(f"X{30 + index} VSS vb VSS VSS sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 "
+                      f"w=10 l=10\n" for index in range(6))
+    text = merger().rename(FINGERS.replace("C0 ", fingers + "C0 "), SCHEMATIC.replace(".ends", units + ".ends"))[0]
+    lines = instances(text)
+    for unit in range(3):
+        assert parameters(lines[f"XCFV_{unit}"]) == pytest.approx({"w": 20, "l": 10, "nf": 2, "ad": 2.9, "as": 2.9,
+                                                                  "pd": 21.16, "ps": 21.16})
+
+
+def test_capacitor_units_of_another_width_still_fail():
+    units = "".join(f"XCFV_{unit} VSS VB VSS VSS sky130_fd_pr__nfet_01v8 w=30 l=10 nf=2\n" for unit in range(3))
+    fingers = "".join(f"X{30 + index} VSS vb VSS VSS sky130_fd_pr__nfet_01v8 ad=1.45 pd=10.58 as=1.45 ps=10.58 "
+                      f"w=10 l=10\n" for index in range(6))
+    with pytest.raises(NetlistError, match="1 device.*3 schematic instances"):
+        merger().rename(FINGERS.replace("C0 ", fingers + "C0 "), SCHEMATIC.replace(".ends", units + ".ends"))
+
+
 def parameters(words):
     return {word.split("=")[0]: float(word.split("=")[1]) for word in words if "=" in word}
 
