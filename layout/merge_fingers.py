@@ -37,6 +37,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from gadrect import netlist  # noqa: E402
 from gadrect.netlist import VARACTOR, NetlistError, joined_lines, merge_varactors  # noqa: E402
+from gadrect.runlog import spice_number  # noqa: E402
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 AREAS = ("ad", "as", "pd", "ps")
@@ -174,17 +175,18 @@ def merge(text, names):
         members = groups[line]
         bare, values = members[0]
         key = signature(bare[-1], bare[1:5], values["l"])
-        pieces = names.pieces(key, sum(float(v["w"]) for _, v in members), len(members))
+        pieces = names.pieces(key, sum(spice_number(v["w"]) for _, v in members), len(members))
         chosen = names.take(key, pieces, bare[0])
         for piece, name in enumerate(chosen):
             part = members[piece::pieces]
-            width = sum(float(v["w"]) for _, v in part)
+            width = sum(spice_number(v["w"]) for _, v in part)
             sums = dict.fromkeys(AREAS, 0.0)
             for finger, finger_values in part:
-                # a finger written source first has its drain and source areas the other way round
+                # a finger written source first has its drain and source areas the other way round;
+                # magic writes a net's whole diffusion on one of its fingers, in kilo once it passes 1000
                 turned = finger[1] != bare[1]
                 for area in AREAS:
-                    sums[area] += float(finger_values.get(FLIPPED[area] if turned else area, 0.0))
+                    sums[area] += spice_number(finger_values.get(FLIPPED[area] if turned else area, "0"))
             out.append(f"{name} {' '.join(bare[1:5])} {bare[-1]} "
                        f"w={width:.6g} l={values['l']} nf={len(part)} "
                        + " ".join(f"{area}={sums[area]:.6g}" for area in AREAS))

@@ -392,6 +392,10 @@ def varactor(cell, x0, y0, width, length, fingers):
     return terminals, well
 
 
+def flavor(device):
+    return device["model"].split("__")[-1]
+
+
 def find(devices, name):
     for device in devices:
         if device["name"].lower() == name.lower():
@@ -545,6 +549,13 @@ def units(devices, out):
 
 RAIL_WIDTH = 2.0
 RAIL_PITCH = 3.0
+TRACK = 0.48        # met2 track of a routing channel, tall enough for via2
+TRACK_PITCH = 0.8
+LINK = 0.6          # met3 link between the channels of one net
+LINK_PITCH = 1.2
+DEVICE_GAP = 1.0
+RESISTOR_MARGIN = 0.5   # a side, so that neighbouring resistors keep rpm spacing
+WELL_GAP = 2.5      # between groups of another body, room for nwell spacing
 MIM_SPACE = 2.0     # between MIM plates in a column, so every unit sees the same neighbours
 TAB = 1.5           # bottom plate reach towards the centre, holding its via2
 OUTER = 3.0         # strip beside each column MIM for the via4 of its top plate
@@ -585,6 +596,18 @@ class Core:
         for index, net in enumerate(rails):
             inner = self.half + 1.0 + index * RAIL_PITCH
             self.rails[net] = {+1: (inner, inner + RAIL_WIDTH), -1: (-inner - RAIL_WIDTH, -inner)}
+        # met3 lines inside the rails: the reference and the filtered tail gate beside the tail, the
+        # varactor bias up the left and the gate bypass enable up the right, each of the last two
+        # with a short partner on the other side under the varactors
+        tail, reference = find(devices, "XMTAIL"), find(devices, "XMREF")
+        tail_edge = self.tail_width() / 2
+        var_bias, enable = find(devices, "XRGP")["nets"][0], find(devices, "XMSGP")["nets"][1]
+        outer, inner = (self.half - 0.5, self.half + 0.1), (self.half - 1.7, self.half - 1.1)
+        self.lines = {reference["nets"][1]: {-1: (-tail_edge - 1.6, -tail_edge - 0.6)},
+                      tail["nets"][1]: {+1: (tail_edge + 0.6, tail_edge + 1.6)},
+                      var_bias: {-1: (-outer[1], -outer[0]), +1: inner},
+                      enable: {-1: (-inner[1], -inner[0]), +1: outer}}
+        self.line_bottom = {}
         column_inner = self.half + 1.0 + len(rails) * RAIL_PITCH + 2.0
         mims = [device for device in devices if "cap_mim" in device["model"]]
         self.column_width = TAB + 0.2 + max(min(d["values"]["w"], d["values"]["l"]) for d in mims) + 0.8 + OUTER
@@ -623,13 +646,13 @@ class Core:
     # wiring helpers
 
     def rail(self, net, side, y0, y1, x_from):
-        """met2 from x_from to the rail of net on that side, with via2 on the rail."""
-        x0, x1 = self.rails[net][side]
+        """met2 from x_from to the rail or line of net on that side, with via2 on it."""
+        x0, x1 = self.rails[net][side] if net in self.rails else self.lines[net][side]
         rect(self.cell, "met2", min(x_from, x0), y0, max(x_from, x1), y1)
         via(self.cell, "via2", x0, y0, x1, y1)
 
     def rail_met1(self, net, side, y0, y1, x_from):
-        x0, x1 = self.rails[net][side]
+        x0, x1 = self.rails[net][side] if net in self.rails else self.lines[net][side]
         rect(self.cell, "met1", min(x_from, x0), y0, max(x_from, x1), y1)
         stack(self.cell, "met1", "met3", x0, y0, x1, y1)
 
@@ -846,7 +869,8 @@ class Core:
 
     def tail(self):
         tail, reference = find(self.devices, "XMTAIL"), find(self.devices, "XMREF")
-        drain, bias, ground = tail["nets"][:3]
+        drain, gate, ground = tail["nets"][:3]
+        bias = reference["nets"][1]
         rows = self.tail_rows()
         tail_slots = int(tail["values"]["nf"]) // rows // 2
         reference_slots = int(reference["values"]["nf"]) // rows // 2
@@ -857,18 +881,20 @@ class Core:
         row_length = row_width(2 * len(slots), length)
         x0 = -row_length / 2
         self.tail_x = (row_length / 2 + 2.4, row_length / 2 + 3.6)
-        bias_x = (x0 - 1.6, x0 - 0.6)
+        bias_x, gate_x = self.lines[bias][-1], self.lines[gate][+1]
         y = self.y + 0.5
-        bias_pads = []
+        gate_pads = []
         for row in range(rows):
             tap = tap_strip(self.cell, x0, y, x0 + row_length, y + 0.8, "p")
             for side in (-1, +1):
                 self.rail_met1(ground, side, tap[1], tap[3], tap[0] if side < 0 else tap[2])
-            y0 = y + 0.8 + 0.5
-            strips = [ground]
+            # the reference's gates join in a bar of their own below the row
+            y0 = y + 0.8 + 1.4
+            strips, gates = [ground], []
             for net in slots:
                 strips += [net, ground]
-            terminals, extent = mos_row(self.cell, x0, y0, "nfet", width, length, strips, [bias] * (2 * len(slots)), top=bias)
+                gates += [bias if net == bias else gate] * 2
+            terminals, extent = mos_row(self.cell, x0, y0, "nfet", width, length, strips, gates, top=gate, bottom=bias)
             band = (width - 0.2 - 0.4) / 2
             bands = {ground: (y0 + 0.1, y0 + 0.1 + band), drain: (y0 + 0.5 + band, y0 + 0.5 + 2 * band)}
             for net, (low, high) in bands.items():
@@ -884,10 +910,13 @@ class Core:
                         rect(self.cell, "met2", min(lo, x0), low, max(hi, x0 + row_length), high)
                         via(self.cell, "via2", lo, low, hi, high)
             bar = terminals["top"]
-            pad = (bias_x[0], bar[1] - 0.02, bias_x[1], bar[3] + 0.5)
-            rect(self.cell, "met1", pad[0], bar[1], bar[2], bar[3])
+            pad = (gate_x[0], bar[1] - 0.02, gate_x[1], bar[3] + 0.5)
+            rect(self.cell, "met1", bar[0], bar[1], pad[2], bar[3])
             stack(self.cell, "met1", "met3", *pad)
-            bias_pads.append(pad)
+            gate_pads.append(pad)
+            bar = terminals["bottom"]
+            rect(self.cell, "met1", bias_x[0], bar[1], bar[2], bar[3])
+            stack(self.cell, "met1", "met3", bias_x[0], bar[1] - 0.5, bias_x[1], bar[3] + 0.02)
             y = pad[3] + 0.6
         tap = tap_strip(self.cell, x0, y, x0 + row_length, y + 0.8, "p")
         for side in (-1, +1):
@@ -906,8 +935,9 @@ class Core:
         bias_top = top_ref[3]
         rect(self.cell, "met1", bias_x[0], top_ref[3] - 1.0, top_ref[2], top_ref[3])
         stack(self.cell, "met1", "met3", bias_x[0], top_ref[3] - 1.0, bias_x[1], top_ref[3])
-        bias_line = rect(self.cell, "met3", bias_x[0], bias_pads[0][1], bias_x[1], bias_top)
+        bias_line = rect(self.cell, "met3", bias_x[0], self.tail_bottom, bias_x[1], bias_top)
         self.labels.append(("met3", bias, bias_line))
+        rect(self.cell, "met3", gate_x[0], self.tail_bottom, gate_x[1], gate_pads[-1][3])
         top_vref = heads_vref[1]
         self.rail_met1(rvref["nets"][1], +1, top_vref[3] - 1.0, top_vref[3], top_vref[0])
         self.y = max(heads_ref[1][3], heads_vref[1][3]) + 1.0
@@ -930,6 +960,213 @@ class Core:
                 via(self.cell, "via3", lo, top[1], hi, top[1] + 3.0)
         self.tail_top = self.y
         self.level()
+
+    # bias filters and fast start, below the tail
+
+    def filter_capacitors(self):
+        """The varactor bias's MOS capacitors in rows across the core, a tap under each row."""
+        device = find(self.devices, "XCFV")
+        drain, gate, source, body = device["nets"][:4]
+        fingers, width, length = int(device["values"].get("nf", 1)), finger_width(device), device["values"]["l"]
+        room = 2 * self.half - 10.0
+        rows = math.ceil(fingers / max(1, int((room - SD) / (length + SD))))
+        line = self.lines[gate][-1]
+        band = min(1.0, (width - 0.6) / 2)
+        y = self.y + 0.5
+        for row in range(rows):
+            count = len(range(row, fingers, rows))
+            row_length = row_width(count, length)
+            x0 = -row_length / 2
+            tap = tap_strip(self.cell, x0, y, x0 + row_length, y + 0.8, "p")
+            for side in (-1, +1):
+                self.rail_met1(body, side, tap[1], tap[3], tap[0] if side < 0 else tap[2])
+            y0 = y + 1.3
+            strips = [source if index % 2 == 0 else drain for index in range(count + 1)]
+            terminals, extent = mos_row(self.cell, x0, y0, flavor(device), width, length, strips, [gate] * count,
+                                        top=gate, dummies=False)
+
+            # sources and drains on a met2 band to vss, gates to the varactor bias line
+            low, high = y0 + width / 2 - band, y0 + width / 2 + band
+            rect(self.cell, "met2", x0, low, x0 + row_length, high)
+            for net in dict.fromkeys((drain, source)):
+                for strip in terminals[net]:
+                    via(self.cell, "via1", strip[0], low, strip[2], high)
+                for side in (-1, +1):
+                    self.rail(net, side, low, high, x0 if side < 0 else x0 + row_length)
+            bar = terminals["top"]
+            rect(self.cell, "met1", line[0], bar[1], bar[2], bar[3])
+            stack(self.cell, "met1", "met3", line[0], bar[1] - 0.25, line[1], bar[3] + 0.25)
+            self.line_bottom.setdefault(gate, bar[1] - 0.25)
+            y = bar[3] + 0.6
+        self.y = y + 0.5
+
+    def filters_and_start(self):
+        """The filter resistors and their bypasses, then the supply detector and inverters, then
+        the divider and the timer capacitor; a row each, joined through met2 channels and met3 links."""
+        tracks, plates = [], {}
+        for patterns in (("XMFT", "XMFV", "XMSV", "XMST"),
+                         ("XMSINK", "XMDET", "XMRST", r"XMI[4-7]N", "XMPD", "XMPU", "XMPT", r"XMI[4-7]P"),
+                         ("XCT", r"XRD[TB]")):
+            found, found_plates, self.y = self.device_row(patterns, self.y)
+            tracks += found
+            plates.update(found_plates)
+        # the tail starts on the via4 grid, as it did at the origin, so that its arrays keep their cuts
+        self.y = math.ceil((self.y + 1.0) / 1.6) * 1.6
+        self.link(tracks, plates, self.y)
+        self.level()
+
+    def device_row(self, patterns, y):
+        """Devices whose names match patterns, left to right, each run of one kind and body beside
+        a tap of its own (and in an nwell of its own for a pmos). Sources, drains, taps and the
+        first head of a resistor reach down into a channel below the row, gates and last heads
+        up into one above. Returns the channels' tracks, the MIM top plates and the row's top."""
+        members = []
+        for pattern in patterns:
+            members += [device for device in self.devices
+                        if re.fullmatch(pattern, device["name"], re.I) and device not in members]
+        groups = []
+        for device in members:
+            model = flavor(device)
+            kind = model[0] if "fet" in model else model
+            body = device["nets"][3] if "fet" in model else None
+            if groups and groups[-1][:2] == (kind, body):
+                groups[-1][2].append(device)
+            else:
+                groups.append((kind, body, [device]))
+
+        # widths, so that the row is centred
+        def width_of(device):
+            values = device["values"]
+            if "fet" in device["model"]:
+                return row_width(int(values.get("nf", 1)), values["l"])
+            if "cap_mim" in device["model"]:
+                return TAB + 0.4 + values["w"]
+            segments = max(1, math.ceil(values["l"] / 15.0))
+            segments += 1 - segments % 2
+            return segments * (values["w"] + 1.0) - 1.0 + 2 * RESISTOR_MARGIN
+
+        total = -WELL_GAP
+        for kind, body, devices in groups:
+            total += WELL_GAP + (2.4 if body else 0.0) + sum(map(width_of, devices)) + DEVICE_GAP * (len(devices) - 1)
+        if total > 2 * self.half - 2.0:
+            raise SystemExit(f"{', '.join(d['name'] for d in members)} make a row of {total:.1f} um, wider than the core")
+
+        down, up = [], []
+        for kind, body, devices in groups:
+            down += [body] if body else []
+            for device in devices:
+                if "fet" in device["model"]:
+                    down += [device["nets"][2], device["nets"][0]]
+                    up.append(device["nets"][1])
+                elif "res" in device["model"]:
+                    down.append(device["nets"][0])
+                    up.append(device["nets"][1])
+        down, up = list(dict.fromkeys(down)), list(dict.fromkeys(up))
+
+        # devices
+        y0 = y + len(down) * TRACK_PITCH + 0.6
+        x = -total / 2
+        legs_down, legs_up, plates, top = [], [], {}, y0
+        for kind, body, devices in groups:
+            start = x
+            height = max(max(finger_width(device) for device in devices), 0.6) if body else 0.0
+            # a tap at both ends, so that no diffusion lies 15 um from one
+            if body:
+                tap = tap_strip(self.cell, x, y0, x + 0.6, y0 + height, "n" if kind == "p" else "p")
+                legs_down.append((body, tap[0], tap[2], tap[1]))
+                x += 1.2
+            for device in devices:
+                values = device["values"]
+                if "fet" in device["model"]:
+                    drain, gate, source = device["nets"][:3]
+                    fingers = int(values.get("nf", 1))
+                    strips = [source if index % 2 == 0 else drain for index in range(fingers + 1)]
+                    terminals, extent = mos_row(self.cell, x, y0, flavor(device), finger_width(device), values["l"],
+                                                strips, [gate] * fingers, top=gate, dummies=False)
+                    for net in dict.fromkeys(strips):
+                        legs_down += [(net, strip[0], strip[2], strip[1]) for strip in terminals[net]]
+                    bar = terminals["top"]
+                    middle = (bar[0] + bar[2]) / 2
+                    legs_up.append((gate, middle - 0.165, middle + 0.165, bar[3]))
+                    top = max(top, bar[3])
+                elif "res" in device["model"]:
+                    first, last, _ = self.chain(x + RESISTOR_MARGIN, y0, device)
+                    legs_down.append((device["nets"][0], first[0], first[2], first[1]))
+                    legs_up.append((device["nets"][1], last[0], last[2], last[3]))
+                    top = max(top, last[3])
+                else:
+                    # mim: bottom plate by a tab to its rail, top plate to its link later
+                    plate, bottom, _ = mim(self.cell, x + TAB + 0.2, y0 + 0.2, values["w"], values["l"])
+                    tab = (x, bottom[1], x + TAB, bottom[1] + 3.0)
+                    rect(self.cell, "met3", tab[0], tab[1], bottom[0], tab[3])
+                    via(self.cell, "via2", *tab)
+                    self.rail(device["nets"][1], -1, tab[1], tab[3], tab[2])
+                    plates[device["nets"][0]] = plate
+                    top = max(top, bottom[3])
+                x += width_of(device) + DEVICE_GAP
+            x -= DEVICE_GAP
+            if body:
+                tap = tap_strip(self.cell, x + 0.6, y0, x + 1.2, y0 + height, "n" if kind == "p" else "p")
+                legs_down.append((body, tap[0], tap[2], tap[1]))
+                x += 1.2
+            if kind == "p":
+                rect(self.cell, "nwell", start - 0.4, y0 - 0.4, x + 0.4, y0 + height + 0.4)
+            x += WELL_GAP
+
+        lower, _ = self.channel(legs_down, down, y, upward=False)
+        upper, top = self.channel(legs_up, up, top + 0.6, upward=True)
+        return lower + upper, plates, top + 0.6
+
+    def channel(self, legs, nets, base, upward):
+        """A met2 track a net from base upwards, each leg on met1 from its terminal to its own track
+        with a via1 there; returns the tracks as (net, box) and the channel's top."""
+        tracks = []
+        for index, net in enumerate(nets):
+            low = base + index * TRACK_PITCH
+            mine = [leg for leg in legs if leg[0] == net]
+            for _, x0, x1, edge in mine:
+                if upward:
+                    rect(self.cell, "met1", x0, edge - 0.1, x1, low + TRACK)
+                else:
+                    rect(self.cell, "met1", x0, low, x1, edge + 0.1)
+                via(self.cell, "via1", x0, low, x1, low + TRACK)
+            box = rect(self.cell, "met2", min(leg[1] for leg in mine), low, max(leg[2] for leg in mine), low + TRACK)
+            tracks.append((net, box))
+        return tracks, base + len(nets) * TRACK_PITCH
+
+    def link(self, tracks, plates, top):
+        """Every net's tracks to its rail, to its line, or to a met3 link of its own left of the tail
+        gate line when it has more than one track or a MIM plate; lines that run up the core are
+        drawn later from their lowest track."""
+        nets = {}
+        for net, box in tracks:
+            nets.setdefault(net, []).append(box)
+        right = min(x0 for sides in self.lines.values() for x0, _ in sides.values() if x0 > 0) - 1.0
+        for net, boxes in nets.items():
+            if net in self.rails:
+                for box in boxes:
+                    self.rail(net, -1, box[1], box[3], box[2])
+                continue
+            if net in self.lines:
+                x0, x1 = self.long_line(net)
+            elif len(boxes) > 1 or net in plates:
+                x0, x1 = right - LINK, right
+                right -= LINK_PITCH
+            else:
+                continue
+            for box in boxes:
+                rect(self.cell, "met2", min(box[0], x0), box[1], max(box[2], x1), box[3])
+                via(self.cell, "via2", x0, box[1], x1, box[3])
+            low, high = min(box[1] for box in boxes), max(box[3] for box in boxes)
+            if net in plates:
+                plate = plates[net]
+                strap = rect(self.cell, "met4", plate[2] - 1.0, plate[1], x1, plate[1] + 1.2)
+                via(self.cell, "via3", x0, strap[1], x1, strap[3])
+                high = max(high, strap[3])
+            if net in self.lines and len(self.lines[net]) > 1:
+                self.line_bottom[net] = min(low, self.line_bottom.get(net, low))
+                continue
+            rect(self.cell, "met3", x0, low, x1, top if net in self.lines else high)
 
     # fixed capacitor between the tank nodes
 
@@ -968,8 +1205,19 @@ class Core:
     # varactors, their coupling MIMs and gate resistors
 
     def varactors(self):
-        base = self.y
-        for side, coupler_name, varactor_name, resistor_name in ((-1, "XCCP", "XVARP", "XRGP"), (+1, "XCCN", "XVARN", "XRGN")):
+        # varactor bias and bypass enable across the core, each to its short line on the far side
+        reach = {}
+        for index, net in enumerate(net for net, sides in self.lines.items() if len(sides) > 1):
+            low = self.y + 0.4 + index * 1.0
+            left, right = self.lines[net][-1], self.lines[net][+1]
+            rect(self.cell, "met2", left[0], low, right[1], low + 0.6)
+            for side, (x0, x1) in ((-1, left), (+1, right)):
+                via(self.cell, "via2", x0, low, x1, low + 0.6)
+                reach[net, side] = [self.line_bottom[net] if (x0, x1) == self.long_line(net) else low, low + 0.6]
+        base = self.y + 2.4
+
+        for side, coupler_name, varactor_name, resistor_name, switch_name in (
+                (-1, "XCCP", "XVARP", "XRGP", "XMSGP"), (+1, "XCCN", "XVARN", "XRGN", "XMSGN")):
             coupler, device, resistor = (find(self.devices, name) for name in (coupler_name, varactor_name, resistor_name))
             gate, tune, ground = device["nets"][:3]
             tabs = []
@@ -1018,6 +1266,8 @@ class Core:
             stack(self.cell, "met1", "met3", gate_line[0], joint[1], gate_line[2], joint[3])
             rect(self.cell, "met3", gate_line[0], joint[1], gate_line[2], gate_line[3])
             self.rail_met1(resistor["nets"][0], side, high[3] - 1.0, high[3], high[0] if side < 0 else high[2])
+            reach[resistor["nets"][0], side][1] = high[3]
+            self.gate_bypass(find(self.devices, switch_name), side, heads, joint, reach)
 
             # coupler bottom plates to the gate line
             spine = self.column_spine(side, tabs, gate_line[1], gate_line[1] + 1.0)
@@ -1030,7 +1280,52 @@ class Core:
             via(self.cell, "via2", gate_line[0], joint_y - 0.5, gate_line[2], joint_y + 0.5)
             rect(self.cell, "met2", spine[0], min(spine[1], joint_y - 0.5), spine[2], max(spine[3], joint_y + 0.5))
             self.y = max(self.y, y, joint_y + 1.0)
+        for (net, side), (low, high) in reach.items():
+            x0, x1 = self.lines[net][side]
+            rect(self.cell, "met3", x0, low, x1, high)
         self.level()
+
+    def long_line(self, net):
+        """The outer of the lines of net, which runs the core's length."""
+        return max(self.lines[net].values(), key=lambda span: abs(span[0] + span[1]))
+
+    def gate_bypass(self, switch, side, heads, joint, reach):
+        """The pmos across a gate resistor, between the resistor and the lines, in a well of its own:
+        drains on met2 to the varactor bias line, sources down to the resistor's joint with the gate
+        line, gate bar to the enable line and the well tap to its rail."""
+        drain, gate, source, well = switch["nets"][:4]
+        low, high = heads
+        values = switch["values"]
+        fingers, width = int(values.get("nf", 1)), finger_width(switch)
+        length = row_width(fingers, values["l"])
+        inner = min(abs(x) for net in (drain, gate) for x in self.lines[net][side])
+        resistor = low[0] - 0.3 if side < 0 else low[2] + 0.3
+        middle = side * (inner + abs(resistor)) / 2
+        x0, y0 = middle - length / 2, low[3] + 0.6
+        if length + 0.8 > abs(abs(resistor) - inner) - 1.0 or y0 + width + 2.6 > high[1]:
+            raise SystemExit(f"{switch['name']} does not fit between its gate resistor and the lines")
+        strips = [drain if (index % 2 == 0) == (side < 0) else source for index in range(fingers + 1)]
+        terminals, extent = mos_row(self.cell, x0, y0, flavor(switch), width, values["l"], strips, [gate] * fingers,
+                                    top=gate, dummies=False)
+        band = (y0 + width / 2 - 0.3, y0 + width / 2 + 0.3)
+        rect(self.cell, "met2", x0, band[0], x0 + length, band[1])
+        for strip in terminals.get(drain, []):
+            via(self.cell, "via1", strip[0], band[0], strip[2], band[1])
+        self.rail(drain, side, band[0], band[1], x0 + length if side < 0 else x0)
+        for strip in terminals.get(source, []):
+            rect(self.cell, "met1", strip[0], joint[1], strip[2], strip[1] + 0.1)
+        sources = terminals.get(source, [])
+        rect(self.cell, "met1", min(box[0] for box in sources + [joint]), joint[1],
+             max(box[2] for box in sources + [joint]), joint[3])
+
+        bar = terminals["top"]
+        line = self.lines[gate][side]
+        rect(self.cell, "met1", min(bar[0], line[0]), bar[1], max(bar[2], line[1]), bar[3])
+        stack(self.cell, "met1", "met3", line[0], bar[1] - 0.2, line[1], bar[3] + 0.2)
+        reach[gate, side][1] = bar[3] + 0.2
+        tap = tap_strip(self.cell, x0, bar[3] + 0.6, x0 + length, bar[3] + 1.2, "n")
+        self.rail_met1(well, side, tap[1], tap[3], tap[0] if side < 0 else tap[2])
+        rect(self.cell, "nwell", x0 - 0.4, y0 - 0.4, x0 + length + 0.4, bar[3] + 1.6)
 
     # rails, trunks and labels
 
@@ -1049,7 +1344,7 @@ class Core:
         tank_p, tank_n = self.ports["TP"], self.ports["TN"]
         for side, net in ((-1, tank_p), (+1, tank_n)):
             x0, x1 = self.columns[side]
-            trunk = rect(self.cell, "met5", x0, 0.0, x1, top)
+            trunk = rect(self.cell, "met5", x0, self.tail_bottom, x1, top)
             self.trunks = getattr(self, "trunks", {})
             self.trunks[side] = trunk
             pin = (x0 + 1.0, self.pin_y - 5.0, x1 - 1.0, self.pin_y + 5.0)
@@ -1066,6 +1361,8 @@ class Core:
             label(self.cell, metal, net, *centre(box))
 
     def draw(self):
+        self.filter_capacitors()
+        self.filters_and_start()
         self.tail()
         self.pair_n = self.pair("XMN1", "XMN2", "nfet_lvt", tail_x=self.tail_x)
         self.pin_y = self.y
