@@ -1004,10 +1004,14 @@ class Core:
         """The filter resistors and their bypasses, then the supply detector and inverters, then
         the divider and the timer capacitor; a row each, joined through met2 channels and met3 links."""
         tracks, plates = [], {}
-        for patterns in (("XMFT", "XMFV", "XMSV", "XMST"),
+        for patterns in (("XMFT", "XMST", "XMFV", "XMSV"),
                          ("XMSINK", "XMDET", "XMRST", r"XMI[4-7]N", "XMPD", "XMPU", "XMPT", r"XMI[4-7]P"),
                          ("XCT", r"XRD[TB]")):
-            found, found_plates, self.y = self.device_row(patterns, self.y)
+            members = []
+            for pattern in patterns:
+                members += [device for device in self.devices
+                            if re.fullmatch(pattern, device["name"], re.I) and device not in members]
+            found, found_plates, self.y = self.device_row(members, self.y)
             tracks += found
             plates.update(found_plates)
         # the tail starts on the via4 grid, as it did at the origin, so that its arrays keep their cuts
@@ -1015,15 +1019,11 @@ class Core:
         self.link(tracks, plates, self.y)
         self.level()
 
-    def device_row(self, patterns, y):
-        """Devices whose names match patterns, left to right, each run of one kind and body beside
-        a tap of its own (and in an nwell of its own for a pmos). Sources, drains, taps and the
-        first head of a resistor reach down into a channel below the row, gates and last heads
-        up into one above. Returns the channels' tracks, the MIM top plates and the row's top."""
-        members = []
-        for pattern in patterns:
-            members += [device for device in self.devices
-                        if re.fullmatch(pattern, device["name"], re.I) and device not in members]
+    def device_row(self, members, y):
+        """Devices left to right, each run of one kind and body between two taps of its own (and in
+        an nwell of its own for a pmos). Sources, drains, taps and the first head of a resistor
+        reach down into a channel below the row, gates and last heads up into one above. Returns
+        the channels' tracks, the MIM top plates and the row's top."""
         groups = []
         for device in members:
             model = flavor(device)
@@ -1049,7 +1049,12 @@ class Core:
         for kind, body, devices in groups:
             total += WELL_GAP + (2.4 if body else 0.0) + sum(map(width_of, devices)) + DEVICE_GAP * (len(devices) - 1)
         if total > 2 * self.half - 2.0:
-            raise SystemExit(f"{', '.join(d['name'] for d in members)} make a row of {total:.1f} um, wider than the core")
+            if len(members) < 2:
+                raise SystemExit(f"{members[0]['name']} is {total:.1f} um long, wider than the core")
+            # too wide: half the devices in a row of their own below the rest
+            tracks, plates, y = self.device_row(members[:len(members) // 2], y)
+            more, more_plates, y = self.device_row(members[len(members) // 2:], y)
+            return tracks + more, {**plates, **more_plates}, y
 
         down, up = [], []
         for kind, body, devices in groups:
