@@ -150,7 +150,9 @@ The buffer is an NMOS differential pair with res_high_po loads and a 4:1 tail fr
 
 `layout/vco_core.py` draws vco_core with gdstk from the sizes in its schematic, so a re-sized netlist is redrawn by `make layout`. Slices are stacked along the tank's axis: the tail mirror with its reference in the middle of every row, the NMOS and PMOS pairs in common centroid with dummy poly at the row ends, the varactors with their couplers, and the three bank bits with their switches, bias resistors, gate dividers and inverters. The varactor and the bank are mirrored about the axis. The MIM units sit in a column on each side under a met5 trunk (TP left, TN right) with equal spacing. Bias rails run on met3 at both sides, and every port is labelled on metal in the top cell. The varactor is drawn in rows of at most 12 fingers, four a side. The bank switches have 12 um fingers, so that the met2 bands from their drains to the MIM columns are short and tall.
 
-signoff/vco_core.toml signs off the core alone (DRC, LVS against the schematic, capacitance-only extraction and its loop gain at ss_cold). Its layout fault removes the via4 array that is the only link from the top plate of one varactor coupler unit to the TP trunk, which LVS must find. Magic's extraction writes each finger as its own device, so `make extracted` merges parallel MOS fingers into one device each and the varactor fingers of each side into one instance with m, names each merged device after its schematic instance, and keeps every wiring capacitor. The merge stops on any instance parameter that it does not carry over (m, mult, nrd and the like) and checks each merged device's total width and finger count against its schematic instance. The whole circuit's rows simulate that netlist. Folding the varactor matters most: its behavioural fingers took most of each transient's time, and one instance with m gives the same frequency within 5 kHz.
+The bias filters and the fast start are drawn below the tail, where no trunk runs, so that the MOS capacitors and the timer MIM sit off the tank. The MOS capacitors of VAR_BIAS fill rows across the core, a substrate tap under each. Above them, the filter resistors with their bypasses, the supply detector with the inverters, and the timer MIM with the divider each take a row, and a row too wide for the core is split in two. Every run of devices on one body has a tap at both ends, and each pmos run has its own nwell (NBIAS, VREF or VDD). Their nets run on met2 tracks in a channel above and below each row, and a net on more than one track is joined by a met3 link left of the TAIL_GATE line. In each tail row the tail gates join in a bar above, on the TAIL_GATE line at the right, and the reference gates in a bar below, on the NBIAS line at the left. VAR_BIAS runs up the left side and EARLY_B up the right, both on met3 inside the rails, so that TP and TN see the same load, and under the varactors each crosses to a short line on the other side. The gate bypass switches sit between each gate resistor and these lines, in VDD wells of their own.
+
+signoff/vco_core.toml signs off the core alone (DRC, LVS against the schematic, capacitance-only extraction and its loop gain at ss_cold). Its layout fault removes the via4 array that is the only link from the top plate of one varactor coupler unit to the TP trunk, which LVS must find. Magic's extraction writes each finger as its own device, so `make extracted` merges parallel MOS fingers into one device each and the varactor fingers of each side into one instance with m, names each merged device after its schematic instance, and keeps every wiring capacitor. The merge stops on any instance parameter that it does not carry over (m, mult, nrd and the like) and checks each merged device's total width and finger count against its schematic instance. A finger group that repeated schematic instances share out evenly, as the units of the MOS capacitor do, is split among them. The whole circuit's rows simulate that netlist. Folding the varactor matters most: its behavioural fingers took most of each transient's time, and one instance with m gives the same frequency within 5 kHz.
 
 Each pair sits in a closed tap ring, of substrate tap round the NMOS pair and of n-well tap round the PMOS pair. The fixed capacitor is drawn as two halves, one in each MIM column, connected in anti-parallel, and each column holds one unit of the tail capacitor and one of VREF's, so no strap of one tank side crosses the core. Each bank switch has equal drain strips on its two sides. `make tank-capacitance` prints the extracted wiring capacitance of TP and of TN net by net and fails when their totals differ by more than 5%.
 
