@@ -1106,7 +1106,7 @@ class Core:
                     rect(self.cell, "met3", tab[0], tab[1], bottom[0], tab[3])
                     via(self.cell, "via2", *tab)
                     self.rail(device["nets"][1], -1, tab[1], tab[3], tab[2])
-                    plates[device["nets"][0]] = plate
+                    plates[device["nets"][0]] = (plate, (tab[0], bottom[1], bottom[2], bottom[3]))
                     top = max(top, bottom[3])
                 x += width_of(device) + DEVICE_GAP
             x -= DEVICE_GAP
@@ -1143,7 +1143,7 @@ class Core:
         """Every net's tracks to its rail, to its line, or to a met3 link of its own left of the tail
         gate line when it has more than one track or a MIM plate; lines that run up the core are
         drawn later from their lowest track."""
-        nets = {}
+        nets, verticals = {}, []
         for net, box in tracks:
             nets.setdefault(net, []).append(box)
         right = min(x0 for sides in self.lines.values() for x0, _ in sides.values() if x0 > 0) - 1.0
@@ -1164,14 +1164,23 @@ class Core:
                 via(self.cell, "via2", x0, box[1], x1, box[3])
             low, high = min(box[1] for box in boxes), max(box[3] for box in boxes)
             if net in plates:
-                plate = plates[net]
+                plate = plates[net][0]
                 strap = rect(self.cell, "met4", plate[2] - 1.0, plate[1], x1, plate[1] + 1.2)
                 via(self.cell, "via3", x0, strap[1], x1, strap[3])
                 high = max(high, strap[3])
+            if net in self.lines:
+                high = top
+            verticals.append((net, x0, x1, low, high))
             if net in self.lines and len(self.lines[net]) > 1:
                 self.line_bottom[net] = min(low, self.line_bottom.get(net, low))
                 continue
-            rect(self.cell, "met3", x0, low, x1, top if net in self.lines else high)
+            rect(self.cell, "met3", x0, low, x1, high)
+
+        # a resized MIM must stay clear of every met3 line and link that passes it
+        for net, x0, x1, low, high in verticals:
+            for name, (_, box) in plates.items():
+                if x0 < box[2] + 0.3 and box[0] - 0.3 < x1 and low < box[3] and box[1] < high:
+                    raise SystemExit(f"the met3 of {net} runs into the bottom plate of the MIM on {name}")
 
     # fixed capacitor between the tank nodes
 
