@@ -6,7 +6,9 @@ slower than the schematic. Fingers with the same model, length, finger width,
 gate, bulk and channel nets become one instance with the summed width,
 diffusion areas and perimeters and nf set to their count, as the schematic
 writes them, so a finger group keeps one mismatch draw scaled by its whole
-area. Parallel varactor fingers become one instance with m set to their
+area. A group whose width the repeated schematic instances of its nets
+share out evenly, such as the units of a MOS capacitor, is split among them.
+Parallel varactor fingers become one instance with m set to their
 count (see gadrect.netlist.merge_varactors). With --tree, the drawn tank
 path of each side, from layout/vco_core.py, is put between the tank pins and
 the devices: each pair drain and gate and each MIM plate of the tank moves to
@@ -35,6 +37,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from gadrect import netlist  # noqa: E402
 from gadrect.netlist import VARACTOR, NetlistError, joined_lines, merge_varactors  # noqa: E402
+from gadrect.runlog import spice_number  # noqa: E402
 
 MOS = re.compile(r"sky130_fd_pr__[np]fet_\w+")
 AREAS = ("ad", "as", "pd", "ps")
@@ -109,9 +112,21 @@ def describe(key):
 class Names:
     """Hands out schematic names, each at most once."""
 
-    def __init__(self, names):
+    def __init__(self, names, sizes=None):
         self.names = names
+        self.sizes = sizes or {}
         self.owner = {}
+
+    def pieces(self, key, width, fingers):
+        """Devices that a group of parallel fingers makes: as few as the kit's largest bin allows,
+        or one for each schematic instance that the group's width and fingers share out evenly,
+        as among the repeated units of a MOS capacitor."""
+        pieces = math.ceil(width / MAX_WIDTH)
+        found = self.names.get(key, [])
+        if len(found) > pieces and fingers % len(found) == 0 and all(name in self.sizes for name in found):
+            if abs(sum(self.sizes[name][0] for name in found) - width) <= 1e-6 * width:
+                return len(found)
+        return pieces
 
     def take(self, key, pieces, finger):
         found = self.names.get(key)
@@ -159,17 +174,19 @@ def merge(text, names):
             continue
         members = groups[line]
         bare, values = members[0]
-        pieces = math.ceil(sum(float(v["w"]) for _, v in members) / MAX_WIDTH)
-        chosen = names.take(signature(bare[-1], bare[1:5], values["l"]), pieces, bare[0])
+        key = signature(bare[-1], bare[1:5], values["l"])
+        pieces = names.pieces(key, sum(spice_number(v["w"]) for _, v in members), len(members))
+        chosen = names.take(key, pieces, bare[0])
         for piece, name in enumerate(chosen):
             part = members[piece::pieces]
-            width = sum(float(v["w"]) for _, v in part)
+            width = sum(spice_number(v["w"]) for _, v in part)
             sums = dict.fromkeys(AREAS, 0.0)
             for finger, finger_values in part:
-                # a finger written source first has its drain and source areas the other way round
+                # a finger written source first has its drain and source areas the other way round;
+                # magic writes a net's whole diffusion on one of its fingers, in kilo once it passes 1000
                 turned = finger[1] != bare[1]
                 for area in AREAS:
-                    sums[area] += float(finger_values.get(FLIPPED[area] if turned else area, 0.0))
+                    sums[area] += spice_number(finger_values.get(FLIPPED[area] if turned else area, "0"))
             out.append(f"{name} {' '.join(bare[1:5])} {bare[-1]} "
                        f"w={width:.6g} l={values['l']} nf={len(part)} "
                        + " ".join(f"{area}={sums[area]:.6g}" for area in AREAS))
@@ -282,7 +299,7 @@ def tank_tree(text, tree):
 
 def rename(text, schematic, tree=None):
     """Merged fingers and varactors of ``text``, each named after its schematic instance."""
-    names = Names(schematic_names(schematic))
+    names = Names(schematic_names(schematic), schematic_sizes(schematic))
     text, before, after = merge(text, names)
     text, varactors = merge_varactors(text)
     text = name_varactors(text, names)
