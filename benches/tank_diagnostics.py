@@ -12,7 +12,7 @@ CYCLES = 50
 ROLES = {
     "xmn1": (netlist.Role("sky130_fd_pr__nfet_01v8_lvt", "tp", "tail", "tn"), ("xdut.tp", "xdut.tn", "xdut.xcore.tail")),
     "xmp1": (netlist.Role("sky130_fd_pr__pfet_01v8_lvt", "tp", "vdd", "tn"), ("xdut.tp", "xdut.tn", "vdd")),
-    "xmtail": (netlist.Role("sky130_fd_pr__nfet_01v8", "tail", "vss", "nbias"), ("xdut.xcore.tail", "xdut.nbias", "0")),
+    "xmtail": (netlist.Role("sky130_fd_pr__nfet_01v8", "tail", "vss", "tail_gate"), ("xdut.xcore.tail", "xdut.xcore.tail_gate", "0")),
 }
 
 
