@@ -110,6 +110,10 @@ def bias_start(folder, out, run_name):
         leakage.append([corner, *(microvolts(record[key]) for key in
                                   ("tail_gate_leak_mv", "var_bias_leak_mv", "tail_gate_drop_mv", "var_bias_drop_mv"))])
 
+    shifts = {(corner, name): abs(record[f"{name}_drop_mv"] - record[f"{name}_leak_mv"])
+              for corner, record in found.items() for name in ("tail_gate", "var_bias")}
+    (gmin_corner, gmin_node), gmin_shift = max(shifts.items(), key=lambda item: item[1])
+    gmin_corner = f"{gmin_node.upper()} at {gmin_corner}"
     gains = {corner: record["gains"] for corner, record in found.items() if "gains" in record}
     cpu = ", ".join(f"{record['cpu_s']:.0f} s at {corner}" for corner, record in found.items())
 
@@ -117,7 +121,8 @@ def bias_start(folder, out, run_name):
              "The tail gates (TAIL_GATE) are fed from NBIAS through the long PMOS XMFT, and the varactor gates "
              "from VREF through XMFV onto VAR_BIAS, so both nodes sit behind poles far below 1 kHz. A fast start "
              "bypasses both filter resistors and the varactor-gate resistors while a timer is low. The timer is "
-             "held at zero while the supply detector sees VDD under about 1.5 V and then ramps from a 1 uA current. "
+             "held at zero while the supply detector sees VDD under its threshold, and then ramps from a 1 uA "
+             "current. "
              "EARLY falls first and opens the gate-resistor bypasses, and START falls later and releases the "
              "filters. The bias start bench checks that each filtered node is at its final value when START falls, "
              "and how long the frequency that the two nodes imply takes to settle after that.", "",
@@ -166,9 +171,9 @@ def bias_start(folder, out, run_name):
         "The leakage drop on each filtered node is NBIAS less TAIL_GATE and VREF less VAR_BIAS in the operating "
         "point, with ngspice's gmin lowered from 1e-12 to 1e-15 S so that only the kit's own leakage flows. The "
         "aim is under 2 mV at ss_hot and at the fast and hot crossing (ff, 1.62 V, 85 C, resistors and "
-        "capacitors low). The transients keep the default gmin, which by itself lifts VAR_BIAS by about "
-        "3 mV at ss_cold. Their final values come from an operating point with the same gmin, so the errors "
-        "are not moved by it.", "",
+        f"capacitors low). The transients keep the default gmin, which by itself moves a filtered node by "
+        f"up to {gmin_shift:.2f} mV ({gmin_corner}). Their final values come from an operating point with the "
+        f"same gmin, so the errors are not moved by it.", "",
         "Results", "-------", "",
         f"Every figure in this section comes from the run of ``make bias-start`` at {run_name}, on the schematic "
         f"with folded varactor fingers. CPU time: {cpu}.", "",
