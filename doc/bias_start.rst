@@ -1,0 +1,305 @@
+Fast start of the filtered bias
+===============================
+
+The tail gates (TAIL_GATE) are fed from NBIAS through the long PMOS XMFT, and the varactor gates from VREF through XMFV onto VAR_BIAS, so both nodes sit behind poles far below 1 kHz. A fast start bypasses both filter resistors and the varactor-gate resistors while a timer is low. The timer is held at zero while the supply detector sees VDD under its threshold, and then ramps from a 1 uA current. EARLY falls first and opens the gate-resistor bypasses, and START falls later and releases the filters. The bias start bench checks that each filtered node is at its final value when START falls, and how long the frequency that the two nodes imply takes to settle after that.
+
+Testbench
+---------
+
+``make bias-start`` runs ``benches/bias_start.py`` through ``signoff sim`` on ``benches/bias.toml``, a configuration on the schematic with the varactor fingers of each side folded into one instance with m=48 (``build/fold/``, written by ``tools/fold_cells.py``). The core runs alone. The bench current of 500 uA is drawn from VDD, as in the top bench, and is full 1 ns after time zero in every case, so the ramps exercise the detector and the timer and not the start of the current reference. B2 is driven from VDD through 1 kohm, B1 and B0 are low through 1 kohm, and VTUNE is 0.8 V through 1 kohm. TP and TN are held by sources at the tank's dc level for the VDD of each moment, so nothing oscillates and the tank level follows the supply on a ramp as it would at dc. The level comes from the core with its tank pins shorted, as the inductors short them at dc, on a supply ramp down from 0.1 V above the corner's VDD to zero in 200 us with START held high, so that the filters follow. It is tabulated every 20 mV and must match the operating point within 2 mV at the corner's VDD.
+
+.. list-table::
+   :header-rows: 1
+
+   * - case
+     - supply
+     - corners
+   * - step
+     - 0 V to the corner's VDD in 1 ns
+     - ss_cold, ff_cold; runs on at tt, ss_hot and ff_cold
+   * - 10 us ramp
+     - 0 V to VDD in 10 us
+     - ss_cold, ff_cold
+   * - 100 us ramp
+     - 0 V to VDD in 100 us
+     - ss_cold, ff_cold
+   * - dip to 1.4 V
+     - settled at VDD from the operating point, down to 1.4 V in 10 ns at 1 us, held for 1 us, back in 10 ns
+     - ss_cold, ff_cold
+
+VDD counts as up at its first crossing of 1.62 V at the core's pin, or of 99% of its final value where that is lower. The corners at 1.62 V take the lower level, because their source leaves about 1.619 V at the pin behind the 0.2 ohm source resistance. The release is the last fall of START through VDD/2. In the dip case the crossing and the release are both sought after the dip begins. Each node's error is taken against its own value in the operating point at the corner's VDD, at the release and 2 us after the crossing, and at the end of the run (10 us, 20 us, 108 us and 10 us for the four cases), which on a ramp includes the rest of the supply's rise. The implied frequency error is the sum of each node's error times its K, with its sign. K comes from ``benches/bias_gains.toml`` (the planning values, until the estimator measures them).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - K at TAIL_GATE
+     - K at VAR_BIAS
+   * - tt
+     - 86 MHz/V
+     - 92 MHz/V
+   * - ss_hot
+     - 86 MHz/V
+     - 92 MHz/V
+   * - ss_cold
+     - 86 MHz/V
+     - 92 MHz/V
+   * - ff_cold
+     - 86 MHz/V
+     - 92 MHz/V
+
+The aims are an implied error under 0.5 MHz at the release and a release within 2 us of the crossing. At tt, ss_hot and ff_cold the step case also runs on for five of the larger filter time constant at that corner, with at most 20000 steps. Each time constant is R·C at the corner, R being the filter device's channel resistance in the operating point (1/gds) and C the capacitance that the filter charges, read from a 1 MHz AC current probe at the node. The frequency settling is then the time from the crossing after which the implied error stays within 1 MHz and within 0.1 MHz. It is the circuit's own settling and can differ from the time constant, because the filter devices are nonlinear and the errors of the two nodes can cancel.
+
+The leakage drop on each filtered node is NBIAS less TAIL_GATE and VREF less VAR_BIAS in the operating point, with ngspice's gmin lowered from 1e-12 to 1e-15 S so that only the kit's own leakage flows. The aim is under 2 mV at ss_hot and at the fast and hot crossing (ff, 1.62 V, 85 C, resistors and capacitors low). The transients keep the default gmin, which by itself moves a filtered node by up to 2.99 mV (VAR_BIAS at ss_cold). Their final values come from an operating point with the same gmin, so the errors are not moved by it.
+
+Results
+-------
+
+Every figure in this section comes from the run of ``make bias-start`` at commit 142a85e, on the schematic with folded varactor fingers. CPU time: 5 s at tt, 5 s at ss_hot, 24 s at ss_cold, 33 s at ff_cold, 1 s at ff_hot_1v62.
+
+Start cases (crossing and release in us from time zero, errors against the final value, K times the error in parentheses):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - case
+     - crossing
+     - release
+     - release after crossing
+     - TAIL_GATE at release
+     - VAR_BIAS at release
+     - implied at release, MHz
+     - TAIL_GATE at 2 us
+     - VAR_BIAS at 2 us
+     - implied at 2 us, MHz
+     - implied at the end, MHz
+   * - ss_cold
+     - step
+     - 0.001
+     - 0.452
+     - 0.451
+     - -0.29 mV (-0.02 MHz)
+     - -4.70 mV (-0.43 MHz)
+     - -0.46
+     - -0.04 mV (-0.00 MHz)
+     - -4.58 mV (-0.42 MHz)
+     - -0.42
+     - -0.42
+   * - ss_cold
+     - 10 us ramp
+     - 9.900
+     - 9.780
+     - -0.120
+     - 0.76 mV (0.06 MHz)
+     - -1.47 mV (-0.14 MHz)
+     - -0.07
+     - 6.25 mV (0.54 MHz)
+     - 3.87 mV (0.36 MHz)
+     - 0.89
+     - 0.89
+   * - ss_cold
+     - 100 us ramp
+     - 98.998
+     - 94.213
+     - -4.785
+     - 0.08 mV (0.01 MHz)
+     - -2.83 mV (-0.26 MHz)
+     - -0.25
+     - 13.70 mV (1.18 MHz)
+     - 9.00 mV (0.83 MHz)
+     - 2.01
+     - 2.00
+   * - ss_cold
+     - dip to 1.4 V
+     - 2.019
+     - 2.404
+     - 0.385
+     - 0.04 mV (0.00 MHz)
+     - -2.84 mV (-0.26 MHz)
+     - -0.26
+     - 0.27 mV (0.02 MHz)
+     - -2.38 mV (-0.22 MHz)
+     - -0.20
+     - -0.20
+   * - ff_cold
+     - step
+     - 0.001
+     - 0.443
+     - 0.442
+     - 0.07 mV (0.01 MHz)
+     - -1.15 mV (-0.11 MHz)
+     - -0.10
+     - 0.58 mV (0.05 MHz)
+     - -0.96 mV (-0.09 MHz)
+     - -0.04
+     - -0.04
+   * - ff_cold
+     - 10 us ramp
+     - 8.187
+     - 7.599
+     - -0.588
+     - 0.75 mV (0.06 MHz)
+     - 0.90 mV (0.08 MHz)
+     - 0.15
+     - 23.74 mV (2.04 MHz)
+     - 69.44 mV (6.39 MHz)
+     - 8.43
+     - 8.41
+   * - ff_cold
+     - 100 us ramp
+     - 81.872
+     - 73.321
+     - -8.551
+     - 0.15 mV (0.01 MHz)
+     - -0.66 mV (-0.06 MHz)
+     - -0.05
+     - 23.39 mV (2.01 MHz)
+     - 28.10 mV (2.58 MHz)
+     - 4.60
+     - 9.57
+   * - ff_cold
+     - dip to 1.4 V
+     - 2.014
+     - 2.394
+     - 0.380
+     - 0.16 mV (0.01 MHz)
+     - -0.64 mV (-0.06 MHz)
+     - -0.04
+     - 0.66 mV (0.06 MHz)
+     - -0.29 mV (-0.03 MHz)
+     - 0.03
+     - 0.03
+
+Filter time constants at each corner, from the operating point:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - final VDD at the pin
+     - crossing level
+     - R of XMFT
+     - C at TAIL_GATE
+     - tau at TAIL_GATE
+     - R of XMFV
+     - C at VAR_BIAS
+     - tau at VAR_BIAS
+   * - tt
+     - 1.7989 V
+     - 1.6200 V
+     - 53.5 Mohm
+     - 14.93 pF
+     - 0.799 ms
+     - 44.4 Mohm
+     - 22.75 pF
+     - 1.01 ms
+   * - ss_hot
+     - 1.6190 V
+     - 1.6028 V
+     - 23.0 Mohm
+     - 18.85 pF
+     - 0.433 ms
+     - 22.2 Mohm
+     - 22.27 pF
+     - 0.495 ms
+   * - ss_cold
+     - 1.6192 V
+     - 1.6030 V
+     - 140.2 Mohm
+     - 20.80 pF
+     - 2.92 ms
+     - 2414.3 Mohm
+     - 22.46 pF
+     - 54.2 ms
+   * - ff_cold
+     - 1.9789 V
+     - 1.6200 V
+     - 488.4 Mohm
+     - 14.85 pF
+     - 7.25 ms
+     - 282.0 Mohm
+     - 23.28 pF
+     - 6.57 ms
+   * - ff_hot_1v62
+     - 1.6189 V
+     - 1.6027 V
+     - 21.1 Mohm
+     - 14.83 pF
+     - 0.313 ms
+     - 10.5 Mohm
+     - 23.04 pF
+     - 0.241 ms
+
+Frequency settling of the step case (times from the crossing):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - run length
+     - largest step
+     - within 1 MHz
+     - within 0.1 MHz
+     - implied error at the end
+   * - tt
+     - 5.05 ms
+     - 0.252 us
+     - 0.255 us
+     - 0.528 us
+     - 0.0003 MHz
+   * - ss_hot
+     - 2.48 ms
+     - 0.124 us
+     - 0.296 us
+     - 0.596 us
+     - 0.0003 MHz
+   * - ff_cold
+     - 36.3 ms
+     - 1.81 us
+     - 0.248 us
+     - 0.441 us
+     - -0.0001 MHz
+
+Leakage drop on each filtered node in the operating point, with the drop at ngspice's default gmin for comparison:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - NBIAS less TAIL_GATE
+     - VREF less VAR_BIAS
+     - NBIAS less TAIL_GATE, gmin 1e-12
+     - VREF less VAR_BIAS, gmin 1e-12
+   * - tt
+     - 0.0 uV
+     - -0.4 uV
+     - 0.0 uV
+     - -104.8 uV
+   * - ss_hot
+     - 0.0 uV
+     - -62.1 uV
+     - 0.0 uV
+     - -91.8 uV
+   * - ss_cold
+     - 0.0 uV
+     - -20.7 uV
+     - 0.0 uV
+     - -3011.0 uV
+   * - ff_cold
+     - 0.0 uV
+     - -0.9 uV
+     - 0.0 uV
+     - -927.2 uV
+   * - ff_hot_1v62
+     - 0.0 uV
+     - -29.3 uV
+     - 0.0 uV
+     - -49.5 uV
+
+Cases that miss an aim, release before the crossing or fail a measurement in this run:
+
+- 10 us ramp at ss_cold (release 0.12 us before the crossing, error at 2 us)
+- 100 us ramp at ss_cold (release 4.79 us before the crossing, error at 2 us)
+- 10 us ramp at ff_cold (release 0.59 us before the crossing, error at 2 us)
+- 100 us ramp at ff_cold (release 8.55 us before the crossing, error at 2 us)
