@@ -24,7 +24,6 @@ FILTERS = {
 }
 CASE_CORNERS = ("ss_cold", "ff_cold")
 SETTLING_CORNERS = ("tt", "ss_hot", "ff_cold")
-LEAKAGE_CORNERS = ("ss_hot", "ff_hot_1v62")
 DIP_LEVEL = 1.4
 DIP_START = 1e-6
 DIP_LENGTH = 1e-6
@@ -256,9 +255,9 @@ def main():
             if "failed" in result:
                 record["failures"].append(f"{case}: {result['failed']}")
                 print(f"failed {case}: {result['failed']}")
-            for key in ("release_us", "implied_release_mhz", "implied_2us_mhz"):
-                if key in result:
-                    print(f"{case}_{key} = {result[key]:.4g}")
+            for key, value in result.items():
+                if key != "failed":
+                    print(f"{case}_{key} = {value:.4g}")
 
     if corner in SETTLING_CORNERS:
         stop = float(f"{TIME_CONSTANTS * max(taus.values()):.3g}")
