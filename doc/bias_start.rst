@@ -55,7 +55,7 @@ The leakage drop on each filtered node is NBIAS less TAIL_GATE and VREF less VAR
 Results
 -------
 
-Every figure in this section comes from the run of ``make bias-start`` at commit 142a85e, on the schematic with folded varactor fingers. CPU time: 5 s at tt, 5 s at ss_hot, 24 s at ss_cold, 33 s at ff_cold, 1 s at ff_hot_1v62.
+Every figure in this section comes from the run of ``make bias-start`` at commit aec2b7f, on the schematic with folded varactor fingers. CPU time: 4 s at tt, 4 s at ss_hot, 27 s at ss_cold, 29 s at ff_cold, 1 s at ff_hot_1v62.
 
 Start cases (crossing and release in us from time zero, errors against the final value, K times the error in parentheses):
 
