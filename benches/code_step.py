@@ -20,6 +20,9 @@ STEPS_PER_CYCLE = 50
 CYCLES = 64
 FINAL_CYCLES = 200
 NODE_WINDOW = 40e-9
+TRACE_FROM = 0.4e-6
+TRACE_STEP = 20e-9
+TRACE_CYCLES = 32
 
 # bit, its level before and after, the code before the change
 CHANGES = {
@@ -124,6 +127,10 @@ def main():
             end = measure.frequency(time, signal, "rise", FINAL_CYCLES) - final[target][1]
             result = {"from_code": code, "to_code": target, "error_mhz": moved / 1e6, "end_error_mhz": end / 1e6,
                       "before_mhz": before_change / 1e6}
+            moments = np.arange(CHANGE_AT - TRACE_FROM, STOP - TRACE_STEP, TRACE_STEP)
+            result["trace"] = [[(moment - CHANGE_AT) * 1e6,
+                                (measure.frequency_at(time, signal, "rise", moment, TRACE_CYCLES) - final[target][1]) / 1e6]
+                               for moment in moments]
             for node in ("xdut.xcore.tail_gate", "xdut.xcore.var_bias"):
                 error = node_mean(waves, node, moment) - node_mean(final[target][0], node, moment)
                 result[f"{node.split('.')[-1]}_error_mv"] = error * 1e3

@@ -3,6 +3,11 @@ import json
 import subprocess
 from pathlib import Path
 
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = {"step": "step", "ramp_10us": "10 us ramp", "ramp_100us": "100 us ramp", "dip": "dip to 1.4 V"}
 CHANGES = {"b0_rise": "B0 0 to 1", "b0_fall": "B0 1 to 0", "b2_fall": "B2 1 to 0"}
@@ -200,6 +205,26 @@ def bias_start(folder, out, run_name):
     Path(out).write_text("\n".join(lines))
 
 
+def code_step_plot(found, path):
+    """Frequency error against the new code's final frequency, a panel a corner."""
+    figure, axes = plt.subplots(1, len(found), figsize=(6, 3.5), dpi=100, sharey=True, squeeze=False)
+    for axis, (corner, record) in zip(axes[0], found.items()):
+        for change, title in CHANGES.items():
+            trace = record["changes"].get(change, {}).get("trace")
+            if trace:
+                axis.plot(*zip(*trace), label=title)
+        axis.axhspan(-AIM_MHZ, AIM_MHZ, color="0.9")
+        axis.axvline(1.0, color="0.5", linewidth=0.8)
+        axis.set_title(corner)
+        axis.set_xlabel("time after the change (us)")
+    axes[0][0].set_ylabel("frequency error (MHz)")
+    axes[0][-1].legend(fontsize="small")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path)
+    plt.close(figure)
+
+
 def code_step(folder, out, run_name):
     found = results(folder, "code_step")
     rows, finals, missed = [], [], []
@@ -267,9 +292,13 @@ def code_step(folder, out, run_name):
              f"schematic with folded varactor fingers. CPU time: {cpu}.", "",
              "Final frequency of each code, with START held high:", ""]
     lines += table(["corner", "code", "final frequency", f"drift from {change_at:g} us to the end"], finals)
+    plot = Path(out).parent / "plots" / "code_step.png"
+    code_step_plot(found, plot)
     lines += ["Frequency error of each change against the final frequencies:", ""]
     lines += table(["corner", "change", "codes", "100 ns before, MHz", "1 us after, MHz", "at the end, MHz",
                     "TAIL_GATE error 1 us after", "VAR_BIAS error 1 us after"], rows)
+    lines += ["The error over each run, a mean over 32 cycles every 20 ns, with the aim shaded:", "",
+              f".. image:: plots/{plot.name}", ""]
     if missed:
         lines += ["Changes that miss the aim, or leave the band of the aim later in the run, and failed "
                   "measurements:", ""]
