@@ -15,6 +15,7 @@ CORNER_ORDER = ("tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot_1v62")
 AIM_MHZ = 0.5
 AIM_RELEASE_US = 2.0
 AIM_LEAK_MV = 2.0
+PLOT_MHZ = 2.0
 
 
 def revision():
@@ -210,11 +211,12 @@ def code_step_plot(found, path):
     figure, axes = plt.subplots(1, len(found), figsize=(6, 3.5), dpi=100, sharey=True, squeeze=False)
     for axis, (corner, record) in zip(axes[0], found.items()):
         for change, title in CHANGES.items():
-            trace = record["changes"].get(change, {}).get("trace")
+            trace = [point for point in record["changes"].get(change, {}).get("trace", []) if point[0] > 0]
             if trace:
                 axis.plot(*zip(*trace), label=title)
         axis.axhspan(-AIM_MHZ, AIM_MHZ, color="0.9")
         axis.axvline(1.0, color="0.5", linewidth=0.8)
+        axis.set_ylim(-PLOT_MHZ, PLOT_MHZ)
         axis.set_title(corner)
         axis.set_xlabel("time after the change (us)")
     axes[0][0].set_ylabel("frequency error (MHz)")
@@ -297,7 +299,8 @@ def code_step(folder, out, run_name):
     lines += ["Frequency error of each change against the final frequencies:", ""]
     lines += table(["corner", "change", "codes", "100 ns before, MHz", "1 us after, MHz", "at the end, MHz",
                     "TAIL_GATE error 1 us after", "VAR_BIAS error 1 us after"], rows)
-    lines += ["The error over each run, a mean over 32 cycles every 20 ns, with the aim shaded:", "",
+    lines += ["The error after each change, a mean over 32 cycles every 20 ns, with the aim shaded and the "
+              f"scale cut at {PLOT_MHZ:g} MHz:", "",
               f".. image:: plots/{plot.name}", ""]
     if missed:
         lines += ["Changes that miss the aim, or leave the band of the aim later in the run, and failed "
