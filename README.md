@@ -70,7 +70,7 @@ CPU time of each bench over its corners in that run: phase_noise 3948 s (1221 s 
 
 `make run` builds the gm/ID tables and simulates the whole circuit at tt, printing its results table. `make test` runs the pytest suite, prints the tank's trap sweep, draws and extracts the core, runs `signoff run` on every configuration in `signoff/` and prints the CPU time of each bench. `make layout` draws the core into `build/layout/` with its tank tree and writes its picture, `make extracted` adds the merged extraction with the tree inside, and `make tank-capacitance` prints the extracted wiring capacitance of TP and TN side by side. `make tank` prints the trap sweep alone, `make buffer` runs the buffer's block bench at tt, `make tables` builds the gm/ID tables into `build/gmid/` and `make model` compiles the Verilog-A model into `build/model/`.
 
-Design runs outside CI: `make ksweep` (trap-ratio sweep, about 50 minutes on two cores), `make substitution` (third-harmonic and tail substitutions at tt), `make budget` (series resistance budget a side), `make mismatch` (phase noise with 8 seeded mismatch samples at tt), `make crossings` (each block's shortest bench at the four crossing corners), `make tail-current` (loop gain, coverage and code-7 swing against the tail current on the extracted core, about 15 minutes), `make model-records` (the model bench at every corner, then the model's tuning curves and Kvco on a fine VTUNE grid, a 50 mV grid of transistor runs at tt and code 4, and a supply step, about 8 minutes on two cores; it rewrites `model/cards/` and two plots) and `make plots` (the tank waveforms and the phase-noise terms, from the log of a phase_noise run at tt named by PN_LOG).
+Design runs outside CI: `make ksweep` (trap-ratio sweep, about 50 minutes on two cores), `make substitution` (third-harmonic and tail substitutions at tt), `make budget` (series resistance budget a side), `make mismatch` (phase noise with 8 seeded mismatch samples at tt), `make crossings` (each block's shortest bench at the four crossing corners), `make tail-current` (loop gain, coverage and code-7 swing against the tail current on the extracted core, about 15 minutes), `make model-records` (the model bench at every corner, then the model's tuning curves and Kvco on a fine VTUNE grid, a 50 mV grid of transistor runs at tt and code 4, and a supply step, about 8 minutes on two cores; it rewrites `model/cards/` and two plots), `make plots` (the tank waveforms and the phase-noise terms, from the log of a phase_noise run at tt named by PN_LOG), `make bias-start` (the fast start of the filtered bias on the core alone, about 2 minutes, record in the document "Fast start of the filtered bias") and `make code-step` (bank code changes on the oscillating whole circuit at tt and ss_hot, about 12 CPU minutes a corner on two cores, record in the document "Bank code steps"). Both run the schematic with the varactor fingers folded, from `build/fold/`.
 
 ## Tools
 
