@@ -122,7 +122,8 @@ def main():
             cpu += seconds
             time, signal = tank(waves)
             moment = CHANGE_AT + AFTER
-            before_change = measure.frequency_at(time, signal, "rise", CHANGE_AT - 0.1e-6, CYCLES) - final[code][1]
+            early = CHANGE_AT - 0.1e-6
+            before_change = measure.frequency_at(time, signal, "rise", early, CYCLES) - final[code][1]
             moved = measure.frequency_at(time, signal, "rise", moment, CYCLES) - final[target][1]
             end = measure.frequency(time, signal, "rise", FINAL_CYCLES) - final[target][1]
             result = {"from_code": code, "to_code": target, "error_mhz": moved / 1e6, "end_error_mhz": end / 1e6,
@@ -131,9 +132,12 @@ def main():
             result["trace"] = [[(moment - CHANGE_AT) * 1e6,
                                 (measure.frequency_at(time, signal, "rise", moment, TRACE_CYCLES) - final[target][1]) / 1e6]
                                for moment in moments]
+            # each node against the final run of the code that the pins hold at that moment
+            checks = {"before": (early, code), "after": (moment, target), "end": (STOP - NODE_WINDOW, target)}
             for node in ("xdut.xcore.tail_gate", "xdut.xcore.var_bias"):
-                error = node_mean(waves, node, moment) - node_mean(final[target][0], node, moment)
-                result[f"{node.split('.')[-1]}_error_mv"] = error * 1e3
+                for label, (when, held) in checks.items():
+                    error = node_mean(waves, node, when) - node_mean(final[held][0], node, when)
+                    result[f"{node.split('.')[-1]}_{label}_mv"] = error * 1e3
         except errors as error:
             record["changes"][label] = {"failed": str(error)}
             record["failures"].append(f"{label}: {error}")

@@ -229,7 +229,7 @@ def code_step_plot(found, path):
 
 def code_step(folder, out, run_name):
     found = results(folder, "code_step")
-    rows, finals, missed = [], [], []
+    rows, nodes, finals, missed = [], [], [], []
     for corner, record in found.items():
         for code, result in sorted(record["final"].items()):
             if "failed" in result:
@@ -243,7 +243,7 @@ def code_step(folder, out, run_name):
             if result is None:
                 continue
             if "failed" in result:
-                rows.append([corner, title, f"failed: {result['failed']}", "", "", "", "", ""])
+                rows.append([corner, title, f"failed: {result['failed']}", "", "", ""])
                 missed.append(f"{title} at {corner} failed")
                 continue
             if abs(result["error_mhz"]) >= AIM_MHZ:
@@ -252,8 +252,9 @@ def code_step(folder, out, run_name):
                 missed.append(f"{title} at {corner}, within the aim 1 us after the change but "
                               f"{result['end_error_mhz']:.3f} MHz at the end of the run")
             rows.append([corner, title, f"{result['from_code']} to {result['to_code']}",
-                         f"{result['before_mhz']:.3f}", f"{result['error_mhz']:.3f}", f"{result['end_error_mhz']:.3f}",
-                         f"{result['tail_gate_error_mv']:.2f} mV", f"{result['var_bias_error_mv']:.2f} mV"])
+                         f"{result['before_mhz']:.3f}", f"{result['error_mhz']:.3f}", f"{result['end_error_mhz']:.3f}"])
+            nodes.append([corner, title, *(f"{result[f'{node}_{label}_mv']:.2f} mV" for node in ("tail_gate", "var_bias")
+                                           for label in ("before", "after", "end"))])
     cpu = ", ".join(f"{record['cpu_s']:.0f} s at {corner}" for corner, record in found.items())
     some = next(iter(found.values()))
     change_at, stop = some["change_at_us"], some["stop_us"]
@@ -287,8 +288,8 @@ def code_step(folder, out, run_name):
              "The error 1 us after a change is the mean frequency over the 64 cycles centred on that moment, less "
              "the new code's final frequency. The error at the end uses the last 200 cycles of the run. The error "
              "100 ns before the change, against the old code's final frequency, is what the start-up left behind "
-             "and is in the later errors too. The node errors are the means of TAIL_GATE and VAR_BIAS over 40 ns "
-             "around 1 us after the change, less the same means in the new code's final run.", "",
+             "and is in the later errors too. Each node error is the mean of TAIL_GATE or VAR_BIAS over 40 ns, less "
+             "the same mean in the final run of the code that the pins hold at that moment.", "",
              "Results", "-------", "",
              f"Every figure in this section comes from the run of ``make code-step`` at {run_name}, on the "
              f"schematic with folded varactor fingers. CPU time: {cpu}.", "",
@@ -297,8 +298,11 @@ def code_step(folder, out, run_name):
     plot = Path(out).parent / "plots" / "code_step.png"
     code_step_plot(found, plot)
     lines += ["Frequency error of each change against the final frequencies:", ""]
-    lines += table(["corner", "change", "codes", "100 ns before, MHz", "1 us after, MHz", "at the end, MHz",
-                    "TAIL_GATE error 1 us after", "VAR_BIAS error 1 us after"], rows)
+    lines += table(["corner", "change", "codes", "100 ns before, MHz", "1 us after, MHz", "at the end, MHz"], rows)
+    lines += ["Error of each filtered node against the final run of the code that the pins hold, 100 ns before "
+              "the change, 1 us after it and at the end of the run:", ""]
+    lines += table(["corner", "change", "TAIL_GATE before", "TAIL_GATE 1 us after", "TAIL_GATE at the end",
+                    "VAR_BIAS before", "VAR_BIAS 1 us after", "VAR_BIAS at the end"], nodes)
     lines += ["The error after each change, a mean over 32 cycles every 20 ns, with the aim shaded and the "
               f"scale cut at {PLOT_MHZ:g} MHz:", "",
               f".. image:: plots/{plot.name}", ""]
