@@ -32,7 +32,7 @@ def devices(cells=None, names=tuple(ROLES)):
 
 def vectors(cells=None):
     """Vectors a transient must save for ``report``, in ngspice syntax."""
-    names = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.xcore.tail)", "v(vdd)", "v(xdut.nbias)"]
+    names = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.xcore.tail)", "v(vdd)", "v(xdut.xcore.tail_gate)"]
     for _, _, _, model in devices(cells).values():
         names += [f"@m.{model}[vdsat]", f"@m.{model}[vth]"]
     return names

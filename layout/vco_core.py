@@ -1006,7 +1006,7 @@ class Core:
         tracks, plates = [], {}
         for patterns in (("XMFT", "XMST", "XMFV", "XMSV"),
                          ("XMSINK", "XMDET", "XMRST", r"XMI[4-7]N", "XMPD", "XMPU", "XMPT", r"XMI[4-7]P"),
-                         ("XCT", r"XRD[TB]")):
+                         ("XCT", r"XRD[TB]", "XCEB")):
             members = []
             for pattern in patterns:
                 members += [device for device in self.devices
