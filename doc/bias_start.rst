@@ -55,7 +55,7 @@ The leakage drop on each filtered node is NBIAS less TAIL_GATE and VREF less VAR
 Results
 -------
 
-Every figure in this section comes from the run of ``make bias-start`` at commit aec2b7f, on the schematic with folded varactor fingers. CPU time: 4 s at tt, 4 s at ss_hot, 27 s at ss_cold, 29 s at ff_cold, 1 s at ff_hot_1v62.
+Every figure in this section comes from the run of ``make bias-start`` at commit aa6042a, on the schematic with folded varactor fingers. CPU time: 5 s at tt, 4 s at ss_hot, 23 s at ss_cold, 28 s at ff_cold, 1 s at ff_hot_1v62.
 
 Start cases (crossing and release in us from time zero, errors against the final value, K times the error in parentheses):
 
@@ -80,10 +80,10 @@ Start cases (crossing and release in us from time zero, errors against the final
      - 0.452
      - 0.451
      - -0.29 mV (-0.02 MHz)
-     - -4.70 mV (-0.43 MHz)
+     - -4.68 mV (-0.43 MHz)
      - -0.46
      - -0.04 mV (-0.00 MHz)
-     - -4.58 mV (-0.42 MHz)
+     - -4.56 mV (-0.42 MHz)
      - -0.42
      - -0.42
    * - ss_cold
@@ -107,7 +107,7 @@ Start cases (crossing and release in us from time zero, errors against the final
      - -2.83 mV (-0.26 MHz)
      - -0.25
      - 13.70 mV (1.18 MHz)
-     - 9.00 mV (0.83 MHz)
+     - 9.01 mV (0.83 MHz)
      - 2.01
      - 2.00
    * - ss_cold
@@ -116,10 +116,10 @@ Start cases (crossing and release in us from time zero, errors against the final
      - 2.404
      - 0.385
      - 0.04 mV (0.00 MHz)
-     - -2.84 mV (-0.26 MHz)
+     - -2.83 mV (-0.26 MHz)
      - -0.26
      - 0.27 mV (0.02 MHz)
-     - -2.38 mV (-0.22 MHz)
+     - -2.37 mV (-0.22 MHz)
      - -0.20
      - -0.20
    * - ff_cold
@@ -128,7 +128,7 @@ Start cases (crossing and release in us from time zero, errors against the final
      - 0.443
      - 0.442
      - 0.07 mV (0.01 MHz)
-     - -1.15 mV (-0.11 MHz)
+     - -1.16 mV (-0.11 MHz)
      - -0.10
      - 0.58 mV (0.05 MHz)
      - -0.96 mV (-0.09 MHz)
@@ -155,7 +155,7 @@ Start cases (crossing and release in us from time zero, errors against the final
      - -0.66 mV (-0.06 MHz)
      - -0.05
      - 23.39 mV (2.01 MHz)
-     - 28.10 mV (2.58 MHz)
+     - 28.10 mV (2.59 MHz)
      - 4.60
      - 9.57
    * - ff_cold
@@ -164,7 +164,7 @@ Start cases (crossing and release in us from time zero, errors against the final
      - 2.394
      - 0.380
      - 0.16 mV (0.01 MHz)
-     - -0.64 mV (-0.06 MHz)
+     - -0.63 mV (-0.06 MHz)
      - -0.04
      - 0.66 mV (0.06 MHz)
      - -0.29 mV (-0.03 MHz)
@@ -245,19 +245,19 @@ Frequency settling of the step case (times from the crossing):
    * - tt
      - 5.05 ms
      - 0.252 us
-     - 0.255 us
+     - 0.254 us
      - 0.528 us
-     - 0.0003 MHz
+     - 0.0002 MHz
    * - ss_hot
      - 2.48 ms
      - 0.124 us
      - 0.296 us
-     - 0.596 us
+     - 0.597 us
      - 0.0003 MHz
    * - ff_cold
      - 36.3 ms
      - 1.81 us
-     - 0.248 us
+     - 0.249 us
      - 0.441 us
      - -0.0001 MHz
 
