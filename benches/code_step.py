@@ -135,9 +135,9 @@ def main():
             # each node against the final run of the code that the pins hold at that moment
             checks = {"before": (early, code), "after": (moment, target), "end": (STOP - NODE_WINDOW, target)}
             for node in ("xdut.xcore.tail_gate", "xdut.xcore.var_bias"):
-                for label, (when, held) in checks.items():
+                for point, (when, held) in checks.items():
                     error = node_mean(waves, node, when) - node_mean(final[held][0], node, when)
-                    result[f"{node.split('.')[-1]}_{label}_mv"] = error * 1e3
+                    result[f"{node.split('.')[-1]}_{point}_mv"] = error * 1e3
         except errors as error:
             record["changes"][label] = {"failed": str(error)}
             record["failures"].append(f"{label}: {error}")
