@@ -10,14 +10,14 @@ Testbench
 
 Each change is its own run. The bit pin's source steps at 1.5 us with a 1 ns edge behind the pin's 1 kohm. The changes are B0 from 0 to 1 (code 4 to 5), B0 from 1 to 0 (code 5 to 4) and B2 from 1 to 0 (code 4 to 0).
 
-The filters settle over milliseconds, which no transient of the oscillator can reach, so the final frequency of each code comes from a run in which a source holds START high. Both filters then stay bypassed, and TAIL_GATE and VAR_BIAS sit at the mean of NBIAS and VREF, which is where the filters settle, less the leakage drop that the bias start bench prints (about 0.1 mV at ss_hot). The final frequency is the mean over the last 200 cycles of that run, which end at 4 us, and its drift from 1.5 us to the end is listed to show that it has settled.
+The filters settle over milliseconds, which no transient of the oscillator can reach, so the final frequency of each code comes from a run in which a source holds START high. Both filters then stay bypassed, and TAIL_GATE and VAR_BIAS sit at the mean of NBIAS and VREF, which is where the filters settle, less the leakage drop that the bias start bench prints (under 0.1 mV at ss_hot). The final frequency is the mean over the last 200 cycles of that run, which end at 4 us, and its drift from 1.5 us to the end is listed to show that it has settled.
 
-The error 1 us after a change is the mean frequency over the 64 cycles centred on that moment, less the new code's final frequency. The error at the end uses the last 200 cycles of the run. The error 100 ns before the change, against the old code's final frequency, is what the start-up left behind and is in the later errors too. The node errors are the means of TAIL_GATE and VAR_BIAS over 40 ns around 1 us after the change, less the same means in the new code's final run.
+The error 1 us after a change is the mean frequency over the 64 cycles centred on that moment, less the new code's final frequency. The error at the end uses the last 200 cycles of the run. The error 100 ns before the change, against the old code's final frequency, is what the start-up left behind and is in the later errors too. Each node error is the mean of TAIL_GATE or VAR_BIAS over 40 ns, less the same mean in the final run of the code that the pins hold at that moment.
 
 Results
 -------
 
-Every figure in this section comes from the run of ``make code-step`` at commit ff7db50, on the schematic with folded varactor fingers. CPU time: 637 s at tt, 619 s at ss_hot.
+Every figure in this section comes from the run of ``make code-step`` at commit ee9717c, on the schematic with folded varactor fingers. CPU time: 670 s at tt, 645 s at ss_hot.
 
 Final frequency of each code, with START held high:
 
@@ -31,15 +31,15 @@ Final frequency of each code, with START held high:
    * - tt
      - 0
      - 1783.239 MHz
-     - -0.2 kHz
+     - 0.2 kHz
    * - tt
      - 4
      - 1637.350 MHz
-     - -0.1 kHz
+     - 0.1 kHz
    * - tt
      - 5
      - 1598.171 MHz
-     - 1.0 kHz
+     - -0.3 kHz
    * - ss_hot
      - 0
      - 1710.743 MHz
@@ -47,11 +47,11 @@ Final frequency of each code, with START held high:
    * - ss_hot
      - 4
      - 1562.476 MHz
-     - 0.0 kHz
+     - -0.7 kHz
    * - ss_hot
      - 5
      - 1522.631 MHz
-     - 1.1 kHz
+     - -1.2 kHz
 
 Frequency error of each change against the final frequencies:
 
@@ -64,56 +64,104 @@ Frequency error of each change against the final frequencies:
      - 100 ns before, MHz
      - 1 us after, MHz
      - at the end, MHz
-     - TAIL_GATE error 1 us after
-     - VAR_BIAS error 1 us after
    * - tt
      - B0 0 to 1
      - 4 to 5
-     - -0.117
-     - -0.106
      - -0.115
-     - 0.64 mV
-     - 0.15 mV
+     - -0.103
+     - -0.113
    * - tt
      - B0 1 to 0
      - 5 to 4
-     - -0.104
-     - -0.133
-     - -0.144
-     - 0.82 mV
-     - -0.09 mV
+     - -0.102
+     - -0.131
+     - -0.142
    * - tt
      - B2 1 to 0
      - 4 to 0
-     - -0.117
-     - -0.136
-     - -0.151
-     - 0.96 mV
-     - -0.56 mV
+     - -0.115
+     - -0.131
+     - -0.147
    * - ss_hot
      - B0 0 to 1
      - 4 to 5
-     - -0.014
-     - 0.065
-     - 0.107
-     - 4.72 mV
-     - -0.72 mV
+     - -0.008
+     - 0.071
+     - 0.113
    * - ss_hot
      - B0 1 to 0
      - 5 to 4
-     - 0.017
-     - -0.011
-     - -0.035
-     - 5.57 mV
-     - -0.87 mV
+     - 0.023
+     - -0.006
+     - -0.030
    * - ss_hot
      - B2 1 to 0
      - 4 to 0
-     - -0.014
-     - -0.374
-     - -0.668
-     - 6.99 mV
-     - -1.68 mV
+     - -0.008
+     - -0.366
+     - -0.660
+
+Error of each filtered node against the final run of the code that the pins hold, 100 ns before the change, 1 us after it and at the end of the run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - change
+     - TAIL_GATE before
+     - TAIL_GATE 1 us after
+     - TAIL_GATE at the end
+     - VAR_BIAS before
+     - VAR_BIAS 1 us after
+     - VAR_BIAS at the end
+   * - tt
+     - B0 0 to 1
+     - 0.67 mV
+     - 0.64 mV
+     - 0.71 mV
+     - 0.00 mV
+     - 0.12 mV
+     - 0.10 mV
+   * - tt
+     - B0 1 to 0
+     - 0.67 mV
+     - 0.82 mV
+     - 0.89 mV
+     - 0.04 mV
+     - -0.12 mV
+     - -0.14 mV
+   * - tt
+     - B2 1 to 0
+     - 0.67 mV
+     - 0.96 mV
+     - 1.04 mV
+     - 0.00 mV
+     - -0.58 mV
+     - -0.61 mV
+   * - ss_hot
+     - B0 0 to 1
+     - 2.67 mV
+     - 4.71 mV
+     - 8.38 mV
+     - -0.27 mV
+     - -0.77 mV
+     - -1.65 mV
+   * - ss_hot
+     - B0 1 to 0
+     - 2.53 mV
+     - 5.56 mV
+     - 9.22 mV
+     - -0.17 mV
+     - -0.92 mV
+     - -1.84 mV
+   * - ss_hot
+     - B2 1 to 0
+     - 2.67 mV
+     - 6.98 mV
+     - 11.56 mV
+     - -0.27 mV
+     - -1.73 mV
+     - -3.06 mV
 
 The error after each change, a mean over 32 cycles every 20 ns, with the aim shaded and the scale cut at 2 MHz:
 
@@ -121,4 +169,4 @@ The error after each change, a mean over 32 cycles every 20 ns, with the aim sha
 
 Changes that miss the aim, or leave the band of the aim later in the run, and failed measurements:
 
-- B2 1 to 0 at ss_hot, within the aim 1 us after the change but -0.668 MHz at the end of the run
+- B2 1 to 0 at ss_hot, within the aim 1 us after the change but -0.660 MHz at the end of the run
