@@ -40,7 +40,8 @@ inoisen xdut.tn 0 dc 0 trrandom(2 25p 0 1.94u 0)
 
 * filtered bias nodes and the fast start
 .save v(xdut.xcore.tail_gate) v(xdut.xcore.var_bias)
-.save v(xdut.xcore.start) v(xdut.xcore.start_b) v(xdut.xcore.early) v(xdut.xcore.early_b) v(xdut.xcore.timer) v(xdut.xcore.detect)
+.save v(xdut.xcore.start) v(xdut.xcore.start_b) v(xdut.xcore.early) v(xdut.xcore.early_b) v(xdut.xcore.early_g)
+.save v(xdut.xcore.timer) v(xdut.xcore.detect)
 .save v(xdut.xcore.divide) v(xdut.xcore.mirror)
 
 * pair terminals on the branches of the extracted core's drawn tree; the schematic

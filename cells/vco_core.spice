@@ -4,7 +4,7 @@
 XRREF IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=5.73 l=13 $ 0.8 kohm, lifts vref 0.4 v above the diode, where the varactor halves the tail pull
 XMREF NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=20.3 as=20.3 pd=144.1 ps=144.1 $ 4.2 ua/um, gm/id 7.6; tail's finger and length, for the ratio
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
-XRVREF IBIAS VREF VSS sky130_fd_pr__res_high_po w=5.73 l=7.5 $ 0.5 kohm, leaves the tail gates most of the bench current while the varactor bias charges
+XRVREF IBIAS VREF VSS sky130_fd_pr__res_high_po w=5.73 l=0.51 $ shortest body that magic draws legal
 
 * tail
 XMTAIL_0 TAIL TAIL_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=88.8 as=88.8 pd=630.3 ps=630.3 $ 10:1 in two, 5 ma for the ss_hot code-7 swing; the kit bins no single device over 1000 um
@@ -16,6 +16,7 @@ XCTAIL TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ 2 pf, shorts tail noi
 * gate on vss and its well on the unfiltered side, which leaves its drain junction unbiased
 XMFT TAIL_GATE VSS NBIAS NBIAS sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 23 mohm (ss_hot) to 0.5 gohm (ff_cold) on the tail's 20 pf, pole 16 to 350 hz, leakage drop under 1 uv
 XMST NBIAS START_B TAIL_GATE NBIAS sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9 $ 1 kohm at ss_cold from the diode's own level, so it closes at any vdd; well on nbias, no junction bias
+XMSTN NBIAS START TAIL_GATE VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ conducts while nbias is still under the pmos threshold
 
 * varactor bias filter
 XMFV VREF NBIAS VAR_BIAS VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak inversion on the 0.4 v lift, 11 mohm (ff_hot) to 2.4 gohm (ss_cold), pole 5 hz to 1.1 khz, r c^2 4e-15 at ss_hot
@@ -40,12 +41,13 @@ XCT TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ 0.6 pf, 1 ua ramps it b
 * the gate resistor bypasses open first, at a low threshold, because the varactor gates rectify
 * through them; the tail and varactor bias bypasses open later and take back that charge
 XMI4P EARLY TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ threshold near 0.5 v
-XMI4N EARLY TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMI4N EARLY TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMI5P EARLY_B EARLY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI5N EARLY_B EARLY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCEB EARLY_B VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf, holds early_b on vdd against the gate swing that its wire and switches pick up
+XREB EARLY_B EARLY_G VSS sky130_fd_pr__res_high_po w=0.35 l=20 $ 20 kohm, keeps the tank swing that the enable line picks up off the inverter
+XCEB EARLY_B VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf, holds the inverter's output on vdd at the carrier
 XMI6P START TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ threshold near 1.2 v
-XMI6N START TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+XMI6N START TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMI7P START_B START VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI7N START_B START VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -61,8 +63,8 @@ XCCP TP GP sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ 2 pf, half the varactor's 
 XCCN TN GN sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
 XRGP VAR_BIAS GP VSS sky130_fd_pr__res_high_po w=0.69 l=8.6 $ 5.4 kohm, its noise stays near -130 dbc/hz at 1 mhz
 XRGN VAR_BIAS GN VSS sky130_fd_pr__res_high_po w=0.69 l=8.6
-XMSGP VAR_BIAS EARLY_B GP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 kohm past the gate resistor; well on vdd, because the gate swing would forward a junction to vref
-XMSGN VAR_BIAS EARLY_B GN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMSGP VAR_BIAS EARLY_G GP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 3 kohm past the gate resistor; well on vdd, because the gate swing would forward a junction to vref
+XMSGN VAR_BIAS EARLY_G GN VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XVARP_0 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1 $ 48 fingers, 0.54 to 3.9 pf, 55 to 72 mhz a code at tt; one instance a finger for lvs; benches fold them into m
 XVARP_1 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1
 XVARP_2 GP VTUNE VSS sky130_fd_pr__cap_var_lvt w=10 l=1

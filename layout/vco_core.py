@@ -1004,9 +1004,9 @@ class Core:
         """The filter resistors and their bypasses, then the supply detector and inverters, then
         the divider and the timer capacitor; a row each, joined through met2 channels and met3 links."""
         tracks, plates = [], {}
-        for patterns in (("XMFT", "XMST", "XMFV", "XMSV"),
+        for patterns in (("XMFT", "XMST", "XMSTN", "XMFV", "XMSV"),
                          ("XMSINK", "XMDET", "XMRST", r"XMI[4-7]N", "XMPD", "XMPU", "XMPT", r"XMI[4-7]P"),
-                         ("XCT", r"XRD[TB]", "XCEB")):
+                         ("XCT", r"XRD[TB]", "XCEB", "XREB")):
             members = []
             for pattern in patterns:
                 members += [device for device in self.devices
