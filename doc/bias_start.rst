@@ -50,12 +50,12 @@ VDD counts as up at its first crossing of 1.62 V at the core's pin, or of 99% of
 
 The aims are an implied error under 0.5 MHz at the release and a release within 2 us of the crossing. At tt, ss_hot and ff_cold the step case also runs on for five of the larger filter time constant at that corner, with at most 20000 steps. Each time constant is R·C at the corner, R being the filter device's channel resistance in the operating point (1/gds) and C the capacitance that the filter charges, read from a 1 MHz AC current probe at the node. The frequency settling is then the time from the crossing after which the implied error stays within 1 MHz and within 0.1 MHz. It is the circuit's own settling and can differ from the time constant, because the filter devices are nonlinear and the errors of the two nodes can cancel.
 
-The leakage drop on each filtered node is NBIAS less TAIL_GATE and VREF less VAR_BIAS in the operating point, with ngspice's gmin lowered from 1e-12 to 1e-15 S so that only the kit's own leakage flows. The aim is under 2 mV at ss_hot and at the fast and hot crossing (ff, 1.62 V, 85 C, resistors and capacitors low). The transients keep the default gmin, which by itself moves a filtered node by up to 2.99 mV (VAR_BIAS at ss_cold). Their final values come from an operating point with the same gmin, so the errors are not moved by it.
+The leakage drop on each filtered node is NBIAS less TAIL_GATE and VREF less VAR_BIAS in the operating point, with ngspice's gmin lowered from 1e-12 to 1e-15 S so that only the kit's own leakage flows. The aim is under 2 mV at ss_hot and at the fast and hot crossing (ff, 1.62 V, 85 C, resistors and capacitors low). The transients keep the default gmin, which by itself moves a filtered node by up to 3.01 mV (VAR_BIAS at ss_cold). Their final values come from an operating point with the same gmin, so the errors are not moved by it.
 
 Results
 -------
 
-Every figure in this section comes from the run of ``make bias-start`` at commit aa6042a, on the schematic with folded varactor fingers. CPU time: 5 s at tt, 4 s at ss_hot, 23 s at ss_cold, 28 s at ff_cold, 1 s at ff_hot_1v62.
+Every figure in this section comes from the run of ``make bias-start`` at commit 08a1265, on the schematic with folded varactor fingers. CPU time: 4 s at tt, 4 s at ss_hot, 22 s at ss_cold, 31 s at ff_cold, 1 s at ff_hot_1v62.
 
 Start cases (crossing and release in us from time zero, errors against the final value, K times the error in parentheses):
 
@@ -77,99 +77,99 @@ Start cases (crossing and release in us from time zero, errors against the final
    * - ss_cold
      - step
      - 0.001
-     - 0.452
-     - 0.451
-     - -0.29 mV (-0.02 MHz)
-     - -4.68 mV (-0.43 MHz)
-     - -0.46
-     - -0.04 mV (-0.00 MHz)
-     - -4.56 mV (-0.42 MHz)
-     - -0.42
-     - -0.42
+     - 0.483
+     - 0.482
+     - -0.03 mV (-0.00 MHz)
+     - -3.33 mV (-0.31 MHz)
+     - -0.31
+     - 0.11 mV (0.01 MHz)
+     - -2.97 mV (-0.27 MHz)
+     - -0.26
+     - -0.26
    * - ss_cold
      - 10 us ramp
      - 9.900
-     - 9.780
-     - -0.120
-     - 0.76 mV (0.06 MHz)
-     - -1.47 mV (-0.14 MHz)
-     - -0.07
-     - 6.25 mV (0.54 MHz)
-     - 3.87 mV (0.36 MHz)
-     - 0.89
-     - 0.89
+     - 9.810
+     - -0.090
+     - 0.79 mV (0.07 MHz)
+     - -1.79 mV (-0.16 MHz)
+     - -0.10
+     - 5.47 mV (0.47 MHz)
+     - 2.95 mV (0.27 MHz)
+     - 0.74
+     - 0.74
    * - ss_cold
      - 100 us ramp
      - 98.998
-     - 94.213
-     - -4.785
-     - 0.08 mV (0.01 MHz)
-     - -2.83 mV (-0.26 MHz)
-     - -0.25
-     - 13.70 mV (1.18 MHz)
-     - 9.01 mV (0.83 MHz)
-     - 2.01
-     - 2.00
+     - 94.244
+     - -4.754
+     - 0.12 mV (0.01 MHz)
+     - -2.89 mV (-0.27 MHz)
+     - -0.26
+     - 13.59 mV (1.17 MHz)
+     - 8.89 mV (0.82 MHz)
+     - 1.99
+     - 1.98
    * - ss_cold
      - dip to 1.4 V
      - 2.019
-     - 2.404
-     - 0.385
-     - 0.04 mV (0.00 MHz)
-     - -2.83 mV (-0.26 MHz)
-     - -0.26
-     - 0.27 mV (0.02 MHz)
-     - -2.37 mV (-0.22 MHz)
-     - -0.20
-     - -0.20
+     - 2.433
+     - 0.413
+     - 0.05 mV (0.00 MHz)
+     - -2.97 mV (-0.27 MHz)
+     - -0.27
+     - 0.19 mV (0.02 MHz)
+     - -2.53 mV (-0.23 MHz)
+     - -0.22
+     - -0.22
    * - ff_cold
      - step
      - 0.001
-     - 0.443
-     - 0.442
-     - 0.07 mV (0.01 MHz)
-     - -1.16 mV (-0.11 MHz)
-     - -0.10
-     - 0.58 mV (0.05 MHz)
-     - -0.96 mV (-0.09 MHz)
-     - -0.04
-     - -0.04
+     - 0.471
+     - 0.470
+     - 0.43 mV (0.04 MHz)
+     - -0.90 mV (-0.08 MHz)
+     - -0.05
+     - 0.78 mV (0.07 MHz)
+     - -0.63 mV (-0.06 MHz)
+     - 0.01
+     - 0.01
    * - ff_cold
      - 10 us ramp
      - 8.187
-     - 7.599
-     - -0.588
-     - 0.75 mV (0.06 MHz)
-     - 0.90 mV (0.08 MHz)
-     - 0.15
-     - 23.74 mV (2.04 MHz)
-     - 69.44 mV (6.39 MHz)
-     - 8.43
-     - 8.41
+     - 7.617
+     - -0.570
+     - 1.07 mV (0.09 MHz)
+     - 0.56 mV (0.05 MHz)
+     - 0.14
+     - 23.35 mV (2.01 MHz)
+     - 68.66 mV (6.32 MHz)
+     - 8.32
+     - 8.30
    * - ff_cold
      - 100 us ramp
      - 81.872
-     - 73.321
-     - -8.551
-     - 0.15 mV (0.01 MHz)
-     - -0.66 mV (-0.06 MHz)
-     - -0.05
-     - 23.39 mV (2.01 MHz)
-     - 28.10 mV (2.59 MHz)
+     - 73.340
+     - -8.532
+     - 0.48 mV (0.04 MHz)
+     - -0.73 mV (-0.07 MHz)
+     - -0.03
+     - 23.51 mV (2.02 MHz)
+     - 28.00 mV (2.58 MHz)
      - 4.60
      - 9.57
    * - ff_cold
      - dip to 1.4 V
      - 2.014
-     - 2.394
-     - 0.380
-     - 0.16 mV (0.01 MHz)
-     - -0.63 mV (-0.06 MHz)
+     - 2.421
+     - 0.408
+     - 0.45 mV (0.04 MHz)
+     - -0.81 mV (-0.07 MHz)
      - -0.04
-     - 0.66 mV (0.06 MHz)
-     - -0.29 mV (-0.03 MHz)
-     - 0.03
-     - 0.03
+     - 0.79 mV (0.07 MHz)
+     - -0.50 mV (-0.05 MHz)
+     - 0.02
+     - 0.02
 
 Filter time constants at each corner, from the operating point:
 
@@ -189,8 +189,8 @@ Filter time constants at each corner, from the operating point:
      - 1.7989 V
      - 1.6200 V
      - 53.5 Mohm
-     - 14.93 pF
-     - 0.799 ms
+     - 14.95 pF
+     - 0.8 ms
      - 44.4 Mohm
      - 22.75 pF
      - 1.01 ms
@@ -198,26 +198,26 @@ Filter time constants at each corner, from the operating point:
      - 1.6190 V
      - 1.6028 V
      - 23.0 Mohm
-     - 18.85 pF
-     - 0.433 ms
+     - 18.86 pF
+     - 0.434 ms
      - 22.2 Mohm
      - 22.27 pF
      - 0.495 ms
    * - ss_cold
      - 1.6192 V
      - 1.6030 V
-     - 140.2 Mohm
-     - 20.80 pF
-     - 2.92 ms
+     - 140.8 Mohm
+     - 20.82 pF
+     - 2.93 ms
      - 2414.3 Mohm
      - 22.46 pF
      - 54.2 ms
    * - ff_cold
      - 1.9789 V
      - 1.6200 V
-     - 488.4 Mohm
-     - 14.85 pF
-     - 7.25 ms
+     - 495.5 Mohm
+     - 14.86 pF
+     - 7.36 ms
      - 282.0 Mohm
      - 23.28 pF
      - 6.57 ms
@@ -225,8 +225,8 @@ Filter time constants at each corner, from the operating point:
      - 1.6189 V
      - 1.6027 V
      - 21.1 Mohm
-     - 14.83 pF
-     - 0.313 ms
+     - 14.84 pF
+     - 0.314 ms
      - 10.5 Mohm
      - 23.04 pF
      - 0.241 ms
@@ -245,21 +245,21 @@ Frequency settling of the step case (times from the crossing):
    * - tt
      - 5.05 ms
      - 0.252 us
-     - 0.254 us
-     - 0.528 us
-     - 0.0002 MHz
+     - 0.213 us
+     - 0.567 us
+     - 0.0003 MHz
    * - ss_hot
      - 2.48 ms
      - 0.124 us
-     - 0.296 us
-     - 0.597 us
-     - 0.0003 MHz
+     - 0.244 us
+     - 0.675 us
+     - 0.0004 MHz
    * - ff_cold
-     - 36.3 ms
-     - 1.81 us
-     - 0.249 us
-     - 0.441 us
-     - -0.0001 MHz
+     - 36.8 ms
+     - 1.84 us
+     - 0.21 us
+     - 0.357 us
+     - 0.0002 MHz
 
 Leakage drop on each filtered node in the operating point, with the drop at ngspice's default gmin for comparison:
 
@@ -272,34 +272,34 @@ Leakage drop on each filtered node in the operating point, with the drop at ngsp
      - NBIAS less TAIL_GATE, gmin 1e-12
      - VREF less VAR_BIAS, gmin 1e-12
    * - tt
-     - 0.0 uV
+     - 0.6 uV
      - -0.4 uV
-     - 0.0 uV
+     - 43.6 uV
      - -104.8 uV
    * - ss_hot
-     - 0.0 uV
+     - 103.1 uV
      - -62.1 uV
-     - 0.0 uV
+     - 121.7 uV
      - -91.8 uV
    * - ss_cold
-     - 0.0 uV
-     - -20.7 uV
-     - 0.0 uV
-     - -3011.0 uV
+     - 0.1 uV
+     - -3.2 uV
+     - 117.5 uV
+     - -3008.7 uV
    * - ff_cold
-     - 0.0 uV
+     - 0.4 uV
      - -0.9 uV
-     - 0.0 uV
+     - 395.4 uV
      - -927.2 uV
    * - ff_hot_1v62
-     - 0.0 uV
+     - 94.7 uV
      - -29.3 uV
-     - 0.0 uV
+     - 111.1 uV
      - -49.5 uV
 
 Cases that miss an aim, release before the crossing or fail a measurement in this run:
 
-- 10 us ramp at ss_cold (release 0.12 us before the crossing, error at 2 us)
-- 100 us ramp at ss_cold (release 4.79 us before the crossing, error at 2 us)
-- 10 us ramp at ff_cold (release 0.59 us before the crossing, error at 2 us)
-- 100 us ramp at ff_cold (release 8.55 us before the crossing, error at 2 us)
+- 10 us ramp at ss_cold (release 0.09 us before the crossing, error at 2 us)
+- 100 us ramp at ss_cold (release 4.75 us before the crossing, error at 2 us)
+- 10 us ramp at ff_cold (release 0.57 us before the crossing, error at 2 us)
+- 100 us ramp at ff_cold (release 8.53 us before the crossing, error at 2 us)
