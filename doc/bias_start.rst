@@ -48,7 +48,7 @@ VDD counts as up at its first crossing of 1.62 V at the core's pin, or of 99% of
      - 86 MHz/V
      - 92 MHz/V
 
-The aims are an implied error under 0.5 MHz at the release and a release within 2 us of the crossing. At tt, ss_hot and ff_cold the step case also runs on for five of the larger filter time constant at that corner, with at most 20000 steps. Each time constant is R·C at the corner, R being the filter device's channel resistance in the operating point (1/gds) and C the capacitance that the filter charges, read from a 1 MHz AC current probe at the node. The frequency settling is then the time from the crossing after which the implied error stays within 1 MHz and within 0.1 MHz. It is the circuit's own settling and can differ from the time constant, because the filter devices are nonlinear and the errors of the two nodes can cancel.
+The aims are an implied error under 0.5 MHz at the release and a release within 2 us of the crossing. An implied error of 0.5 MHz or more 2 us after the crossing is listed with the missed aims too. At tt, ss_hot and ff_cold the step case also runs on for five of the larger filter time constant at that corner, with at most 20000 steps. Each time constant is R·C at the corner, R being the filter device's channel resistance in the operating point (1/gds) and C the capacitance that the filter charges, read from a 1 MHz AC current probe at the node. The frequency settling is then the time from the crossing after which the implied error stays within 1 MHz and within 0.1 MHz. It is the circuit's own settling and can differ from the time constant, because the filter devices are nonlinear and the errors of the two nodes can cancel.
 
 The leakage drop on each filtered node is NBIAS less TAIL_GATE and VREF less VAR_BIAS in the operating point, with ngspice's gmin lowered from 1e-12 to 1e-15 S so that only the kit's own leakage flows. The aim is under 2 mV at ss_hot and at the fast and hot crossing (ff, 1.62 V, 85 C, resistors and capacitors low). The transients keep the default gmin, which by itself moves a filtered node by up to 3.01 mV (VAR_BIAS at ss_cold). Their final values come from an operating point with the same gmin, so the errors are not moved by it.
 

@@ -167,6 +167,7 @@ def bias_start(folder, out, run_name):
                     for corner, gain in gains.items()])
     lines += [
         "The aims are an implied error under 0.5 MHz at the release and a release within 2 us of the crossing. "
+        "An implied error of 0.5 MHz or more 2 us after the crossing is listed with the missed aims too. "
         "At tt, ss_hot and ff_cold the step case also runs on for five of the larger filter time constant at "
         "that corner, with at most 20000 steps. Each time constant is R·C at the corner, R being the filter "
         "device's channel resistance in the operating point (1/gds) and C the capacitance that the filter "
