@@ -17,7 +17,7 @@ The error 1 us after a change is the mean frequency over the 64 cycles centred o
 Results
 -------
 
-Every figure in this section comes from the run of ``make code-step`` at commit ee9717c, on the schematic with folded varactor fingers. CPU time: 670 s at tt, 645 s at ss_hot.
+Every figure in this section comes from the run of ``make code-step`` at commit 08a1265, on the schematic with folded varactor fingers. CPU time: 686 s at tt, 662 s at ss_hot.
 
 Final frequency of each code, with START held high:
 
@@ -30,28 +30,28 @@ Final frequency of each code, with START held high:
      - drift from 1.5 us to the end
    * - tt
      - 0
-     - 1783.239 MHz
-     - 0.2 kHz
+     - 1783.237 MHz
+     - -0.2 kHz
    * - tt
      - 4
-     - 1637.350 MHz
+     - 1637.345 MHz
      - 0.1 kHz
    * - tt
      - 5
-     - 1598.171 MHz
-     - -0.3 kHz
+     - 1598.166 MHz
+     - 1.0 kHz
    * - ss_hot
      - 0
-     - 1710.743 MHz
-     - -0.4 kHz
+     - 1710.740 MHz
+     - 0.2 kHz
    * - ss_hot
      - 4
-     - 1562.476 MHz
-     - -0.7 kHz
+     - 1562.473 MHz
+     - 0.2 kHz
    * - ss_hot
      - 5
-     - 1522.631 MHz
-     - -1.2 kHz
+     - 1522.627 MHz
+     - 0.4 kHz
 
 Frequency error of each change against the final frequencies:
 
@@ -67,39 +67,39 @@ Frequency error of each change against the final frequencies:
    * - tt
      - B0 0 to 1
      - 4 to 5
-     - -0.115
-     - -0.103
-     - -0.113
+     - -0.098
+     - -0.090
+     - -0.100
    * - tt
      - B0 1 to 0
      - 5 to 4
-     - -0.102
-     - -0.131
-     - -0.142
+     - -0.086
+     - -0.112
+     - -0.123
    * - tt
      - B2 1 to 0
      - 4 to 0
-     - -0.115
-     - -0.131
-     - -0.147
+     - -0.098
+     - -0.118
+     - -0.134
    * - ss_hot
      - B0 0 to 1
      - 4 to 5
-     - -0.008
-     - 0.071
-     - 0.113
+     - -0.029
+     - 0.049
+     - 0.092
    * - ss_hot
      - B0 1 to 0
      - 5 to 4
-     - 0.023
-     - -0.006
-     - -0.030
+     - 0.000
+     - -0.023
+     - -0.042
    * - ss_hot
      - B2 1 to 0
      - 4 to 0
-     - -0.008
-     - -0.366
-     - -0.660
+     - -0.029
+     - -0.371
+     - -0.658
 
 Error of each filtered node against the final run of the code that the pins hold, 100 ns before the change, 1 us after it and at the end of the run:
 
@@ -116,52 +116,52 @@ Error of each filtered node against the final run of the code that the pins hold
      - VAR_BIAS at the end
    * - tt
      - B0 0 to 1
-     - 0.67 mV
-     - 0.64 mV
-     - 0.71 mV
-     - 0.00 mV
-     - 0.12 mV
-     - 0.10 mV
+     - 0.45 mV
+     - 0.42 mV
+     - 0.50 mV
+     - 0.28 mV
+     - 0.40 mV
+     - 0.38 mV
    * - tt
      - B0 1 to 0
+     - 0.45 mV
+     - 0.60 mV
      - 0.67 mV
-     - 0.82 mV
-     - 0.89 mV
-     - 0.04 mV
-     - -0.12 mV
-     - -0.14 mV
+     - 0.30 mV
+     - 0.15 mV
+     - 0.13 mV
    * - tt
      - B2 1 to 0
-     - 0.67 mV
-     - 0.96 mV
-     - 1.04 mV
-     - 0.00 mV
-     - -0.58 mV
-     - -0.61 mV
+     - 0.45 mV
+     - 0.75 mV
+     - 0.83 mV
+     - 0.28 mV
+     - -0.29 mV
+     - -0.32 mV
    * - ss_hot
      - B0 0 to 1
-     - 2.67 mV
-     - 4.71 mV
-     - 8.38 mV
-     - -0.27 mV
-     - -0.77 mV
-     - -1.65 mV
+     - 2.34 mV
+     - 4.37 mV
+     - 7.98 mV
+     - 0.01 mV
+     - -0.49 mV
+     - -1.36 mV
    * - ss_hot
      - B0 1 to 0
-     - 2.53 mV
-     - 5.56 mV
-     - 9.22 mV
-     - -0.17 mV
-     - -0.92 mV
-     - -1.84 mV
+     - 2.22 mV
+     - 5.23 mV
+     - 8.86 mV
+     - 0.07 mV
+     - -0.66 mV
+     - -1.57 mV
    * - ss_hot
      - B2 1 to 0
-     - 2.67 mV
-     - 6.98 mV
-     - 11.56 mV
-     - -0.27 mV
-     - -1.73 mV
-     - -3.06 mV
+     - 2.34 mV
+     - 6.63 mV
+     - 11.17 mV
+     - 0.01 mV
+     - -1.42 mV
+     - -2.74 mV
 
 The error after each change, a mean over 32 cycles every 20 ns, with the aim shaded and the scale cut at 2 MHz:
 
@@ -169,4 +169,4 @@ The error after each change, a mean over 32 cycles every 20 ns, with the aim sha
 
 Changes that miss the aim, or leave the band of the aim later in the run, and failed measurements:
 
-- B2 1 to 0 at ss_hot, within the aim 1 us after the change but -0.660 MHz at the end of the run
+- B2 1 to 0 at ss_hot, within the aim 1 us after the change but -0.658 MHz at the end of the run
