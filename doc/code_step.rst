@@ -10,7 +10,7 @@ Testbench
 
 Each change is its own run. The bit pin's source steps at 1.5 us with a 1 ns edge behind the pin's 1 kohm. The changes are B0 from 0 to 1 (code 4 to 5), B0 from 1 to 0 (code 5 to 4) and B2 from 1 to 0 (code 4 to 0).
 
-The filters settle over milliseconds, which no transient of the oscillator can reach, so the final frequency of each code comes from a run in which a source holds START high. Both filters then stay bypassed, and TAIL_GATE and VAR_BIAS sit at the mean of NBIAS and VREF, which is where the filters settle, less the leakage drop that the bias start bench prints (under 0.1 mV at ss_hot). The final frequency is the mean over the last 200 cycles of that run, which end at 4 us, and its drift from 1.5 us to the end is listed to show that it has settled.
+The filters settle over milliseconds, which no transient of the oscillator can reach, so the final frequency of each code comes from a run in which a source holds START high. Both filters then stay bypassed, and TAIL_GATE and VAR_BIAS sit at the mean of NBIAS and VREF, which is where the filters settle, less the leakage drop that the bias start bench prints. The final frequency is the mean over the last 200 cycles of that run, which end at 4 us, and its drift from 1.5 us to the end is listed to show that it has settled.
 
 The error 1 us after a change is the mean frequency over the 64 cycles centred on that moment, less the new code's final frequency. The error at the end uses the last 200 cycles of the run. The error 100 ns before the change, against the old code's final frequency, is what the start-up left behind and is in the later errors too. Each node error is the mean of TAIL_GATE or VAR_BIAS over 40 ns, less the same mean in the final run of the code that the pins hold at that moment.
 

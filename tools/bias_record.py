@@ -283,7 +283,7 @@ def code_step(folder, out, run_name):
              "The filters settle over milliseconds, which no transient of the oscillator can reach, so the final "
              "frequency of each code comes from a run in which a source holds START high. Both filters then stay "
              "bypassed, and TAIL_GATE and VAR_BIAS sit at the mean of NBIAS and VREF, which is where the filters "
-             "settle, less the leakage drop that the bias start bench prints (under 0.1 mV at ss_hot). The final "
+             "settle, less the leakage drop that the bias start bench prints. The final "
              f"frequency is the mean over the last 200 cycles of that run, which end at {stop:g} us, and its drift "
              f"from {change_at:g} us to the end is listed to show that it has settled.", "",
              "The error 1 us after a change is the mean frequency over the 64 cycles centred on that moment, less "
