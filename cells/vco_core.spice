@@ -4,7 +4,7 @@
 XRREF IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=5.73 l=13 $ 0.8 kohm, lifts vref 0.4 v above the diode, where the varactor halves the tail pull
 XMREF NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=20.3 as=20.3 pd=144.1 ps=144.1 $ 4.2 ua/um, gm/id 7.6; tail's finger and length, for the ratio
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
-XRVREF IBIAS VREF VSS sky130_fd_pr__res_high_po w=5.73 l=0.51 $ shortest body that magic draws legal
+XRVREF IBIAS VREF VSS sky130_fd_pr__res_high_po w=5.73 l=4 $ 0.3 kohm, leaves the tail gates more of the bench current while the varactor bias charges
 
 * tail
 XMTAIL_0 TAIL TAIL_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=88.8 as=88.8 pd=630.3 ps=630.3 $ 10:1 in two, 5 ma for the ss_hot code-7 swing; the kit bins no single device over 1000 um
