@@ -284,6 +284,86 @@ def injection_sensitivity(oscillator, steps, folder, cycles=100, stop_cycles=250
     return {source: (result[f"inject_{source}"] - reference) / step for source, step in steps.items()}, reference
 
 
+@dataclass
+class Sensitivity:
+    """Central difference of the frequency on one source of the running circuit.
+
+    ``per_unit`` is Hz per unit of the source, ``low`` and ``high`` the
+    frequencies at its two settings, and ``shift`` the change of each saved
+    node's cycle mean per unit of the source.
+    """
+
+    per_unit: float
+    low: float
+    high: float
+    shift: dict
+
+    def at(self, node):
+        """Hz per volt at ``node``, the frequency step over the node's own cycle-mean step."""
+        try:
+            change = self.shift[node]
+        except KeyError:
+            raise SimulationError(f"no cycle mean of {node} was measured") from None
+        if not np.isfinite(change) or change == 0:
+            raise SimulationError(f"{node} did not move ({change} V per unit)")
+        return self.per_unit / change
+
+
+def central_sensitivity(oscillator, steps, folder, nodes=(), cycles=160, stop_cycles=None, steps_per_cycle=100,
+                        jobs=1):
+    """Frequency sensitivity to each source by a central difference in the running circuit.
+
+    ``steps`` maps a source of the netlist to (value, step): it runs once at
+    value - step and once at value + step, the other sources at their netlist
+    values. A source set before the transient is part of the operating point,
+    so this is a dc sensitivity. Frequency and the cycle mean of each node in
+    ``nodes`` are taken over the same last ``cycles`` cycles. Returns
+    {source: Sensitivity}.
+    """
+    if not steps:
+        raise SimulationError("no source to step")
+    if cycles < 1:
+        raise SimulationError(f"{cycles} cycles asked")
+    if stop_cycles is None:
+        stop_cycles = 60 + cycles
+    stop = oscillator.start + stop_cycles * oscillator.period
+    step_time = oscillator.period / steps_per_cycle
+    vectors = oscillator.vectors() + [f"v({node})" for node in nodes]
+    decks = {}
+    for index, (source, (value, step)) in enumerate(steps.items()):
+        if not (np.isfinite(value) and np.isfinite(step) and step > 0):
+            raise SimulationError(f"{source}: step {step} around {value}")
+        for label, setting in (("low", value - step), ("high", value + step)):
+            decks[f"central{index}_{label}"] = transient_deck(f"{source} at {setting}", oscillator, "", stop,
+                                                              step_time, vectors,
+                                                              f"alter {source} dc = {setting:.15e}")
+    waves, _ = run_batch(folder, decks, jobs, stop)
+
+    def measured(name):
+        wave = waves[name]
+        signal = oscillator.signal(wave)
+        result = frequency(wave["time"], signal, oscillator.edge, cycles)
+        edges = crossings(wave["time"], signal, oscillator.edge)
+        means = {node: _window_mean(wave["time"], wave[f"v({node})".lower()], edges[-1 - cycles], edges[-1])
+                 for node in nodes}
+        return result, means
+
+    found = {}
+    for index, (source, (value, step)) in enumerate(steps.items()):
+        low, low_means = measured(f"central{index}_low")
+        high, high_means = measured(f"central{index}_high")
+        shift = {node: (high_means[node] - low_means[node]) / (2 * step) for node in nodes}
+        found[source] = Sensitivity((high - low) / (2 * step), low, high, shift)
+    return found
+
+
+def _window_mean(time, values, start, stop):
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    return float(np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points)) / (stop - start))
+
+
 def transient_deck(title, oscillator, extra, stop, step, vectors, before=""):
     uic = " uic" if oscillator.uic else ""
     lines = [f"* {title}", oscillator.header, oscillator.netlist, extra, ".control", "set num_threads=1",
