@@ -252,6 +252,33 @@ def tail_check(predicted, measured, ratio):
     return agreement
 
 
+def closure(measured, predicted, tolerance):
+    """A sensitivity built from parts against the same one measured whole.
+
+    Both carry their sign and must agree within ``tolerance`` (0.1 for 10%).
+    Returns predicted / measured.
+    """
+    if not 0 < tolerance < 1:
+        raise EstimateError("the closure tolerance must lie between 0 and 1")
+    if not (np.isfinite(predicted) and np.isfinite(measured)) or measured == 0:
+        raise EstimateError(f"closure on {predicted} and {measured}")
+    ratio = predicted / measured
+    if not abs(ratio - 1) <= tolerance:
+        raise EstimateError(f"the parts give {predicted:.4g} against {measured:.4g} measured, ratio {ratio:.4f}, "
+                            f"outside 1 +- {tolerance:g}")
+    return ratio
+
+
+def allowed_density(total, gain, offset, margin_db):
+    """Density of a slow source that gives a term ``margin_db`` under ``total`` (1/Hz) at ``offset``.
+
+    ``gain`` is the frequency's sensitivity to the source at that offset.
+    """
+    if not (total > 0 and np.isfinite(total) and np.isfinite(gain) and gain != 0 and offset > 0):
+        raise EstimateError(f"allowed density from a total of {total} and a gain of {gain}")
+    return 10 ** (-margin_db / 10) * total * 2 * offset ** 2 / gain ** 2
+
+
 def tail_isf_model(gamma_p, gamma_n, share):
     """Tail ISF from the tank ISFs, for corners where it is not measured.
 
