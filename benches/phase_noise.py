@@ -9,8 +9,9 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from gadrect import circuit, netlist, phase_noise as pn  # noqa: E402
-from gadrect.isf_runner import (Oscillator, injection_sensitivity, run_batch, run_cycle_noise,  # noqa: E402
-                                run_isf, sample_cycle)
+from gadrect.bias_noise import dc_transfers, weighted_noise, within  # noqa: E402
+from gadrect.isf_runner import (Oscillator, SimulationError, central_sensitivity, run_batch,  # noqa: E402
+                                run_cycle_noise, run_isf, sample_cycle)
 from gadrect.netlist import Role  # noqa: E402
 
 START_CYCLES = 160
@@ -44,7 +45,8 @@ TAIL_ISF_CORNERS = ("tt",)
 # geometric middle between agreement and a factor of 2.
 TAIL_CHECK_RATIO = np.sqrt(2)
 
-NFET, NFET_LVT, PFET_LVT = (f"sky130_fd_pr__{kind}" for kind in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8_lvt"))
+NFET, NFET_LVT, PFET, PFET_LVT = (f"sky130_fd_pr__{kind}" for kind in ("nfet_01v8", "nfet_01v8_lvt", "pfet_01v8",
+                                                                        "pfet_01v8_lvt"))
 MIM = "sky130_fd_pr__cap_mim_m3_1"
 RESISTOR = "sky130_fd_pr__res_high_po"
 
@@ -60,16 +62,45 @@ FAST = {
     **{f"xms{bit}": (NFET, TP, TN) for bit in range(3)},
 }
 
-# slow sources, a device by instance name or a resistor by the two nets it joins,
-# each with the current step injected across it and the name of its term
-SLOW_DEVICES = {"xmref": (NFET, 10e-6, "reference device"), "xmtail": (NFET, 100e-6, "tail baseband")}
-SLOW_RESISTORS = {
-    "xrref": (("ibias", "nbias"), 20e-6, "lifting resistor"),
-    "xrvref": (("ibias", "vref"), 50e-6, "vref resistor"),
-    "xrgp": (("vref", "gp"), 2e-6, "varactor gate p"),
-    "xrgn": (("vref", "gn"), 2e-6, "varactor gate n"),
+# bias sources, a device by instance name or a resistor by the two nets it joins, with
+# the name of its term; each reaches the frequency through the stepped nodes
+BIAS_DEVICES = {
+    "xmref": (NFET, "reference device"),
+    "xmft": (PFET, "tail gate filter"),
+    "xmfv": (PFET_LVT, "varactor bias filter"),
 }
-TUNE_FEED = ("rtune", "vtune", "tune", 1e3, 20e-6, "vtune feed")
+BIAS_RESISTORS = {
+    "xrref": (("ibias", "nbias"), "lifting resistor"),
+    "xrvref": (("ibias", "vref"), "vref resistor"),
+    "xrgp": (("var_bias", "gp"), "varactor gate p"),
+    "xrgn": (("var_bias", "gn"), "varactor gate n"),
+}
+OTHER_BIAS = "other bias devices"
+
+# nodes of vco_core stepped in the running circuit, by the part of the weighted sum
+# that they carry: the two filtered nodes, and VREF, which reaches the tank through
+# the off bank drains that hang on it without a filter
+STEPPED = {"tail": "tail_gate", "varactor": "var_bias", "vref": "vref"}
+VARACTOR_GATES = ("gp", "gn")
+
+# Each node is stepped by a current that moves it about this much, sized
+# from its dc resistance in the bias network; the step itself is measured.
+NODE_STEP = 5e-3
+
+# central steps in the running circuit
+TAIL_STEP = 100e-6
+REFERENCE_STEP = 10e-6
+FEED_STEP = 10e-6
+TUNE_LEVEL, TUNE_STEP = 0.8, 10e-3
+SENSITIVITY_CYCLES = 160
+SENSITIVITY_STOP = 280
+
+TUNE_FEED = ("rtune", "vtune", "tune", 1e3, "vtune feed")
+PIN = "ibias"
+
+REFERENCE_CLOSURE = 0.10
+FEED_CLOSURE = 0.05
+PIN_MARGIN_DB = 10
 
 
 @dataclass
@@ -83,42 +114,40 @@ class Source:
 
 
 def core_sources(cells, stimuli):
-    """Fast devices and slow sources of vco_core, with their flat nodes read from the netlist."""
+    """Fast devices and bias sources of vco_core, with their flat nodes read from the netlist."""
     top = (circuit.ROOT / "cells" / "gadrect_vco.spice").read_text()
     try:
         flat = netlist.flat_names(cells + "\n" + top + "\n" + stimuli, CORE)
-        groups = {name: netlist.named(cells, "vco_core", name) for name in FAST}
-        groups.update({name: netlist.named(cells, "vco_core", name) for name in SLOW_DEVICES if name not in groups})
-        resistors = {name: netlist.joining(cells, "vco_core", RESISTOR, nets)
-                     for name, (nets, _, _) in SLOW_RESISTORS.items()}
+        groups = {name: netlist.named(cells, "vco_core", name) for name in list(FAST) + list(BIAS_DEVICES)}
+        groups.update({name: netlist.joining(cells, "vco_core", RESISTOR, nets)
+                       for name, (nets, _) in BIAS_RESISTORS.items()})
     except netlist.NetlistError as error:
         raise SystemExit(f"noise devices: {error}") from None
 
     models = {**{name: model for name, (model, _, _) in FAST.items()},
-              **{name: model for name, (model, _, _) in SLOW_DEVICES.items()}}
+              **{name: model for name, (model, _) in BIAS_DEVICES.items()}}
     for name, group in groups.items():
-        wrong = [device.name for device in group if device.model != models[name].lower()]
+        wrong = [device.name for device in group if name in models and device.model != models[name].lower()]
         if wrong:
             raise SystemExit(f"noise devices: {', '.join(wrong)} are not {models[name]}")
 
-    def source(group, ends):
+    def source(name, group):
         nodes = [flat(net) for net in netlist.terminals(group)]
-        ends = [flat(net) for net in ends]
+        nets = BIAS_RESISTORS[name][0] if name in BIAS_RESISTORS else netlist.ends(group[0])
+        ends = [flat(net) for net in nets]
         if ends[0] == "0":
             ends.reverse()
         return Source(group, [node for node in dict.fromkeys(nodes) if node != "0"], tuple(ends))
 
     try:
-        fast = {name: source(groups[name], netlist.ends(groups[name][0])) for name in FAST}
-        slow = {name: source(groups[name], netlist.ends(groups[name][0])) for name in SLOW_DEVICES}
-        slow.update({name: source(resistors[name], nets) for name, (nets, _, _) in SLOW_RESISTORS.items()})
+        sources = {name: source(name, group) for name, group in groups.items()}
     except netlist.NetlistError as error:
         raise SystemExit(f"noise devices: {error}") from None
-    for name, item in {**fast, **slow}.items():
+    for name, item in sources.items():
         count = len(item.devices)
         print(f"source {name}: {count} device{'s' * (count > 1)} between {item.ends[0]} and {item.ends[1]}, "
               f"holds {' '.join(item.terminals)}")
-    return fast, slow
+    return {name: sources[name] for name in FAST}, {name: sources[name] for name in groups if name not in FAST}, flat
 
 
 def held_nodes(sources):
@@ -141,20 +170,27 @@ def main(label=""):
     folder = folder / f"phase_noise{label}"
     start = START_CYCLES * circuit.PERIOD
 
-    plain = circuit.stimuli(vdd, circuit.MID_CODE, 0.8)
-    feed, feed_plus, feed_minus, feed_resistance, feed_step, feed_term = TUNE_FEED
+    plain = circuit.stimuli(vdd, circuit.MID_CODE, TUNE_LEVEL)
+    feed, feed_plus, feed_minus, feed_resistance, feed_term = TUNE_FEED
     if not re.search(rf"^{feed} {feed_minus} {feed_plus} 1k$", plain, re.M):
         raise SystemExit(f"the bench's {feed} is not a 1 kohm resistor from {feed_minus} to {feed_plus}")
-    fast, slow = core_sources(cells, plain)
-    ends = {key: source.ends for key, source in slow.items()}
-    ends[feed] = (feed_plus, feed_minus)
-    injections = "\n".join(f"iinject_{key} {minus} {plus} dc 0" for key, (plus, minus) in ends.items())
+    if not re.search(rf"^vtune {feed_minus} 0 dc {TUNE_LEVEL}$", plain, re.M):
+        raise SystemExit(f"the bench's vtune does not hold {feed_minus} at {TUNE_LEVEL} V")
+    fast, bias_sources, flat = core_sources(cells, plain)
+    stepped = {part: flat(node) for part, node in STEPPED.items()}
+    gates = [flat(node) for node in VARACTOR_GATES]
+    node_sources = {part: f"iinject_{node}" for part, node in STEPPED.items()}
+    injected = {**{node_sources[part]: ("0", node) for part, node in stepped.items()},
+                "iinject_xmtail": tuple(reversed(fast["xmtail"].ends)),
+                "iinject_xmref": tuple(reversed(bias_sources["xmref"].ends)),
+                f"iinject_{feed}": (feed_minus, feed_plus)}
+    injections = "\n".join(f"{source} {minus} {plus} dc 0" for source, (minus, plus) in injected.items())
     stimuli = plain + "\n" + injections
     oscillator = Oscillator(stimuli, header, circuit.TANK, start, circuit.PERIOD)
 
     # impulse sensitivity at the tank nodes, and at the tail where it is measured
     measured_tail = name in TAIL_ISF_CORNERS
-    every_node = held_nodes(list(fast.values()) + list(slow.values()))
+    every_node = held_nodes(fast.values())
     saved = [f"v({node})" for node in every_node]
     run = run_isf(oscillator, [TP, TN] + [TAIL] * measured_tail, NORMALISING_CHARGE, folder / "isf",
                   save=saved, jobs=2, calibration_steps=200)
@@ -167,24 +203,14 @@ def main(label=""):
     # tank removed, so that each probe reads its own device alone
     noise_phase = 2 * np.pi * np.arange(NOISE_POINTS) / NOISE_POINTS
     samples = sample_cycle(oscillator, run.reference, noise_phase, saved)
-    fast_nodes = held_nodes(fast.values())
-    forced = {f"vhold{index}": samples[f"v({node})"] for index, node in enumerate(fast_nodes)}
-    bias = circuit.stimuli(vdd, circuit.MID_CODE, 0.8, noise=False)
+    forced = {f"vhold{index}": samples[f"v({node})"] for index, node in enumerate(every_node)}
+    bias = circuit.stimuli(vdd, circuit.MID_CODE, TUNE_LEVEL, noise=False)
     noise_header = header.replace(f".include {os.environ['SIGNOFF_NETLIST']}", "")
     probed_cells, probes = probe_sources(empty_tank(cells), fast)
     frequencies = [OFFSETS["100k"], OFFSETS["1m"], FLAT_AT, carrier]
-    density = run_cycle_noise(bias + "\n" + holding(fast_nodes), noise_header + "\n" + probed_cells, forced,
+    density = run_cycle_noise(bias + "\n" + holding(every_node), noise_header + "\n" + probed_cells, forced,
                               list(probes.values()), frequencies, folder / "noise")
     density = {device: density[probe] for device, probe in probes.items()}
-
-    # bias sources at the cycle's mean operating point
-    static = {key: source for key, source in slow.items() if key not in fast}
-    means = [pn.periodic_mean(noise_phase, samples[f"v({node})"]) for node in every_node]
-    probed_cells, static_probes = probe_sources(empty_tank(cells), static)
-    static_density = run_cycle_noise(bias + "\n" + holding(every_node), noise_header + "\n" + probed_cells,
-                                     {f"vhold{index}": [value] for index, value in enumerate(means)},
-                                     list(static_probes.values()), list(OFFSETS.values()), folder / "bias_noise")
-    static_density = {key: static_density[probe][0] for key, probe in static_probes.items()}
 
     # isf of each node at the noise phases; the tail's modelled where it is not measured
     at_noise = {node: pn.periodic_interpolate(phases, value.gamma, noise_phase, HARMONICS)
@@ -221,43 +247,185 @@ def main(label=""):
               f"{run.isf[TAIL].rms():.4f}, mean {pn.periodic_mean(noise_phase, modelled_tail):.5f} against "
               f"{run.isf[TAIL].mean():.5f}")
 
-    # tank loss from its own admittance
-    conductance = tank_conductance(header, carrier, folder)
+    # tank loss from the admittance of the whole tank network
+    means = {node: pn.periodic_mean(noise_phase, samples[f"v({node})"]) for node in every_node}
+    conductance = network_conductance(noise_header, cells, bias, fast, means, carrier, folder)
+    alone = tank_conductance(header, carrier, folder)
+    print(f"tank loss: {conductance * 1e3:.4f} mS across the tank nodes at {carrier / 1e6:.2f} MHz, "
+          f"{alone * 1e3:.4f} mS of it the tank cell alone")
     gamma = pn.effective_isf({node: value.gamma for node, value in run.isf.items()}, TP, TN)
     for offset, hertz in OFFSETS.items():
         terms[offset]["tank loss"] = pn.phase_noise(pn.periodic_mean(phases, gamma ** 2) * four_kt * conductance,
                                                     NORMALISING_CHARGE, hertz)
 
-    # slow sources through a current injected across each, every path at once
+    # bias network at the cycle's mean operating point, with the pair's nodes held;
+    # the bank drains stay free, because held they would load VREF through the pull-ups
+    held = held_nodes(fast[device] for device in ("xmn1", "xmn2", "xmp1", "xmp2"))
+    network = "\n".join([pin_source(bias), holding(held, [means[node] for node in held]),
+                          *(f"{source} {minus} {plus} dc 0" for source, (minus, plus) in injected.items()
+                            if source in ("iinject_xmref", *node_sources.values()))])
+    network_header = noise_header + "\n" + empty_tank(cells)
+    try:
+        resistance = dc_transfers(network, network_header,
+                                  {part: (node, node_sources[part]) for part, node in stepped.items()},
+                                  folder / "bias_network", "node_resistance", others=[PIN])
+    except SimulationError as error:
+        raise SystemExit(f"bias network: {error}") from None
+
+    # sensitivities in the running circuit, each a central difference
     steady = Oscillator(stimuli, header, circuit.TANK, 0.0, circuit.PERIOD)
-    steps = {f"iinject_{key}": SLOW_DEVICES.get(key, SLOW_RESISTORS.get(key))[1] for key in slow}
-    steps[f"iinject_{feed}"] = feed_step
-    found, reference = injection_sensitivity(steady, steps, folder / "injection", cycles=80, stop_cycles=200,
-                                             steps_per_cycle=100, jobs=2)
-    sensitivity = {key: found[f"iinject_{key}"] for key in ends}
+    steps = {node_sources[part]: (0.0, NODE_STEP / node_resistance(part, resistance[part])) for part in stepped}
+    steps.update({"iinject_xmtail": (0.0, TAIL_STEP), "iinject_xmref": (0.0, REFERENCE_STEP),
+                  f"iinject_{feed}": (0.0, FEED_STEP), "vtune": (TUNE_LEVEL, TUNE_STEP)})
+    try:
+        found = central_sensitivity(steady, steps, folder / "sensitivity", nodes=list(stepped.values()),
+                                    cycles=SENSITIVITY_CYCLES, stop_cycles=SENSITIVITY_STOP, steps_per_cycle=100,
+                                    jobs=2)
+        node_k = node_sensitivities(found, node_sources, stepped)
+    except SimulationError as error:
+        raise SystemExit(f"sensitivity: {error}") from None
+    units = {"vtune": ("MHz/V", 1e6)}
+    for source, (value, step) in steps.items():
+        item = found[source]
+        unit, scale = units.get(source, ("MHz/mA", 1e9))
+        print(f"sensitivity {source}: {item.per_unit / scale:.4f} {unit}, {item.low / 1e6:.4f} and "
+              f"{item.high / 1e6:.4f} MHz at {value - step:.4g} and {value + step:.4g}")
+    for part, node in stepped.items():
+        item, step = found[node_sources[part]], steps[node_sources[part]][1]
+        moved = ", ".join(f"{other} {item.shift[other] * step * 1e3:.3f} mV" for other in stepped.values())
+        print(f"node {node}: K {node_k[part] / 1e6:.3f} MHz/V ({item.at(node) / 1e6:.3f} from its own step alone), "
+              f"{resistance[part] / 1e3:.1f} kohm at dc, a step of {step * 1e9:.4g} nA moved {moved}")
 
-    slow_density = {key: own_density(key, density[key][:, :2].mean(axis=0) if key in fast else static_density[key])
-                    for key in slow}
-    slow_density[feed] = np.full(2, four_kt / feed_resistance)
-    names = {**{key: term for key, (_, _, term) in SLOW_DEVICES.items()},
-             **{key: term for key, (_, _, term) in SLOW_RESISTORS.items()}, feed: feed_term}
-    for key, k_current in sensitivity.items():
-        near, far = slow_density[key]
-        resistance = f", {four_kt / far:.0f} ohm" if key in SLOW_RESISTORS else ""
-        print(f"sensitivity {key} ({names[key]}) {k_current / 1e9:.4f} MHz/mA, density "
-              f"{near:.3e} A^2/Hz at 100k, {far:.3e} at 1m{resistance}")
-        for column, (offset, hertz) in enumerate(OFFSETS.items()):
-            terms[offset][names[key]] = pn.slow_source(k_current, slow_density[key][column], hertz)
+    # every bias source through the weighted sum of the stepped nodes; the varactor
+    # part is read at the two gates, half of K each, which is K v(VAR_BIAS) for every
+    # source behind the filter and also carries the gate resistors' own noise, most of
+    # which VAR_BIAS itself does not see
+    # VTUNE is a third part, because its noise reaches the varactor gates through the
+    # varactors and so partly cancels its own path
+    parts = {"tail": {stepped["tail"]: node_k["tail"]},
+             "varactor": {gate: node_k["varactor"] / 2 for gate in gates},
+             "vref": {stepped["vref"]: node_k["vref"]},
+             "tune": {feed_plus: found["vtune"].per_unit}}
+    try:
+        weighted = weighted_noise(network, network_header, parts, list(OFFSETS.values()), folder / "bias_network",
+                                  PIN, transfers=["iinject_xmref", PIN])
+        prefixes = {key: [f"{CORE}.{device.name}" for device in item.devices] for key, item in bias_sources.items()}
+        prefixes[feed] = [feed]
+        named = {key: weighted.of(paths) for key, paths in prefixes.items()}
+    except SimulationError as error:
+        raise SystemExit(f"bias network: {error}") from None
+    claimed = [path for paths in prefixes.values() for path in paths]
+    other = sum((value for element, value in weighted.elements["weighted"].items()
+                 if not any(within(element, path) for path in claimed)), np.zeros(len(OFFSETS)))
+    names = {**{key: term for key, (_, term) in BIAS_DEVICES.items()},
+             **{key: term for key, (_, term) in BIAS_RESISTORS.items()}, feed: feed_term}
+    for column, (offset, hertz) in enumerate(OFFSETS.items()):
+        for key, value in named.items():
+            terms[offset][names[key]] = pn.slow_source(1.0, value[column], hertz)
+        terms[offset][OTHER_BIAS] = pn.slow_source(1.0, other[column], hertz)
+        print_shares(weighted, prefixes["xmref"], column, offset, hertz)
 
-    print(f"carrier {carrier / 1e6:.2f} MHz at {name}, {reference / 1e6:.2f} MHz in the injection reference")
+    # the tail's own baseband noise, which enters at the tail node below the filter
+    tail_baseband = own_density("xmtail", density["xmtail"][:, :2].mean(axis=0))
+    for column, (offset, hertz) in enumerate(OFFSETS.items()):
+        terms[offset]["tail baseband"] = pn.slow_source(found["iinject_xmtail"].per_unit, tail_baseband[column],
+                                                        hertz)
+    print(f"carrier {carrier / 1e6:.2f} MHz at {name}, {found['vtune'].low / 1e6:.2f} to "
+          f"{found['vtune'].high / 1e6:.2f} MHz in the vtune steps")
+
+    results = totals(terms)
+    pin_report(weighted.transfers[PIN], weighted.gain, results)
+
+    # closures, after every figure is printed: a missed path shows up as a gap
+    # against the running circuit
+    reference = found["iinject_xmref"]
+    part_sum = sum(node_k[part] * reference.shift[node] for part, node in stepped.items())
+    print(f"reference closure: the stepped nodes' own moves in the running circuit give {part_sum / 1e9:.4f} MHz/mA")
+    check_reference(reference.per_unit, weighted.transfers["iinject_xmref"])
+    check_feed(found[f"iinject_{feed}"].per_unit, found["vtune"].per_unit, feed_resistance)
 
     # tail check: a dc current into the tail moves the frequency by mean(gamma) i / (2 pi q)
     if measured_tail:
-        check_tail(run.isf[TAIL].mean(), sensitivity["xmtail"])
+        check_tail(run.isf[TAIL].mean(), found["iinject_xmtail"].per_unit)
     else:
         print(f"tail check: no tail ISF at {name}")
+    return carrier, results, terms
 
-    return carrier, totals(terms), terms
+
+def node_sensitivities(found, node_sources, nodes):
+    """{part: Hz/V} at each stepped node, each with the others' cycle means held.
+
+    A step at one node also moves the others in the running circuit (VREF
+    drives the varactor bias, and the swing leaves its start-up charge on each
+    filtered node), so the frequency steps are solved against every node's
+    measured step together.
+    """
+    parts = list(nodes)
+    shifts = np.array([[found[node_sources[part]].shift[nodes[other]] for other in parts] for part in parts])
+    steps = np.array([found[node_sources[part]].per_unit for part in parts])
+    if not np.all(np.isfinite(shifts)) or not np.all(np.isfinite(steps)):
+        raise SimulationError("a stepped node's move is not finite")
+    if abs(np.linalg.det(shifts)) <= 1e-6 * np.prod(np.abs(np.diag(shifts))):
+        raise SimulationError("the steps do not tell the nodes apart")
+    return dict(zip(parts, np.linalg.solve(shifts, steps)))
+
+
+def node_resistance(part, value):
+    if not np.isfinite(value) or value <= 0:
+        raise SystemExit(f"bias network: the {part} node shows {value} ohm to dc")
+    return value
+
+
+def pin_source(bias):
+    """The bench current at the pin, given an ac value to serve as the noise input."""
+    line = re.compile(rf"^({PIN} vdd {PIN} dc \S+)$", re.M)
+    if len(line.findall(bias)) != 1:
+        raise SystemExit(f"the bench holds no single {PIN} current source from vdd")
+    return line.sub(r"\1 ac 1", bias)
+
+
+def print_shares(weighted, paths, column, offset, hertz):
+    """The reference device's term at one offset, split into its tail and varactor parts."""
+    whole = pn.slow_source(1.0, weighted.of(paths)[column], hertz)
+    text = []
+    for part in STEPPED:
+        value = pn.slow_source(1.0, weighted.of(paths, part)[column], hertz)
+        text.append(f"{part} part {pn.dbc(value):.1f} dBc/Hz ({100 * value / whole:.0f}%)")
+    print(f"reference device at {offset}: {pn.dbc(whole):.1f} dBc/Hz, {', '.join(text)}")
+
+
+def check_reference(injected, predicted):
+    """The reference device's injection in the running circuit against the weighted sum's dc transfer."""
+    try:
+        ratio = pn.closure(injected, predicted, REFERENCE_CLOSURE)
+    except pn.EstimateError as error:
+        raise SystemExit(f"reference closure: {error}") from None
+    print(f"reference closure: the weighted sum gives {predicted / 1e9:.4f} MHz/mA, the running circuit "
+          f"{injected / 1e9:.4f}, ratio {ratio:.4f}")
+    return ratio
+
+
+def check_feed(injected, kvco, resistance):
+    """The VTUNE feed's injection against Kvco times the feed resistance."""
+    try:
+        ratio = pn.closure(injected, kvco * resistance, FEED_CLOSURE)
+    except pn.EstimateError as error:
+        raise SystemExit(f"feed closure: {error}") from None
+    print(f"feed closure: Kvco {kvco / 1e6:.3f} MHz/V times {resistance:.0f} ohm gives "
+          f"{kvco * resistance / 1e9:.4f} MHz/mA, the feed injection {injected / 1e9:.4f}, ratio {ratio:.4f}")
+    return ratio
+
+
+def pin_report(dc, gain, results):
+    """The pin's sensitivity, and the noise current it may carry for a term under the estimate."""
+    values = ", ".join(f"{value / 1e9:.3f} at {offset}" for offset, value in zip(OFFSETS, gain))
+    print(f"{PIN} pin: {dc / 1e9:.3f} MHz/mA at dc, {values}")
+    print(f"the estimate assumes a noiseless bench current at the {PIN} pin")
+    allowed = {offset: pn.allowed_density(10 ** (results[offset] / 10), value, hertz, PIN_MARGIN_DB)
+               for (offset, hertz), value in zip(OFFSETS.items(), gain)}
+    print(f"{PIN} pin: {' and '.join(f'{value:.3e} A^2/Hz at {offset}' for offset, value in allowed.items())} "
+          f"give a term {PIN_MARGIN_DB} dB under the estimate")
+    return allowed
 
 
 def check_tail(mean_gamma, measured):
@@ -360,6 +528,42 @@ def bank_coupling(cells):
         except netlist.NetlistError as error:
             raise SystemExit(f"bank bit {bit}: {error}") from None
     return coupling
+
+
+def network_conductance(header, cells, bias, fast, means, carrier, folder):
+    """Real part of the differential admittance across the tank nodes at the carrier.
+
+    The network is the whole circuit at its dc point less the fast devices,
+    whose noise has terms of its own: the tank cell and its leads, the fixed
+    capacitors, the couplers with the varactors, their gate resistors and
+    bias, the bank capacitors with their pull-ups and drivers, and the
+    buffer's input. The pair's gate poly is not in the schematic and counts
+    only on the extracted tree. An on bank bit then loses its switch, which
+    leaves its 20 kohm pull-ups behind the bank capacitors, a small loss
+    beside the tank's own.
+    """
+    removed = {device.name for item in fast.values() for device in item.devices}
+    start, end = netlist.subcircuit_block(cells, "vco_core")
+    lines = [line for line in netlist.logical_lines(cells[start:end]) if line.split()[0] not in removed]
+    network = cells[:start] + "\n".join(lines) + "\n" + cells[end:]
+
+    # the pair held the tank nodes and the tail at dc, so a gigohm each keeps them there
+    keep = []
+    for index, node in enumerate((TP, TN, TAIL)):
+        keep += [f"vkeep{index} keep{index} 0 dc {means[node]:.9e}", f"rkeep{index} keep{index} {node} 1g"]
+    deck = ["* tank network", header, network, bias, *keep, f"idrive {TN} {TP} dc 0 ac 1", ".control",
+            "set num_threads=1", f"ac lin 1 {carrier:.9e} {carrier:.9e}", f"let z = v({TP}) - v({TN})",
+            "let g = real(1 / z)", "print g", ".endc", ".end"]
+    folder = folder / "tank_network"
+    run_batch(folder, {"tank_network": "\n".join(deck)}, 1)
+    text = (folder / "tank_network.log").read_text()
+    found = re.search(r"^g\s*=\s*(\S+)", text, re.M)
+    if not found:
+        raise SystemExit(f"tank network admittance not found in {folder / 'tank_network.log'}")
+    value = float(found.group(1))
+    if not np.isfinite(value) or value <= 0:
+        raise SystemExit(f"tank network shows {value} S across the tank nodes")
+    return value
 
 
 def tank_conductance(header, carrier, folder):

@@ -14,15 +14,15 @@ ROLES = {
     "xmn2": Role(NFET_LVT, "tn", "tail", gate="tp"),
     "xmp1": Role(PFET_LVT, "tp", "vdd", gate="tn"),
     "xmp2": Role(PFET_LVT, "tn", "vdd", gate="tp"),
-    "xmtail": Role(NFET, "tail", "vss", gate="nbias"),
+    "xmtail": Role(NFET, "tail", "vss", gate="tail_gate"),
     **{f"xms{bit}": Role(NFET, f"d{bit}p", f"d{bit}n", gate=f"g{bit}") for bit in range(3)},
 }
 
 # the schematic as the merged extraction gives it: a pair drain behind a tree
 # resistor, bias resistors renamed, their width in the model name, ends swapped
 TREE = (SCHEMATIC.replace("XMN1 TP TN TAIL", "XMN1 tp_nmos TN TAIL")
-        .replace("XRGP VREF GP VSS sky130_fd_pr__res_high_po w=0.69 l=8.6",
-                 "X376 GP VREF VSS sky130_fd_pr__res_high_po_0p69 l=8.6\nRtree0 TP tp_nmos 0.4")
+        .replace("XRGP VAR_BIAS GP VSS sky130_fd_pr__res_high_po w=0.69 l=8.6",
+                 "X376 GP VAR_BIAS VSS sky130_fd_pr__res_high_po_0p69 l=8.6\nRtree0 TP tp_nmos 0.4")
         .replace("XRREF IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=5.73 l=13",
                  "X80 NBIAS IBIAS VSS sky130_fd_pr__res_high_po_5p73 l=13"))
 
@@ -36,7 +36,8 @@ def roles():
 
 
 def test_fingers_group_by_kind_and_nets():
-    groups = netlist.find(FLAT, "vco_core", roles())
+    # the made-up extraction predates the tail gate filter, so its tail gates sit on nbias
+    groups = netlist.find(FLAT, "vco_core", dict(roles(), xmtail=Role(NFET, "tail", "vss", gate="nbias")))
     names = {device: sorted(part.name for part in group) for device, group in groups.items()}
     assert names == {"xmn1": ["x0", "x1"], "xmn2": ["x2", "x3"], "xmp1": ["x5", "x6"], "xmp2": ["x7"],
                      "xmtail": ["x10", "x9"], "xms0": ["x12", "x13"], "xms1": ["x14"], "xms2": ["x15"]}
@@ -123,7 +124,7 @@ def test_named_without_a_device_fails():
 
 
 def test_joining_reads_either_end_and_the_width_in_the_model():
-    found = netlist.joining(TREE, "vco_core", "sky130_fd_pr__res_high_po", ("vref", "gp"))
+    found = netlist.joining(TREE, "vco_core", "sky130_fd_pr__res_high_po", ("var_bias", "gp"))
     assert [device.name for device in found] == ["x376"]
     found = netlist.joining(TREE, "vco_core", "sky130_fd_pr__res_high_po", ("nbias", "ibias"))
     assert [device.name for device in found] == ["x80"]
@@ -143,19 +144,19 @@ def test_flat_names_follow_ports_up_to_the_top():
 
 def test_group_probe_moves_the_shared_end_of_every_finger():
     groups = {"xmtail": netlist.named(SCHEMATIC, "vco_core", "xmtail"),
-              "xrgp": netlist.joining(TREE, "vco_core", "sky130_fd_pr__res_high_po", ("vref", "gp"))}
-    swapped = TREE.replace("XMTAIL_1 TAIL NBIAS VSS VSS", "XMTAIL_1 VSS NBIAS TAIL VSS")
+              "xrgp": netlist.joining(TREE, "vco_core", "sky130_fd_pr__res_high_po", ("var_bias", "gp"))}
+    swapped = TREE.replace("XMTAIL_1 TAIL TAIL_GATE VSS VSS", "XMTAIL_1 VSS TAIL_GATE TAIL VSS")
     probed, sources = netlist.insert_group_probes(swapped, "vco_core", groups)
     lines = {line.split()[0]: line.split() for line in probed.splitlines() if line.strip()}
-    assert lines["xmtail_0"][1:5] == ["tail_probe_xmtail", "nbias", "vss", "vss"]
-    assert lines["xmtail_1"][1:5] == ["vss", "nbias", "tail_probe_xmtail", "vss"]
-    assert lines["x376"][1:4] == ["gp_probe_xrgp", "vref", "vss"]
+    assert lines["xmtail_0"][1:5] == ["tail_probe_xmtail", "tail_gate", "vss", "vss"]
+    assert lines["xmtail_1"][1:5] == ["vss", "tail_gate", "tail_probe_xmtail", "vss"]
+    assert lines["x376"][1:4] == ["gp_probe_xrgp", "var_bias", "vss"]
     assert lines["vprobe_xmtail"] == ["vprobe_xmtail", "tail_probe_xmtail", "tail", "0"]
     assert sources == {"xmtail": ("vprobe_xmtail", "tail"), "xrgp": ("vprobe_xrgp", "gp")}
 
 
 def test_fingers_with_no_common_end_fail():
-    group = netlist.named(SCHEMATIC.replace("XMTAIL_1 TAIL NBIAS VSS", "XMTAIL_1 TAILX NBIAS VSSX"), "vco_core", "xmtail")
+    group = netlist.named(SCHEMATIC.replace("XMTAIL_1 TAIL TAIL_GATE VSS", "XMTAIL_1 TAILX TAIL_GATE VSSX"), "vco_core", "xmtail")
     with pytest.raises(NetlistError, match="share no end"):
         netlist.insert_group_probes(SCHEMATIC, "vco_core", {"xmtail": group})
 
@@ -167,25 +168,27 @@ def sources(cells):
 
 @pytest.mark.parametrize("cells", [SCHEMATIC, TREE])
 def test_bench_holds_every_terminal_read_from_the_netlist(cells):
-    fast, slow = sources(cells)
+    fast, slow, _ = sources(cells)
     first = "xdut.xcore.tp_nmos" if cells is TREE else "xdut.tp"
     assert fast["xmn1"].terminals == [first, "xdut.tn", "xdut.xcore.tail"]
     assert fast["xmn1"].ends == (first, "xdut.xcore.tail")
-    assert fast["xmtail"].terminals == ["xdut.xcore.tail", "xdut.nbias"]
+    assert fast["xmtail"].terminals == ["xdut.xcore.tail", "xdut.xcore.tail_gate"]
     assert fast["xmtail"].ends == ("xdut.xcore.tail", "0")
     assert fast["xms0"].terminals == ["xdut.xcore.d0p", "xdut.xcore.g0", "xdut.xcore.d0n"]
     assert "vdd" in fast["xmp1"].terminals
     assert slow["xmref"].ends == ("xdut.nbias", "0")
     assert set(slow["xrref"].ends) == {"ibias", "xdut.nbias"}
     assert slow["xrvref"].ends == ("ibias", "xdut.vref")
-    assert slow["xrgp"].ends == ("xdut.vref", "xdut.xcore.gp")
-    assert slow["xrgn"].ends == ("xdut.vref", "xdut.xcore.gn")
-    assert "xdut.nbias" in bench().held_nodes(fast.values())
+    assert slow["xrgp"].ends == ("xdut.xcore.var_bias", "xdut.xcore.gp")
+    assert slow["xrgn"].ends == ("xdut.xcore.var_bias", "xdut.xcore.gn")
+    assert slow["xmft"].ends == ("xdut.xcore.tail_gate", "xdut.nbias")
+    assert slow["xmfv"].ends == ("xdut.vref", "xdut.xcore.var_bias")
+    assert "xdut.xcore.tail_gate" in bench().held_nodes(fast.values())
 
 
 def test_bench_stops_on_a_missing_or_wrong_device():
     with pytest.raises(SystemExit, match="xrgn|gn"):
-        sources(SCHEMATIC.replace("XRGN VREF GN", "XRGN VREF GX"))
+        sources(SCHEMATIC.replace("XRGN VAR_BIAS GN", "XRGN VAR_BIAS GX"))
     with pytest.raises(SystemExit, match="xmref"):
         sources(SCHEMATIC.replace("XMREF ", "XMDIODE "))
     with pytest.raises(SystemExit, match="not sky130_fd_pr__nfet_01v8_lvt"):
