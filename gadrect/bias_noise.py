@@ -167,11 +167,14 @@ def read_transfers(log, labels):
     return found
 
 
-def dc_transfers(netlist, header, requests, folder, name="dc_transfer"):
-    """Signed dc transfer of each request, {label: (output node, source)}, in volts per unit of the source."""
+def dc_transfers(netlist, header, requests, folder, name="dc_transfer", others=()):
+    """Signed dc transfer of each request, {label: (output node, source)}, in volts per unit of the source.
+
+    Sources in ``others`` carry an ac value in ``netlist`` and are set to zero.
+    """
     if not requests:
         raise SimulationError("no transfer asked")
     lines = [f"* {name}", header, netlist, ".control", "set num_threads=1", "option sparse",
-             *transfer_lines(requests), ".endc", ".end", ""]
+             *transfer_lines(requests, others), ".endc", ".end", ""]
     run_batch(folder, {name: "\n".join(lines)}, 1)
     return read_transfers(Path(folder) / f"{name}.log", list(requests))
