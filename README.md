@@ -167,4 +167,4 @@ The pair branches are the largest because of their diffusion contacts, but each 
 
 ### Phase-noise estimate
 
-The estimate adds two parts as powers. Fast sources (the pairs, the tail's harmonic noise, the bank switches and the tank loss) go through single-ended ISFs measured by charge kicks at TP and TN, and at the tail at tt (32 phases, kicks of both signs, 12 cycles apart, maxstep T/400, a reference run on the same breakpoints); at the other corners the tail's ISF is modelled from the tank nodes. Device noise comes from .noise at 16 instants of a cycle with every terminal of the probed devices held, the tail gates included. A device between nodes a and b sees the ISF difference of a and b. The bias sources (the reference device, the lifting resistor, the VREF resistor, the two filter resistors, the varactor gate resistors and the VTUNE feed) reach the frequency through the filtered nodes, so each one's term comes from a .noise run of the bias network at the cycle-mean operating point, the tank nodes and the tail held. Its output is the frequency's deviation K_tail·v(TAIL_GATE) + K_var·(v(GP) + v(GN))/2 + Kvco·v(VTUNE), made by a controlled source, so each path keeps its own filter at 100 kHz and 1 MHz and the paths of one source are summed before they are squared. The varactor part is read at the gates, because most of a gate resistor's noise does not reach VAR_BIAS. K_tail and K_var come from a current stepped both ways into each filtered node in the running circuit, over the node's measured change in its cycle mean, and solved together because a step at one node moves the other slightly. Kvco is a central difference of VTUNE, and the tail's baseband term a central difference of a current into the tail, each over 160 cycles. The bench prints the IBIAS pin's sensitivity at dc and at both offsets and the pin noise current that would give a term 10 dB under the estimate, because the estimate itself assumes a noiseless bench current. The tank-loss term takes the real part of the admittance across the tank nodes of the whole circuit less its pair, tail and bank switches. The bench fails on a negative term, on a negative flicker part larger than a millionth of the core's largest white density, when a current across the reference device in the running circuit and the weighted sum's dc transfer for it differ by more than 10%, when the VTUNE feed injection and Kvco times 1 kohm differ by more than 5%, and at tt on a tail check (the mean tail ISF against a dc current into the tail) outside a factor of 1.414. The baseline is the same netlist with each trap shorted, at equal current, referred to the class-F3 carrier by 20 log of the frequency ratio.
+The estimate adds two parts as powers. Fast sources (the pairs, the tail's harmonic noise, the bank switches and the tank loss) go through single-ended ISFs measured by charge kicks at TP and TN, and at the tail at tt (32 phases, kicks of both signs, 12 cycles apart, maxstep T/400, a reference run on the same breakpoints); at the other corners the tail's ISF is modelled from the tank nodes. Device noise comes from .noise at 16 instants of a cycle with every terminal of the probed devices held, the tail gates included. A device between nodes a and b sees the ISF difference of a and b. The bias sources (the reference device, the lifting resistor, the VREF resistor, the two filter resistors, the varactor gate resistors and the VTUNE feed) reach the frequency through the filtered nodes, so each one's term comes from a .noise run of the bias network at the cycle-mean operating point, with the pair's nodes held. Its output is the frequency's deviation K_tail·v(TAIL_GATE) + K_var·(v(GP) + v(GN))/2 + K_vref·v(VREF) + Kvco·v(VTUNE), made by a controlled source, so each path keeps its own filter at 100 kHz and 1 MHz and the paths of one source are summed before they are squared. The varactor part is read at the gates, because most of a gate resistor's noise does not reach VAR_BIAS. The VREF part is the unfiltered path through the off bank drains. K_tail, K_var and K_vref come from a current stepped both ways into each of the three nodes in the running circuit, over the nodes' measured changes in their cycle means, and are solved together, because a step at VREF also moves both filtered nodes and a step at one filtered node moves the other slightly. Kvco is a central difference of VTUNE, and the tail's baseband term a central difference of a current into the tail, each over 160 cycles. The bench prints the IBIAS pin's sensitivity at dc and at both offsets and the pin noise current that would give a term 10 dB under the estimate, because the estimate itself assumes a noiseless bench current. The tank-loss term takes the real part of the admittance across the tank nodes of the whole circuit less its pair, tail and bank switches. The bench fails on a negative term, on a negative flicker part larger than a millionth of the core's largest white density, when a current across the reference device in the running circuit and the weighted sum's dc transfer for it differ by more than 10%, when the VTUNE feed injection and Kvco times 1 kohm differ by more than 5%, and at tt on a tail check (the mean tail ISF against a dc current into the tail) outside a factor of 1.414. The baseline is the same netlist with each trap shorted, at equal current, referred to the class-F3 carrier by 20 log of the frequency ratio.
