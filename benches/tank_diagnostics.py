@@ -12,7 +12,7 @@ CYCLES = 50
 ROLES = {
     "xmn1": (netlist.Role("sky130_fd_pr__nfet_01v8_lvt", "tp", "tail", "tn"), ("xdut.tp", "xdut.tn", "xdut.xcore.tail")),
     "xmp1": (netlist.Role("sky130_fd_pr__pfet_01v8_lvt", "tp", "vdd", "tn"), ("xdut.tp", "xdut.tn", "vdd")),
-    "xmtail": (netlist.Role("sky130_fd_pr__nfet_01v8", "tail", "vss", "nbias"), ("xdut.xcore.tail", "xdut.nbias", "0")),
+    "xmtail": (netlist.Role("sky130_fd_pr__nfet_01v8", "tail", "vss", "tail_gate"), ("xdut.xcore.tail", "xdut.xcore.tail_gate", "0")),
 }
 
 
@@ -32,7 +32,7 @@ def devices(cells=None, names=tuple(ROLES)):
 
 def vectors(cells=None):
     """Vectors a transient must save for ``report``, in ngspice syntax."""
-    names = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.xcore.tail)", "v(vdd)", "v(xdut.nbias)"]
+    names = ["v(xdut.tp)", "v(xdut.tn)", "v(xdut.xcore.tail)", "v(vdd)", "v(xdut.xcore.tail_gate)"]
     for _, _, _, model in devices(cells).values():
         names += [f"@m.{model}[vdsat]", f"@m.{model}[vth]"]
     return names

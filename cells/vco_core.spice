@@ -4,7 +4,7 @@
 XRREF IBIAS NBIAS VSS sky130_fd_pr__res_high_po w=5.73 l=13 $ 0.8 kohm, lifts vref 0.4 v above the diode, where the varactor halves the tail pull
 XMREF NBIAS NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 nf=12 ad=20.3 as=20.3 pd=144.1 ps=144.1 $ 4.2 ua/um, gm/id 7.6; tail's finger and length, for the ratio
 XCREF VREF VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2
-XRVREF IBIAS VREF VSS sky130_fd_pr__res_high_po w=5.73 l=0.51 $ shortest body that magic draws legal
+XRVREF IBIAS VREF VSS sky130_fd_pr__res_high_po w=5.73 l=7.5 $ 0.5 kohm, leaves the tail gates most of the bench current while the varactor bias charges
 
 * tail
 XMTAIL_0 TAIL TAIL_GATE VSS VSS sky130_fd_pr__nfet_01v8 w=600 l=2 nf=60 ad=88.8 as=88.8 pd=630.3 ps=630.3 $ 10:1 in two, 5 ma for the ss_hot code-7 swing; the kit bins no single device over 1000 um
@@ -14,37 +14,36 @@ XCTAIL TAIL VSS sky130_fd_pr__cap_mim_m3_1 w=22 l=22 m=2 $ 2 pf, shorts tail noi
 * tail gate filter
 * no dc current flows in the filter resistors, so each is a long pmos in triode with its
 * gate on vss and its well on the unfiltered side, which leaves its drain junction unbiased
-XMFT TAIL_GATE VSS NBIAS NBIAS sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 23 mohm hot to 0.5 gohm cold, with the tail's 20 pf a pole under 350 hz
-XMST NBIAS START TAIL_GATE VSS sky130_fd_pr__nfet_01v8_lvt w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 0.5 kohm at ss_cold, so the tail gates follow the diode
+XMFT TAIL_GATE VSS NBIAS NBIAS sky130_fd_pr__pfet_01v8 w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 23 mohm (ss_hot) to 0.5 gohm (ff_cold) on the tail's 20 pf, pole 16 to 350 hz, leakage drop under 1 uv
+XMST NBIAS START_B TAIL_GATE NBIAS sky130_fd_pr__pfet_01v8_lvt w=20 l=0.35 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9 $ 1 kohm at ss_cold from the diode's own level, so it closes at any vdd; well on nbias, no junction bias
 
 * varactor bias filter
-XMFV VREF NBIAS VAR_BIAS VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak inversion on the 0.4 v lift
-XCFV_0 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0 $ 3.4 pf a device in inversion, 20 pf in all
+XMFV VREF NBIAS VAR_BIAS VREF sky130_fd_pr__pfet_01v8_lvt w=0.42 l=19 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak inversion on the 0.4 v lift, 11 mohm (ff_hot) to 2.4 gohm (ss_cold), pole 5 hz to 1.1 khz, r c^2 4e-15 at ss_hot
+XCFV_0 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0 $ 3.4 pf a device in inversion, 13.6 pf in all, the charge that the fast start can move in time
 XCFV_1 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
 XCFV_2 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
 XCFV_3 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
-XCFV_4 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
-XCFV_5 VSS VAR_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=10 nf=4 ad=5.8 as=5.8 pd=43.0 ps=43.0
-XMSV VAR_BIAS START_B VREF VREF sky130_fd_pr__pfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 1 kohm, the pmos because vref sits above vdd less vtn at ss_cold
+XMSV VAR_BIAS START_B VREF VREF sky130_fd_pr__pfet_01v8 w=24 l=0.15 nf=4 ad=3.48 as=4.35 pd=26.32 ps=32.9 $ 1 kohm, the pmos because vref sits above vdd less vtn at ss_cold
 
 * fast start
 * a divider compares vdd with the reference diode through a device at the reference's density;
 * while vdd is under about 1.5 v the timer is held at zero, and it counts from the detector
-XRDT VDD DIVIDE VSS sky130_fd_pr__res_high_po w=0.35 l=95 $ 1.5 v threshold between the 1.4 v dip and the 1.62 v floor
-XRDB DIVIDE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=105
-XMSINK MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.2 ua, the reference's density
-XMPD MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPU DETECT MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMDET DETECT DIVIDE VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ half the reference density, so detect falls once the divider nears nbias
-XMPT TIMER MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 1 ua into the timer
+XRDT VDD DIVIDE VSS sky130_fd_pr__res_high_po w=0.35 l=100 $ trips at 1.31 v (fast and hot) to 1.51 v (ss_cold), under the 1.57 v of the loop gain and pushing runs
+XRDB DIVIDE VSS VSS sky130_fd_pr__res_high_po w=0.35 l=100
+XMSINK MIRROR NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4 ua, near the reference's density; large for matching
+XMPD MIRROR MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPU DETECT MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMDET DETECT DIVIDE VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ under half the reference density, so detect falls once the divider nears nbias
+XMPT TIMER MIRROR VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 ua into the timer
 XMRST TIMER DETECT VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XCT TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=14 l=14 $ 0.4 pf, 1 ua ramps it by 2.5 mv/ns
+XCT TIMER VSS sky130_fd_pr__cap_mim_m3_1 w=17.5 l=17.5 $ 0.6 pf, 1 ua ramps it by 1.6 mv/ns
 * the gate resistor bypasses open first, at a low threshold, because the varactor gates rectify
 * through them; the tail and varactor bias bypasses open later and take back that charge
 XMI4P EARLY TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ threshold near 0.5 v
 XMI4N EARLY TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMI5P EARLY_B EARLY VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMI5N EARLY_B EARLY VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCEB EARLY_B VDD sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pf, holds early_b on vdd against the gate swing that its wire and switches pick up
 XMI6P START TIMER VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ threshold near 1.2 v
 XMI6N START TIMER VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 XMI7P START_B START VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
