@@ -63,7 +63,7 @@ FAST = {
 }
 
 # bias sources, a device by instance name or a resistor by the two nets it joins, with
-# the name of its term; each reaches the frequency through the stepped nodes
+# the name of its term
 BIAS_DEVICES = {
     "xmref": (NFET, "reference device"),
     "xmft": (PFET, "tail gate filter"),
@@ -83,8 +83,8 @@ OTHER_BIAS = "other bias devices"
 STEPPED = {"tail": "tail_gate", "varactor": "var_bias", "vref": "vref"}
 VARACTOR_GATES = ("gp", "gn")
 
-# Each node is stepped by a current that moves it about this much, sized
-# from its dc resistance in the bias network; the step itself is measured.
+# Each node is stepped by a current that moves it about this much, sized from its dc
+# resistance in the bias network. The move itself is measured.
 NODE_STEP = 5e-3
 
 # central steps in the running circuit
@@ -258,8 +258,8 @@ def main(label=""):
         terms[offset]["tank loss"] = pn.phase_noise(pn.periodic_mean(phases, gamma ** 2) * four_kt * conductance,
                                                     NORMALISING_CHARGE, hertz)
 
-    # bias network at the cycle's mean operating point, with the pair's nodes held;
-    # the bank drains stay free, because held they would load VREF through the pull-ups
+    # bias network at the cycle's mean operating point, the pair's nodes held
+    # The bank drains stay free, because held they would load VREF through the pull-ups.
     held = held_nodes(fast[device] for device in ("xmn1", "xmn2", "xmp1", "xmp2"))
     network = "\n".join([pin_source(bias), holding(held, [means[node] for node in held]),
                           *(f"{source} {minus} {plus} dc 0" for source, (minus, plus) in injected.items()
@@ -296,12 +296,11 @@ def main(label=""):
         print(f"node {node}: K {node_k[part] / 1e6:.3f} MHz/V ({item.at(node) / 1e6:.3f} from its own step alone), "
               f"{resistance[part] / 1e3:.1f} kohm at dc, a step of {step * 1e9:.4g} nA moved {moved}")
 
-    # every bias source through the weighted sum of the stepped nodes; the varactor
-    # part is read at the two gates, half of K each, which is K v(VAR_BIAS) for every
-    # source behind the filter and also carries the gate resistors' own noise, most of
-    # which VAR_BIAS itself does not see
-    # VTUNE is a third part, because its noise reaches the varactor gates through the
-    # varactors and so partly cancels its own path
+    # every bias source through the weighted sum of the stepped nodes and VTUNE
+    # The varactor part is read at the two gates, half of K each. That is K v(VAR_BIAS)
+    # for every source behind the filter, and it also carries the gate resistors' own
+    # noise, most of which VAR_BIAS does not see. VTUNE is a part because its noise
+    # reaches the gates through the varactors and partly cancels its own path.
     parts = {"tail": {stepped["tail"]: node_k["tail"]},
              "varactor": {gate: node_k["varactor"] / 2 for gate in gates},
              "vref": {stepped["vref"]: node_k["vref"]},

@@ -7,8 +7,8 @@ import numpy as np
 from gadrect.isf_runner import SimulationError, run_batch
 from gadrect.raw import RawError, read_raw
 
-# The weighted outputs are written in MHz, so that their operating points stay
-# near the node voltages and the solver's tolerances keep their meaning.
+# The weighted outputs are written in MHz, so that their operating points stay in the
+# hundreds of volts rather than near 1e8, where the solver's tolerances lose their meaning.
 UNIT = 1e6
 
 LABEL = re.compile(r"[a-z][a-z0-9_]*")
