@@ -190,7 +190,7 @@ def main(label=""):
 
     # impulse sensitivity at the tank nodes, and at the tail where it is measured
     measured_tail = name in TAIL_ISF_CORNERS
-    every_node = held_nodes(fast.values())
+    every_node = held_nodes(list(fast.values()) + list(bias_sources.values()))
     saved = [f"v({node})" for node in every_node]
     run = run_isf(oscillator, [TP, TN] + [TAIL] * measured_tail, NORMALISING_CHARGE, folder / "isf",
                   save=saved, jobs=2, calibration_steps=200)
@@ -199,8 +199,8 @@ def main(label=""):
     for node, value in run.isf.items():
         print(f"isf {node}: rms {value.rms():.4f}, mean {value.mean():.5f}, even part {np.abs(value.even).max():.4f}")
 
-    # device noise along one cycle, every terminal of each fast device held and the
-    # tank removed, so that each probe reads its own device alone
+    # device noise along one cycle, every terminal of each fast device and bias source
+    # held and the tank removed, so that each probe reads its own device alone
     noise_phase = 2 * np.pi * np.arange(NOISE_POINTS) / NOISE_POINTS
     samples = sample_cycle(oscillator, run.reference, noise_phase, saved)
     forced = {f"vhold{index}": samples[f"v({node})"] for index, node in enumerate(every_node)}
