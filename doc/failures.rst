@@ -202,3 +202,11 @@ The first tail gate bypass was an nfet_01v8_lvt driven from VDD. At ss and -40 C
 Fast start current-limited by the bench current
 -----------------------------------------------
 With 20 pF on the varactor bias, the fast start had to move about 38 pC from the IBIAS node, which the 500 uA bench current shares with the reference diode. VREF crept at 0.5 mV/ns and the varactor bias stood 25 mV short at a release near 380 ns. The filter capacitor went to 13.6 pF, the bypass from VREF to W 24 um, and the timer to 0.6 pF, which releases at 450 to 590 ns, and the top bench runs to 700 ns so that the release falls inside it.
+
+Gate bypass enable above the supply
+-----------------------------------
+EARLY_B, which drives the gate resistor bypasses, runs the length of the core beside the varactor gate lines. On the extracted core it carried the tank swing and peaked at 1.999 V at ff_cold, over the 1.98 V device limit, at the drain of its own inverter. A 0.5 pF MIM to VDD alone brought it to 1.981 V. The switches' gates now hang on EARLY_G behind 20 kohm of res_high_po, so the swing that the long line picks up stays off the inverter, and the MIM holds the inverter's output on VDD (1.9793 V at ff_cold, extracted).
+
+Tail gates late behind a PMOS bypass
+------------------------------------
+With the low-threshold PMOS bypass alone, the tail gates followed NBIAS only once NBIAS passed the PMOS threshold, so the oscillator started near 70 ns instead of 20 ns and t90 reached 139 to 155 ns on the extracted core. A precharge of the varactor bias from VDD through a follower was tried first and changed nothing. An nfet_01v8_lvt driven by START now conducts in parallel from the first nanoseconds, and VREF is fed through 0.3 kohm instead of 102 ohm so that the varactor bias draws less of the bench current while NBIAS settles. t90 is 38 to 118 ns at the four corners and at most 130 ns over the 32 mismatch samples (top, extracted).

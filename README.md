@@ -93,7 +93,7 @@ The tail carries 5 mA, more than the 3.5 mA of the specification's description, 
 
 4.5 mA is the lowest of these currents that keeps every hard limit, but it leaves the code-7 swing under 0.45 V and the ff_cold coverage under 10 MHz, the margins that the design keeps, so the tail stays at 5 mA.
 
-VREF is the IBIAS pin seen through a 0.5 kohm res_high_po. A 0.8 kohm res_high_po in series with the reference diode lifts it 0.4 V above the diode, to about 1.2 V, independent of VDD. It feeds the varactor gates through a filter and 5.4 kohm, and the off-state bank drains through inverters powered from VREF itself, so no bank switch ever sees the supply plus the tank swing. The inverters' PMOS sit in their own wells on VREF, because a bit pin that dips a few millivolts below ground would otherwise put more than the supply across the gate and body at ff_cold. Each switch gate is driven at 0.95 of its bit level through a MIM-bypassed divider, because overlap capacitance otherwise lifts a gate tied to the pin above the supply.
+VREF is the IBIAS pin seen through a 0.3 kohm res_high_po, which leaves the tail gates most of the bench current while the varactor bias charges at start-up. A 0.8 kohm res_high_po in series with the reference diode lifts it 0.4 V above the diode, to about 1.2 V, independent of VDD. It feeds the varactor gates through a filter and 5.4 kohm, and the off-state bank drains through inverters powered from VREF itself, so no bank switch ever sees the supply plus the tank swing. The inverters' PMOS sit in their own wells on VREF, because a bit pin that dips a few millivolts below ground would otherwise put more than the supply across the gate and body at ff_cold. Each switch gate is driven at 0.95 of its bit level through a MIM-bypassed divider, because overlap capacitance otherwise lifts a gate tied to the pin above the supply.
 
 ### Bias filters and fast start
 
@@ -106,7 +106,7 @@ The reference diode's noise reaches the frequency through the tail current and t
 
 Each well sits on the unfiltered side of its resistor, so the drain junction on the filtered node has no bias. The leakage drop across each filter resistor, read from the operating point, stays under 0.1 mV at ss_hot and at the fast and hot crossing (schematic).
 
-A fast start bypasses both filter resistors and the varactor gate resistors while the bias comes up. A divider of VDD drives an NMOS at half the reference diode's current density, so it trips when VDD passes about 1.5 V at every corner, between the 1.4 V dip of the bias bench and the 1.62 V floor. Below that level a timer capacitor of 0.6 pF is held at zero. Above it, a current mirrored from the reference diode (1 uA) ramps the timer, so the timer counts from the bias's own start rather than from VDD's rise. Two inverters of different thresholds release the bypasses in two steps. The gate resistor bypasses open first (EARLY), because the varactor gates swing with the tank and rectify a few microamps through a closed switch. The tail and varactor bias bypasses (START) open about 200 ns later, after they have put back that charge. The tail bypass is a pfet_01v8_lvt whose gate drive is the diode's own level, so it closes at ss_cold on a slow supply ramp. A dip under the detector's level re-arms the timer.
+A fast start bypasses both filter resistors and the varactor gate resistors while the bias comes up. A divider of VDD drives an NMOS below the reference diode's current density, so it trips when VDD passes 1.31 V (fast and hot) to 1.51 V (ss_cold), under the 1.57 V of the loop-gain and pushing runs and, at ss_cold and ff_cold, over the 1.4 V dip of the bias bench. Below that level a timer MIM of 0.6 pF is held at zero. Above it, a current mirrored from the reference diode (1 uA) ramps the timer, so the timer counts from the bias's own start rather than from VDD's rise. Two inverters of different thresholds release the bypasses in two steps. The gate resistor bypasses open first (EARLY), because the varactor gates swing with the tank and rectify a few microamps through a closed switch. The tail and varactor bias bypasses (START) open 100 to 260 ns later, after they have put back that charge, 450 to 700 ns after a supply step. The tail bypass is a transmission gate of low-threshold devices: the pfet_01v8_lvt, driven to VSS, conducts on the diode's own level whatever VDD is, so it closes at ss_cold on a slow ramp, and the nfet_01v8_lvt conducts while NBIAS is still under the PMOS threshold. The gate bypass enable (EARLY_G) reaches the switches through 20 kohm with a 0.5 pF MIM to VDD at the inverter, so that the tank swing it picks up along the core stays off the inverter. A dip under the detector's level re-arms the timer.
 
 The varactor bias sets how strongly the tail current pulls the frequency. With the gates 0.2 V higher than in the first drawn core, K_tail at tt falls from 4.58 to 1.75 MHz/mA and the tail term at 100 kHz from -97.7 to -106.2 dBc/Hz, while moving the off bank drains by the same step changes nothing (phase_noise at tt, extracted, netlist of commit e152488). The null holds near tt and at the slow corners only. With every noise source counted once, K_tail (a dc current into the tail) is 2.25, -1.05, 0.17 and 6.89 MHz/mA at tt, ss_hot, ss_cold and ff_cold, and the largest term at 100 kHz at every corner is the reference device, whose noise reaches the frequency through VREF as well as through the tail current (phase_noise, extracted, CI run of commit 12edfae). The price is a slower VREF, which charges the varactor couplers through a higher source resistance (1.17 kohm), and a tuning curve whose mid-code point at VTUNE 0.8 V lies in the lower part of each code's range.
 
@@ -150,7 +150,7 @@ The buffer is an NMOS differential pair with res_high_po loads and a 4:1 tail fr
 
 `layout/vco_core.py` draws vco_core with gdstk from the sizes in its schematic, so a re-sized netlist is redrawn by `make layout`. Slices are stacked along the tank's axis: the tail mirror with its reference in the middle of every row, the NMOS and PMOS pairs in common centroid with dummy poly at the row ends, the varactors with their couplers, and the three bank bits with their switches, bias resistors, gate dividers and inverters. The varactor and the bank are mirrored about the axis. The MIM units sit in a column on each side under a met5 trunk (TP left, TN right) with equal spacing. Bias rails run on met3 at both sides, and every port is labelled on metal in the top cell. The varactor is drawn in rows of at most 12 fingers, four a side. The bank switches have 12 um fingers, so that the met2 bands from their drains to the MIM columns are short and tall.
 
-The bias filters and the fast start are drawn below the tail, where no trunk runs, so that the MOS capacitors and the timer MIM sit off the tank. The MOS capacitors of VAR_BIAS fill rows across the core, a substrate tap under each. Above them, the filter resistors with their bypasses, the supply detector with the inverters, and the timer MIM with the divider each take a row, and a row too wide for the core is split in two. Every run of devices on one body has a tap at both ends, and each pmos run has its own nwell (NBIAS, VREF or VDD). Their nets run on met2 tracks in a channel above and below each row, and a net on more than one track is joined by a met3 link left of the TAIL_GATE line. In each tail row the tail gates join in a bar above, on the TAIL_GATE line at the right, and the reference gates in a bar below, on the NBIAS line at the left. VAR_BIAS runs up the left side and EARLY_B up the right, both on met3 inside the rails, so that TP and TN see the same load, and under the varactors each crosses to a short line on the other side. The gate bypass switches sit between each gate resistor and these lines, in VDD wells of their own.
+The bias filters and the fast start are drawn below the tail, where no trunk runs, so that the MOS capacitors and the timer MIM sit off the tank. The MOS capacitors of VAR_BIAS fill rows across the core, a substrate tap under each. Above them, the filter resistors with their bypasses, the supply detector with the inverters, and the timer MIM with the divider each take a row, and a row too wide for the core is split in two. Every run of devices on one body has a tap at both ends, and each pmos run has its own nwell (NBIAS, VREF or VDD). Their nets run on met2 tracks in a channel above and below each row, and a net on more than one track is joined by a met3 link left of the TAIL_GATE line. In each tail row the tail gates join in a bar above, on the TAIL_GATE line at the right, and the reference gates in a bar below, on the NBIAS line at the left. VAR_BIAS runs up the left side and EARLY_G up the right, both on met3 inside the rails, so that TP and TN see the same load, and under the varactors each crosses to a short line on the other side. The gate bypass switches sit between each gate resistor and these lines, in VDD wells of their own.
 
 signoff/vco_core.toml signs off the core alone (DRC, LVS against the schematic, capacitance-only extraction and its loop gain at ss_cold). Its layout fault removes the via4 array that is the only link from the top plate of one varactor coupler unit to the TP trunk, which LVS must find. Magic's extraction writes each finger as its own device, so `make extracted` merges parallel MOS fingers into one device each and the varactor fingers of each side into one instance with m, names each merged device after its schematic instance, and keeps every wiring capacitor. The merge stops on any instance parameter that it does not carry over (m, mult, nrd and the like) and checks each merged device's total width and finger count against its schematic instance. A finger group that repeated schematic instances share out evenly, as the units of the MOS capacitor do, is split among them. The whole circuit's rows simulate that netlist. Folding the varactor matters most: its behavioural fingers took most of each transient's time, and one instance with m gives the same frequency within 5 kHz.
 
