@@ -191,7 +191,10 @@ def main(label=""):
     # impulse sensitivity at the tank nodes, and at the tail where it is measured
     measured_tail = name in TAIL_ISF_CORNERS
     every_node = held_nodes(list(fast.values()) + list(bias_sources.values()))
-    saved = [f"v({node})" for node in every_node]
+    # the tank pins and the tail too, which the tank network holds and the extracted core keeps apart
+    # from the pair's own terminals on its drawn tree
+    sampled = list(dict.fromkeys(every_node + [TP, TN, TAIL]))
+    saved = [f"v({node})" for node in sampled]
     run = run_isf(oscillator, [TP, TN] + [TAIL] * measured_tail, NORMALISING_CHARGE, folder / "isf",
                   save=saved, jobs=2, calibration_steps=200)
     carrier = 1 / run.period
@@ -248,7 +251,7 @@ def main(label=""):
               f"{run.isf[TAIL].mean():.5f}")
 
     # tank loss from the admittance of the whole tank network
-    means = {node: pn.periodic_mean(noise_phase, samples[f"v({node})"]) for node in every_node}
+    means = {node: pn.periodic_mean(noise_phase, samples[f"v({node})"]) for node in sampled}
     conductance = network_conductance(noise_header, cells, bias, fast, means, carrier, folder)
     alone = tank_conductance(header, carrier, folder)
     print(f"tank loss: {conductance * 1e3:.4f} mS across the tank nodes at {carrier / 1e6:.2f} MHz, "
