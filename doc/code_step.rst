@@ -17,7 +17,7 @@ The error 1 us after a change is the mean frequency over the 64 cycles centred o
 Results
 -------
 
-Every figure in this section comes from the run of ``make code-step`` at commit 08a1265, on the schematic with folded varactor fingers. CPU time: 686 s at tt, 662 s at ss_hot.
+Every figure in this section comes from the run of ``make code-step`` at commit a37377c, on the schematic with folded varactor fingers. CPU time: 734 s at tt, 712 s at ss_hot.
 
 Final frequency of each code, with START held high:
 
@@ -34,24 +34,24 @@ Final frequency of each code, with START held high:
      - -0.2 kHz
    * - tt
      - 4
-     - 1637.345 MHz
-     - 0.1 kHz
+     - 1637.346 MHz
+     - 0.0 kHz
    * - tt
      - 5
      - 1598.166 MHz
-     - 1.0 kHz
+     - 0.1 kHz
    * - ss_hot
      - 0
      - 1710.740 MHz
-     - 0.2 kHz
+     - -0.1 kHz
    * - ss_hot
      - 4
      - 1562.473 MHz
-     - 0.2 kHz
+     - -0.3 kHz
    * - ss_hot
      - 5
-     - 1522.627 MHz
-     - 0.4 kHz
+     - 1522.628 MHz
+     - 0.2 kHz
 
 Frequency error of each change against the final frequencies:
 
@@ -67,39 +67,39 @@ Frequency error of each change against the final frequencies:
    * - tt
      - B0 0 to 1
      - 4 to 5
-     - -0.098
-     - -0.090
-     - -0.100
+     - -0.095
+     - -0.087
+     - -0.097
    * - tt
      - B0 1 to 0
      - 5 to 4
-     - -0.086
-     - -0.112
-     - -0.123
+     - -0.084
+     - -0.109
+     - -0.120
    * - tt
      - B2 1 to 0
      - 4 to 0
-     - -0.098
-     - -0.118
-     - -0.134
+     - -0.095
+     - -0.114
+     - -0.129
    * - ss_hot
      - B0 0 to 1
      - 4 to 5
-     - -0.029
-     - 0.049
-     - 0.092
+     - -0.027
+     - 0.051
+     - 0.094
    * - ss_hot
      - B0 1 to 0
      - 5 to 4
-     - 0.000
-     - -0.023
-     - -0.042
+     - 0.002
+     - -0.021
+     - -0.039
    * - ss_hot
      - B2 1 to 0
      - 4 to 0
-     - -0.029
-     - -0.371
-     - -0.658
+     - -0.027
+     - -0.368
+     - -0.655
 
 Error of each filtered node against the final run of the code that the pins hold, 100 ns before the change, 1 us after it and at the end of the run:
 
@@ -118,50 +118,50 @@ Error of each filtered node against the final run of the code that the pins hold
      - B0 0 to 1
      - 0.45 mV
      - 0.42 mV
-     - 0.50 mV
-     - 0.28 mV
-     - 0.40 mV
-     - 0.38 mV
+     - 0.49 mV
+     - 0.26 mV
+     - 0.37 mV
+     - 0.35 mV
    * - tt
      - B0 1 to 0
      - 0.45 mV
-     - 0.60 mV
+     - 0.59 mV
      - 0.67 mV
-     - 0.30 mV
-     - 0.15 mV
-     - 0.13 mV
+     - 0.27 mV
+     - 0.12 mV
+     - 0.10 mV
    * - tt
      - B2 1 to 0
      - 0.45 mV
-     - 0.75 mV
+     - 0.74 mV
      - 0.83 mV
-     - 0.28 mV
-     - -0.29 mV
+     - 0.26 mV
      - -0.32 mV
+     - -0.35 mV
    * - ss_hot
      - B0 0 to 1
      - 2.34 mV
-     - 4.37 mV
+     - 4.36 mV
      - 7.98 mV
-     - 0.01 mV
-     - -0.49 mV
-     - -1.36 mV
+     - -0.01 mV
+     - -0.51 mV
+     - -1.38 mV
    * - ss_hot
      - B0 1 to 0
      - 2.22 mV
      - 5.23 mV
-     - 8.86 mV
-     - 0.07 mV
-     - -0.66 mV
-     - -1.57 mV
+     - 8.85 mV
+     - 0.05 mV
+     - -0.68 mV
+     - -1.59 mV
    * - ss_hot
      - B2 1 to 0
      - 2.34 mV
      - 6.63 mV
      - 11.17 mV
-     - 0.01 mV
-     - -1.42 mV
-     - -2.74 mV
+     - -0.01 mV
+     - -1.45 mV
+     - -2.77 mV
 
 The error after each change, a mean over 32 cycles every 20 ns, with the aim shaded and the scale cut at 2 MHz:
 
@@ -169,4 +169,4 @@ The error after each change, a mean over 32 cycles every 20 ns, with the aim sha
 
 Changes that miss the aim, or leave the band of the aim later in the run, and failed measurements:
 
-- B2 1 to 0 at ss_hot, within the aim 1 us after the change but -0.658 MHz at the end of the run
+- B2 1 to 0 at ss_hot, within the aim 1 us after the change but -0.655 MHz at the end of the run

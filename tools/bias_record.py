@@ -161,7 +161,7 @@ def bias_start(folder, out, run_name):
         "the crossing, and at the end of the run (10 us, 20 us, 108 us and 10 us for the four cases), "
         "which on a ramp includes the rest of the supply's rise. The implied frequency error is the sum of "
         "each node's error times its K, with its sign. "
-        "K comes from ``benches/bias_gains.toml`` (the planning values, until the estimator measures them).", ""]
+        "K comes from ``benches/bias_gains.toml``, the values that the phase_noise bench measures on the extracted core.", ""]
     lines += table(["corner", "K at TAIL_GATE", "K at VAR_BIAS"],
                    [[corner, f"{gain['tail_gate'] / 1e6:g} MHz/V", f"{gain['var_bias'] / 1e6:g} MHz/V"]
                     for corner, gain in gains.items()])
