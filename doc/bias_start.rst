@@ -27,7 +27,7 @@ Testbench
      - settled at VDD from the operating point, down to 1.4 V in 10 ns at 1 us, held for 1 us, back in 10 ns
      - ss_cold, ff_cold
 
-VDD counts as up at its first crossing of 1.62 V at the core's pin, or of 99% of its final value where that is lower. The corners at 1.62 V take the lower level, because their source leaves about 1.619 V at the pin behind the 0.2 ohm source resistance. The release is the last fall of START through VDD/2. In the dip case the crossing and the release are both sought after the dip begins. Each node's error is taken against its own value in the operating point at the corner's VDD, at the release and 2 us after the crossing, and at the end of the run (10 us, 20 us, 108 us and 10 us for the four cases), which on a ramp includes the rest of the supply's rise. The implied frequency error is the sum of each node's error times its K, with its sign. K comes from ``benches/bias_gains.toml`` (the planning values, until the estimator measures them).
+VDD counts as up at its first crossing of 1.62 V at the core's pin, or of 99% of its final value where that is lower. The corners at 1.62 V take the lower level, because their source leaves about 1.619 V at the pin behind the 0.2 ohm source resistance. The release is the last fall of START through VDD/2. In the dip case the crossing and the release are both sought after the dip begins. Each node's error is taken against its own value in the operating point at the corner's VDD, at the release and 2 us after the crossing, and at the end of the run (10 us, 20 us, 108 us and 10 us for the four cases), which on a ramp includes the rest of the supply's rise. The implied frequency error is the sum of each node's error times its K, with its sign. K comes from ``benches/bias_gains.toml``, the values that the phase_noise bench measures on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -36,17 +36,17 @@ VDD counts as up at its first crossing of 1.62 V at the core's pin, or of 99% of
      - K at TAIL_GATE
      - K at VAR_BIAS
    * - tt
-     - 86 MHz/V
-     - 92 MHz/V
+     - -120.68 MHz/V
+     - -78.74 MHz/V
    * - ss_hot
-     - 86 MHz/V
-     - 92 MHz/V
+     - -4.586 MHz/V
+     - -99.11 MHz/V
    * - ss_cold
-     - 86 MHz/V
-     - 92 MHz/V
+     - -227.9 MHz/V
+     - -90.33 MHz/V
    * - ff_cold
-     - 86 MHz/V
-     - 92 MHz/V
+     - -328.1 MHz/V
+     - -56.45 MHz/V
 
 The aims are an implied error under 0.5 MHz at the release and a release within 2 us of the crossing. An implied error of 0.5 MHz or more 2 us after the crossing is listed with the missed aims too. At tt, ss_hot and ff_cold the step case also runs on for five of the larger filter time constant at that corner, with at most 20000 steps. Each time constant is R·C at the corner, R being the filter device's channel resistance in the operating point (1/gds) and C the capacitance that the filter charges, read from a 1 MHz AC current probe at the node. The frequency settling is then the time from the crossing after which the implied error stays within 1 MHz and within 0.1 MHz. It is the circuit's own settling and can differ from the time constant, because the filter devices are nonlinear and the errors of the two nodes can cancel.
 
@@ -55,7 +55,7 @@ The leakage drop on each filtered node is NBIAS less TAIL_GATE and VREF less VAR
 Results
 -------
 
-Every figure in this section comes from the run of ``make bias-start`` at commit 08a1265, on the schematic with folded varactor fingers. CPU time: 4 s at tt, 4 s at ss_hot, 22 s at ss_cold, 31 s at ff_cold, 1 s at ff_hot_1v62.
+Every figure in this section comes from the run of ``make bias-start`` at commit f2c09a3, on the schematic with folded varactor fingers. CPU time: 3 s at tt, 3 s at ss_hot, 21 s at ss_cold, 22 s at ff_cold, 1 s at ff_hot_1v62.
 
 Start cases (crossing and release in us from time zero, errors against the final value, K times the error in parentheses):
 
@@ -79,97 +79,97 @@ Start cases (crossing and release in us from time zero, errors against the final
      - 0.001
      - 0.483
      - 0.482
-     - -0.03 mV (-0.00 MHz)
-     - -3.33 mV (-0.31 MHz)
-     - -0.31
-     - 0.11 mV (0.01 MHz)
-     - -2.97 mV (-0.27 MHz)
-     - -0.26
-     - -0.26
+     - -0.09 mV (0.02 MHz)
+     - -3.66 mV (0.33 MHz)
+     - 0.35
+     - 0.06 mV (-0.01 MHz)
+     - -3.36 mV (0.30 MHz)
+     - 0.29
+     - 0.29
    * - ss_cold
      - 10 us ramp
      - 9.900
      - 9.810
      - -0.090
-     - 0.79 mV (0.07 MHz)
-     - -1.79 mV (-0.16 MHz)
-     - -0.10
-     - 5.47 mV (0.47 MHz)
-     - 2.95 mV (0.27 MHz)
-     - 0.74
-     - 0.74
+     - 0.79 mV (-0.18 MHz)
+     - -1.62 mV (0.15 MHz)
+     - -0.03
+     - 5.47 mV (-1.25 MHz)
+     - 3.12 mV (-0.28 MHz)
+     - -1.53
+     - -1.53
    * - ss_cold
      - 100 us ramp
      - 98.998
      - 94.244
      - -4.754
-     - 0.12 mV (0.01 MHz)
-     - -2.89 mV (-0.27 MHz)
-     - -0.26
-     - 13.59 mV (1.17 MHz)
-     - 8.89 mV (0.82 MHz)
-     - 1.99
-     - 1.98
+     - 0.12 mV (-0.03 MHz)
+     - -2.87 mV (0.26 MHz)
+     - 0.23
+     - 13.59 mV (-3.10 MHz)
+     - 8.91 mV (-0.80 MHz)
+     - -3.90
+     - -3.89
    * - ss_cold
      - dip to 1.4 V
      - 2.019
      - 2.433
      - 0.413
-     - 0.05 mV (0.00 MHz)
-     - -2.97 mV (-0.27 MHz)
-     - -0.27
-     - 0.19 mV (0.02 MHz)
-     - -2.53 mV (-0.23 MHz)
-     - -0.22
-     - -0.22
+     - 0.05 mV (-0.01 MHz)
+     - -2.94 mV (0.27 MHz)
+     - 0.25
+     - 0.19 mV (-0.04 MHz)
+     - -2.50 mV (0.23 MHz)
+     - 0.18
+     - 0.18
    * - ff_cold
      - step
      - 0.001
      - 0.471
      - 0.470
-     - 0.43 mV (0.04 MHz)
-     - -0.90 mV (-0.08 MHz)
-     - -0.05
-     - 0.78 mV (0.07 MHz)
-     - -0.63 mV (-0.06 MHz)
-     - 0.01
-     - 0.01
+     - 0.42 mV (-0.14 MHz)
+     - -0.96 mV (0.05 MHz)
+     - -0.08
+     - 0.77 mV (-0.25 MHz)
+     - -0.71 mV (0.04 MHz)
+     - -0.21
+     - -0.21
    * - ff_cold
      - 10 us ramp
      - 8.187
      - 7.617
      - -0.570
-     - 1.07 mV (0.09 MHz)
-     - 0.56 mV (0.05 MHz)
-     - 0.14
-     - 23.35 mV (2.01 MHz)
-     - 68.66 mV (6.32 MHz)
-     - 8.32
-     - 8.30
+     - 1.06 mV (-0.35 MHz)
+     - 0.73 mV (-0.04 MHz)
+     - -0.39
+     - 23.35 mV (-7.66 MHz)
+     - 68.83 mV (-3.89 MHz)
+     - -11.55
+     - -11.52
    * - ff_cold
      - 100 us ramp
      - 81.872
      - 73.340
      - -8.532
-     - 0.48 mV (0.04 MHz)
-     - -0.73 mV (-0.07 MHz)
-     - -0.03
-     - 23.51 mV (2.02 MHz)
-     - 28.00 mV (2.58 MHz)
-     - 4.60
-     - 9.57
+     - 0.48 mV (-0.16 MHz)
+     - -0.71 mV (0.04 MHz)
+     - -0.12
+     - 23.51 mV (-7.71 MHz)
+     - 28.02 mV (-1.58 MHz)
+     - -9.30
+     - -14.87
    * - ff_cold
      - dip to 1.4 V
      - 2.014
      - 2.421
-     - 0.408
-     - 0.45 mV (0.04 MHz)
-     - -0.81 mV (-0.07 MHz)
-     - -0.04
-     - 0.79 mV (0.07 MHz)
-     - -0.50 mV (-0.05 MHz)
-     - 0.02
-     - 0.02
+     - 0.407
+     - 0.46 mV (-0.15 MHz)
+     - -0.77 mV (0.04 MHz)
+     - -0.11
+     - 0.80 mV (-0.26 MHz)
+     - -0.46 mV (0.03 MHz)
+     - -0.24
+     - -0.24
 
 Filter time constants at each corner, from the operating point:
 
@@ -245,21 +245,21 @@ Frequency settling of the step case (times from the crossing):
    * - tt
      - 5.05 ms
      - 0.252 us
-     - 0.213 us
-     - 0.567 us
-     - 0.0003 MHz
+     - 0.23 us
+     - 0.577 us
+     - -0.0003 MHz
    * - ss_hot
      - 2.48 ms
      - 0.124 us
-     - 0.244 us
-     - 0.675 us
-     - 0.0004 MHz
+     - 0.265 us
+     - 0.413 us
+     - -0.0003 MHz
    * - ff_cold
      - 36.8 ms
      - 1.84 us
-     - 0.21 us
-     - 0.357 us
-     - 0.0002 MHz
+     - 0.224 us
+     - 5.39e+03 us
+     - -0.0013 MHz
 
 Leakage drop on each filtered node in the operating point, with the drop at ngspice's default gmin for comparison:
 
@@ -285,16 +285,16 @@ Leakage drop on each filtered node in the operating point, with the drop at ngsp
      - 0.1 uV
      - -3.2 uV
      - 117.5 uV
-     - -3008.7 uV
+     - -3010.0 uV
    * - ff_cold
      - 0.4 uV
      - -0.9 uV
      - 395.4 uV
      - -927.2 uV
    * - ff_hot_1v62
-     - 94.7 uV
+     - 94.4 uV
      - -29.3 uV
-     - 111.1 uV
+     - 110.8 uV
      - -49.5 uV
 
 Cases that miss an aim, release before the crossing or fail a measurement in this run:
