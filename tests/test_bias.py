@@ -76,8 +76,11 @@ def test_errors_and_implied_frequency():
 
 
 def test_gain_table(tmp_path):
-    for corner in ("tt", "ss_hot", "ss_cold", "ff_cold"):
-        assert bias.load_gains(ROOT / "benches" / "bias_gains.toml", corner) == {"tail_gate": 86e6, "var_bias": 92e6}
+    measured = {"tt": (-120.68e6, -78.74e6), "ss_hot": (-4.586e6, -99.11e6), "ss_cold": (-227.9e6, -90.33e6),
+                "ff_cold": (-328.1e6, -56.45e6)}
+    for corner, (tail_gate, var_bias) in measured.items():
+        assert bias.load_gains(ROOT / "benches" / "bias_gains.toml", corner) == {"tail_gate": tail_gate,
+                                                                                 "var_bias": var_bias}
 
     table = tmp_path / "gains.toml"
     table.write_text('[tt]\ntail_gate = 316e6\nvar_bias = -50e6\n')
