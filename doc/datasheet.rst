@@ -25,7 +25,7 @@ Pins
    * - IBIAS
      - input
      - 500 uA into the pin
-     - bench current from VDD into a diode-connected NMOS; the pin sits near 1.2 V
+     - bench current from VDD into a diode-connected NMOS through 0.8 kohm; the pin sits at 1.14 to 1.29 V over the corners. The frequency moves by -116 to -145 MHz/mA of a dc pin current (tt to ss_cold). The estimate assumes a noiseless bench current. For a pin term 10 dB under the estimate at every corner, the pin's noise current must stay under 8.0e-20 A²/Hz at 100 kHz and 4.1e-20 A²/Hz at 1 MHz (set by ss_cold, phase_noise, extracted, CI run of commit 9468883)
    * - VTUNE
      - input
      - 0.3 to 1.3 V
@@ -66,7 +66,7 @@ Operating conditions
 Results
 -------
 
-The result of every row at every corner, with its view, bench and margin, is in the document "gadrect-vco", section "Results", from the CI run of commit 12edfae on the extracted core with its drawn tank tree. Phase noise is an estimate from impulse-sensitivity functions and .noise, never a measurement.
+The result of every row at every corner, with its view, bench and margin, is in the document "gadrect-vco", section "Results", from the CI run of commit 9468883 on the extracted core with its drawn tank tree. Phase noise is an estimate from impulse-sensitivity functions and .noise, never a measurement.
 
 The same run gives these diagnostics, which no row judges. All but the last are at code 4 and VTUNE 0.8 V.
 
@@ -80,42 +80,47 @@ The same run gives these diagnostics, which no row judges. All but the last are 
      - ss_cold
      - ff_cold
    * - tank fundamental V1, differential peak (top)
-     - 0.729 V
-     - 0.539 V
-     - 0.757 V
-     - 0.912 V
+     - 0.732 V
+     - 0.541 V
+     - 0.762 V
+     - 0.915 V
    * - V3/V1 of the tank voltage (top)
-     - 0.0252
-     - 0.0204
-     - 0.0251
-     - 0.0401
+     - 0.0253
+     - 0.0206
+     - 0.0243
+     - 0.0406
    * - share of each cycle in triode, NMOS / PMOS pair device (top)
      - 0 / 0.320
-     - 0 / 0.244
-     - 0 / 0.147
-     - 0.175 / 0.353
+     - 0 / 0.245
+     - 0 / 0.150
+     - 0.176 / 0.353
    * - K_tail, frequency against a DC current into the tail (phase_noise)
-     - 2.25 MHz/mA
-     - -1.05 MHz/mA
-     - 0.17 MHz/mA
-     - 6.89 MHz/mA
+     - 3.15 MHz/mA
+     - -0.40 MHz/mA
+     - 5.17 MHz/mA
+     - 6.78 MHz/mA
+   * - K at TAIL_GATE and at VAR_BIAS, solved jointly (phase_noise)
+     - -120.7 / -78.7 MHz/V
+     - -4.6 / -99.1 MHz/V
+     - -227.9 / -90.3 MHz/V
+     - -328.1 / -56.4 MHz/V
    * - phase noise at 100 kHz (phase_noise, estimate)
-     - -96.52 dBc/Hz
-     - -99.08 dBc/Hz
-     - -98.56 dBc/Hz
-     - -91.27 dBc/Hz
-   * - VREF within 10 mV of its final cycle mean, from the supply step (top)
-     - 143.5 ns
-     - 182.3 ns
-     - 172.0 ns
-     - 111.1 ns
+     - -104.46 dBc/Hz
+     - -103.05 dBc/Hz
+     - -104.00 dBc/Hz
+     - -101.97 dBc/Hz
+   * - release of the fast start after the supply step (top)
+     - 590.1 ns
+     - 671.0 ns
+     - 531.8 ns
+     - 506.6 ns
    * - code 7 final swing at VTUNE 0.3 V, peak (tuning)
-     - 0.704 V
-     - 0.501 V
-     - 0.723 V
-     - 0.872 V
+     - 0.732 V
+     - 0.551 V
+     - 0.933 V
+     - 0.901 V
 
-The baseline oscillator, the same netlist with each trap shorted at equal current, runs under the 0.4 V at which the benches call an oscillator live, so pn_gain_100k has no figure. The class-F3 side on the schematic core is -93.53 dBc/Hz at 100 kHz at 1639.6 MHz (baseline bench, same run). The row stays on the pending list with its best figure, -7.4 dB, from the first circuit.
+The baseline oscillator, the same netlist with each trap shorted at equal current, runs under the 0.4 V at which the benches call an oscillator live (0.290 V peak at tt), so pn_gain_100k has no figure. The class-F3 side on the schematic core is -103.09 dBc/Hz at 100 kHz at 1638.5 MHz (baseline bench, same run). The row stays on the pending list with its best figure, -7.4 dB, from the first circuit.
 
 Tuning
 ------
@@ -229,18 +234,18 @@ Tank waveforms
 
 .. image:: plots/tank_waveforms.png
 
-At tt, code 4 and VTUNE 0.8 V the class-F3 tank swings 0.716 V peak at 1565.75 MHz (extracted core). The baseline, with its traps shorted and only the 0.381 nH main inductors left, runs at 3607.93 MHz and swings 0.307 V peak (schematic core, as the baseline bench builds it). Both come from transients of ``make plots`` on the header and cells of the phase_noise run at tt in the CI run of commit 12edfae.
+At tt, code 4 and VTUNE 0.8 V the class-F3 tank swings 0.746 V peak at 1564.26 MHz (extracted core). The baseline, with its traps shorted and only the 0.381 nH main inductors left, runs at 3607.53 MHz and swings 0.313 V peak (schematic core, as the baseline bench builds it). Both come from transients of ``make plots`` on the header and cells of the phase_noise run at tt in the CI run of commit 9468883.
 
 Phase-noise estimate
 --------------------
 
 .. image:: plots/phase_noise_terms.png
 
-At tt one term leads at both offsets: the reference device, -97.5 dBc/Hz at 100 kHz and -124.1 dBc/Hz at 1 MHz (phase_noise, extracted, CI run of commit 12edfae). Its noise moves the diode voltage, which VREF follows one for one onto the varactor gates, and the tail current, and both paths lower the frequency, so they add. The next terms at 100 kHz, the two varactor gate resistors (-112.0 dBc/Hz each), the VTUNE feed (-112.4) and the tank loss (-113.2), lie 14.5 dB and more below it. The baseline has no estimate on this netlist, because it runs under the liveness floor.
+At tt the tank loss leads at 1 MHz (-132.3 dBc/Hz) and the tail's baseband noise at 100 kHz (-111.2 dBc/Hz), followed by the tank loss (-112.3), each NMOS of the pair (-115.6) and the VTUNE feed (-115.7), and the estimate is -125.92 dBc/Hz at 1 MHz and -104.46 dBc/Hz at 100 kHz (phase_noise, extracted, CI run of commit 9468883). The reference device, whose noise reached the frequency through the tail gates and the varactor bias unfiltered and led every corner before the filters, is -145.0 dBc/Hz at 100 kHz behind them. Of that term, the tail path alone carries 25%, the varactor path 4% and the unfiltered path through VREF and the off bank drains 14% at 100 kHz, and the parts partly cancel. The filter resistors add -117.0 (tail gates) and -124.2 dBc/Hz (varactor bias) at 100 kHz. The estimate assumes a noiseless bench current, and the pin table gives the noise that the IBIAS pin may carry. The baseline has no estimate on this netlist, because it runs under the liveness floor.
 
 Layout
 ------
 
 .. image:: ../layout/vco_core.png
 
-The core is 148.6 by 420.0 um (62411 um²), with an LVS match of 143 devices and 11 ports and 3891 fF of extracted wiring (vco_core, CI run of commit 12edfae). The extracted wiring capacitance of TP and TN totals 779.60 and 780.39 fF (``make tank-capacitance`` on that extraction). Magic's full rules report each of the 96 varactor fingers as an uncontacted tap (licon.16), which the kit's own cap_var_lvt cell shows as well, and the item stays on the pending list as a tool row. The kit's KLayout deck (sky130A_mr.drc with its front-end and back-end rules) reports no error on the GDS of that run.
+The core is 148.6 by 560.6 um (83303 um²), with an LVS match of 173 devices and 11 ports and 4608 fF of extracted wiring (vco_core, CI run of commit 9468883). The bias filters and the fast start take the 140 um below the tail. The extracted wiring capacitance of TP and TN totals 787.61 and 788.19 fF (``make tank-capacitance`` on that extraction). Magic's full rules report each of the 96 varactor fingers as an uncontacted tap (licon.16), which the kit's own cap_var_lvt cell shows as well, and the item stays on the pending list as a tool row. The kit's KLayout deck was not run on this GDS.

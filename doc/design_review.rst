@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who worked concrete cases through it by hand. A second review of the plan added three cases (R2-1 to R2-3), a review of the first whole circuit eight more (R3-1 to R3-8), a review of the behavioural model, once its frequency had become an S-curve in VTUNE instead of the planned quadratic, four more (R4-1 to R4-4), and a review of the drawn and extracted core and of the plan revised after it fourteen more (R5-1 to R5-10, R6-1 to R6-4). R5-7, R5-8, R5-10 and R6-4 are not built yet and stand on the pending list ``signoff/pending``. Each row gives the failing case, its severity, the fix and the test or run that covers it, with that test's present result. Results name the run that made them and whether they come from the schematic or the extracted core.
+The plan was reviewed before any design work by reviewers who worked concrete cases through it by hand. A second review of the plan added three cases (R2-1 to R2-3), a review of the first whole circuit eight more (R3-1 to R3-8), a review of the behavioural model, once its frequency had become an S-curve in VTUNE instead of the planned quadratic, four more (R4-1 to R4-4), a review of the drawn and extracted core and of the plan revised after it fourteen more (R5-1 to R5-10, R6-1 to R6-4), and a review of the corrected core and of the bias filters planned for it seventeen more (R7-1 to R7-12, R8-1 to R8-5). R5-7, R5-8, R5-10, R6-4, R7-4, R7-5 and R7-6 are not built yet and stand on the pending list ``signoff/pending``. Each row gives the failing case, its severity, the fix and the test or run that covers it, with that test's present result. Results name the run that made them and whether they come from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -125,8 +125,8 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
      - VREF carries the reference's noise into the varactor gates and off bank drains at -137 MHz/V.
      - high
      - A low-impedance, low-flicker source for the varactor gates, the off drains from another node.
-     - phase_noise VREF term; top bench prints the feed's settling
-     - not met: VREF term -103.9 dBc/Hz at 100 kHz against -112, and VREF settles within 10 mV after 143 ns at tt (phase_noise and top at tt, extracted); the off drains stay on VREF, because their bias moves the frequency by under 1 MHz/V; on the pending list
+     - phase_noise terms of the reference device, the VREF resistor and the varactor bias filter; top prints the release and the filtered nodes' errors
+     - superseded by R7-1 and R7-11: the varactor gates sit behind the VAR_BIAS filter, the reference device is -145.0 dBc/Hz and the VREF resistor -164 dBc/Hz at 100 kHz at tt, and the off drains stay on VREF (CI run of commit 9468883, extracted)
    * - R3-6
      - The plan's floor formula predicted a deficit that the measurement does not show; the 4 dB must come from removing the tail and VREF terms and more.
      - medium
@@ -229,4 +229,81 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
      - Tail ISF at tt only; the transient-noise check is to be a make target outside CI.
      - CPU time of each bench, printed by CI
      - phase_noise 1221 CPU-seconds at tt with the tail ISF and 898 to 918 at the other corners (CI run of commit 12edfae, extracted); the transient-noise check is not built yet
-
+   * - R7-1
+     - The reference device was the largest term at every corner (-97.5 of -96.52 dBc/Hz at 100 kHz, tt), because VREF hung on the IBIAS node through 102 ohm and the tail gates on the diode, both unfiltered.
+     - high
+     - The tail gates and the varactor bias behind MOS filter resistors with poles of at most 660 Hz at every corner.
+     - phase_noise at every corner
+     - reference device -145.0, -149.6, -140.9 and -142.3 dBc/Hz at 100 kHz at tt, ss_hot, ss_cold and ff_cold; the filter resistors' own terms 12.5 dB or more under the estimate (CI run of commit 9468883, extracted)
+   * - R7-2
+     - The two paths of the reference noise partly cancel, so a filter on the tail gates alone makes ss_hot worse.
+     - high
+     - Both paths filtered.
+     - phase_noise, each path's share of the reference term
+     - tail, varactor and VREF parts 25%, 4% and 14% of the reference term at 100 kHz at tt, 48%, 0% and 6% at ff_cold, 0%, 58% and 11% at ss_hot (same run)
+   * - R7-3
+     - The estimate had no term for the IBIAS pin and assumed a noiseless bench current without saying so.
+     - high
+     - The pin's sensitivity at dc and at both offsets, the assumption printed, and the allowed pin density in the datasheet's pin table.
+     - phase_noise at every corner
+     - -116 to -145 MHz/mA at dc; allowed 8.0e-20 A²/Hz at 100 kHz and 4.1e-20 A²/Hz at 1 MHz, set by ss_cold (same run)
+   * - R7-7
+     - Sensitivities came from one-sided steps, biased by up to 68% at ss_cold.
+     - medium
+     - Central differences over 160 cycles; the node sensitivities solved jointly from steps at TAIL_GATE, VAR_BIAS and VREF.
+     - phase_noise prints both steps' frequencies
+     - printed at every corner (same run)
+   * - R7-8
+     - The documents said that the reference noise reaches the frequency mainly through VREF.
+     - low
+     - Statements of the split taken from the weighted parts.
+     - read at review
+     - README and datasheet give the parts of the CI run
+   * - R7-9
+     - The tank-loss term counted vco_tank alone.
+     - low
+     - The real part of the admittance across the tank nodes of the whole circuit less its pair, tail and bank switches.
+     - phase_noise term list
+     - 8.84 mS at tt against 6.57 mS for the tank cell alone (same run)
+   * - R7-11
+     - Behind filters, the 500 uA bench current must charge every filter capacitor, which would put t90 past the 300 ns limit.
+     - high
+     - A fast start bypasses both filter resistors and the varactor gate resistors; the tail bypass is a transmission gate; VREF through 0.3 kohm.
+     - startup and startup_mismatch
+     - t90 38.4 to 117.9 ns at the four corners, at most 130.1 ns over 16 mismatch samples (same run)
+   * - R7-12
+     - A bank code change draws charge from VREF, which a filtered VREF would keep for its time constant.
+     - high
+     - The bank inverters and pull-ups stay on the unfiltered VREF; only the varactor gates are filtered.
+     - make code-step, B0 both ways and B2 once at tt and ss_hot
+     - under 0.5 MHz 1 us after every change (document "Bank code steps", schematic)
+   * - R8-1
+     - Injections set in the operating point give dc sensitivities, which overstate a filtered path by its loss at the offsets.
+     - high
+     - K at each filtered node from the running circuit, each source's transfer to the weighted sum of the nodes from .noise of the bias network, a closure against the reference injection within 10% and against the VTUNE feed within 5%.
+     - phase_noise at every corner; tests/test_bias_noise.py (RC known answer within 0.5 dB, closures failing on cases built to miss)
+     - reference closure 0.958, 1.029, 0.907 and 1.003, feed closure 1.000 (same run); tests pass
+   * - R8-2
+     - VREF charged through the IBIAS node's resistance would leave 19 to 22 mV at 300 ns and push t90 to 150 to 180 ns.
+     - high
+     - The fast start from a low source impedance, each filtered node judged against its own final level.
+     - top prints the release and the node errors at 300 ns; make bias-start
+     - release 506.6 to 671.0 ns; under 0.5 MHz implied at the release in every case of the bias bench (top, same run; bias bench on the schematic)
+   * - R8-3
+     - A bit turning off lifts its drains to VREF through the bank capacitors (1.29 pC for bit 0), and the filter resistor carries the pull-ups' leakage.
+     - high
+     - Bank inverters and pull-ups on the unfiltered VREF; leakage drops printed.
+     - make code-step; make bias-start leakage drops
+     - code steps under 0.5 MHz after 1 us; leakage drops at most 0.10 mV at ss_hot and at the fast and hot crossing (schematic)
+   * - R8-4
+     - A switch released by an RC timer from VDD never closes on a 10 us ramp and releases ss_cold first.
+     - high
+     - A supply detector against the reference diode re-arms a timer that counts from the bias's own current.
+     - make bias-start: step, 10 and 100 us ramps and a dip at ss_cold and ff_cold
+     - releases within 0.49 us after the crossing on the step and the dip; on the ramps the release comes before the end of the rise, which then leaves 1.5 to 11.6 MHz 2 us after the crossing (pending)
+   * - R8-5
+     - The tail gates' K at ff_cold is 316 MHz/V, not 150, so the tail filter needs R·C² of 5.2e-14 ohm·F².
+     - medium
+     - Each node's R·C² checked against its own measured K at every corner.
+     - phase_noise prints each filter resistor's term
+     - measured K at TAIL_GATE up to -328 MHz/V (ff_cold); tail filter term 17.5 dB under the 100 kHz estimate there (same run)

@@ -23,48 +23,48 @@ CI (`.ci/run`) makes a virtual environment under `build/` with the system's `/us
 
 ### Results
 
-CI ran on a clean clone of commit 12edfae with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin. It took 21.7 minutes on 8 cores, and both configurations ended SIGNOFF OPEN. Every figure below comes from that run, on the extracted core with its drawn tank tree unless the view says otherwise. Phase noise is an estimate from impulse-sensitivity functions and .noise, never a measurement. The margin is the least distance from the limit over the corners.
+CI ran on a clean clone of commit 9468883 with an empty HOME and PATH=/usr/local/bin:/usr/bin:/bin. It took 30.6 minutes on 8 cores, just over the 30 minutes that CI aims at, and both configurations ended SIGNOFF OPEN. Every figure below comes from that run, on the extracted core with its drawn tank tree unless the view says otherwise. Phase noise is an estimate from impulse-sensitivity functions and .noise, never a measurement. The margin is the least distance from the limit over the corners.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | view and bench | margin |
 |---|---|---|---|---|---|---|---|
-| main_tt, LO frequency at code 4, VTUNE 0.8 V | 1550 to 1650 MHz | 1565.55 | | | | extracted, top | 15.55 MHz |
-| coverage, band coverage margin | at least 0 MHz | 12.06 | 12.36 | 12.09 | 10.57 | extracted, tuning | 10.57 MHz |
-| pn_1m, phase noise at 1 MHz | at most -115 dBc/Hz | -120.95 | -120.27 | -122.25 | -117.87 | extracted, phase_noise, estimate | 2.87 dB |
-| pn_1m_stretch | at most -122 dBc/Hz | -120.95 | | | | extracted, phase_noise, estimate | missed by 1.05 dB |
+| main_tt, LO frequency at code 4, VTUNE 0.8 V | 1550 to 1650 MHz | 1564.88 | | | | extracted, top | 14.88 MHz |
+| coverage, band coverage margin | at least 0 MHz | 11.75 | 11.07 | 11.09 | 10.25 | extracted, tuning | 10.25 MHz |
+| pn_1m, phase noise at 1 MHz | at most -115 dBc/Hz | -125.92 | -123.25 | -127.07 | -126.43 | extracted, phase_noise, estimate | 8.25 dB |
+| pn_1m_stretch | at most -122 dBc/Hz | -125.92 | | | | extracted, phase_noise, estimate | 3.92 dB |
 | pn_gain_100k, gain at 100 kHz over the baseline | at least 4 dB | no figure | | | | schematic, baseline | unmet, pending |
-| startup, t90 from a supply step | at most 300 ns | 40.08 | 51.72 | 44.50 | 32.83 | extracted, top | 248.3 ns |
-| startup_mismatch, worst of 8 samples | at most 300 ns | | 52.09 | 44.70 | | extracted, top | 247.9 ns |
-| lo_swing at the mixer's gates | at least 600 mVpp | 1430.1 | 1511.0 | 1556.8 | 1267.5 | extracted, top | 667.5 mV |
-| pushing at code 4 | at most 40 MHz/V | 2.53 | 11.60 | 20.15 | 0.92 | extracted, pushing | 19.85 MHz/V |
-| supply_current, core and buffer | at most 11 mA | 7.635 | | | | extracted, top | 3.365 mA |
-| model_agreement, worst code | at most 1.5% | 0.083 | 0.034 | 0.040 | 0.108 | model against extracted, model | 1.392% |
-| model_coverage | at least 0 MHz | 11.95 | 12.29 | 11.79 | 10.47 | model, model | 10.47 MHz |
-| device_voltage, largest MOS terminal pair | at most 1.98 V | 1.790 | 1.612 | 1.679 | 1.967 | extracted, top | 0.013 V |
-| lo_switch_on, mixer switch on-resistance | at most 200 ohm | 94.27 | 105.42 | 70.99 | 92.91 | extracted, lo_switch | 94.58 ohm |
-| lo_switch_off, mixer switch off-resistance | at least 10 kohm | 4.18 M | 4.38 M | 22.4 M | 12.5 M | extracted, lo_switch | 4.17 Mohm |
-| loop_gain at 1.57 V | at least 2 | | | 2.123 | | extracted, core_dc | 6.2% |
-| core_loop_gain, core alone at 1.57 V (vco_core) | at least 2 | | | 2.152 | | extracted, core_alone | 7.6% |
+| startup, t90 from a supply step | at most 300 ns | 103.28 | 106.43 | 117.91 | 38.37 | extracted, top | 182.1 ns |
+| startup_mismatch, worst of 8 samples | at most 300 ns | | 130.08 | 125.84 | | extracted, top | 169.9 ns |
+| lo_swing at the mixer's gates | at least 600 mVpp | 1443.1 | 1530.6 | 1589.5 | 1274.4 | extracted, top | 674.4 mV |
+| pushing at code 4 | at most 40 MHz/V | 3.33 | 10.59 | 27.64 | 1.05 | extracted, pushing | 12.36 MHz/V |
+| supply_current, core and buffer | at most 11 mA | 7.673 | | | | extracted, top | 3.327 mA |
+| model_agreement, worst code | at most 1.5% | 0.079 | 0.057 | 0.079 | 0.110 | model against extracted, model | 1.390% |
+| model_coverage | at least 0 MHz | 11.74 | 11.12 | 11.08 | 10.25 | model, model | 10.25 MHz |
+| device_voltage, largest MOS terminal pair | at most 1.98 V | 1.799 | 1.619 | 1.679 | 1.9793 | extracted, top | 0.7 mV |
+| lo_switch_on, mixer switch on-resistance | at most 200 ohm | 94.15 | 104.04 | 70.33 | 92.99 | extracted, lo_switch | 95.96 ohm |
+| lo_switch_off, mixer switch off-resistance | at least 10 kohm | 6.49 M | 4.22 M | 15.4 M | 6.73 M | extracted, lo_switch | 4.21 Mohm |
+| loop_gain at 1.57 V | at least 2 | | | 2.122 | | extracted, core_dc | 6.1% |
+| core_loop_gain, core alone at 1.57 V (vco_core) | at least 2 | | | 2.150 | | extracted, core_alone | 7.5% |
 
-The three faults of gadrect_vco and the layout fault of vco_core were each caught (table below). `signoff run --release`, which allows nothing open, was last run at commit c38da8b and was not rerun on this core. It fails on pn_gain_100k and on Magic's licon.16 tool row.
+Only SIGNOFF PASS is signed off, and neither configuration reaches it. The baseline of pn_gain_100k swings 0.290 V peak at tt, under the 0.4 V liveness floor that holds for every figure, so the row has no figure (baseline bench, schematic core, same run), and Magic's full rules report licon.16 on the 96 varactor fingers of vco_core, a tool row. A release run (`signoff run --release`, which allows nothing open) therefore fails on both, and it was not rerun on this core. The largest device voltage is the supply itself, on the fast start's logic at ff_cold, where VDD at the core is 1.979 V behind the bench's 0.2 ohm. The filtered bias and its fast start meet their aims on a supply step and a dip, with the release within 0.49 us of VDD's crossing and under 0.5 MHz implied by the filtered nodes at the release (document "Fast start of the filtered bias"), and a bank code change leaves under 0.5 MHz 1 us after it (document "Bank code steps").
 
 The pending list holds:
 
 - pn_gain_100k, which has no figure, because the baseline tank runs under the 0.4 V liveness floor (unmet after three attempts, with its best figure of -7.4 dB).
 - Magic's licon.16 on the 96 varactor fingers, a tool row.
-- The varactor-bias aims, which are no rows of the specification: VREF settles in 143.5, 182.3, 172.0 and 111.1 ns at tt, ss_hot, ss_cold and ff_cold against 100 ns (unmet after three attempts). The VREF resistor's own noise term now meets its -112 dBc/Hz aim at 100 kHz.
-- The 3 dB margin of pn_1m, which ff_cold misses by 0.13 dB, because the reference device's noise reaches the frequency through VREF.
-- The review items R5-7, R5-8, R5-10 and R6-4 of the document "Design review", which are not built yet.
+- The fast start on slow supply ramps. On 10 and 100 us ramps the detector releases before VDD reaches its level, and the rest of the rise reaches the filtered nodes through the tank level, the varactor couplers and the tail, leaving 1.5 to 11.6 MHz 2 us after the crossing.
+- A drift of TAIL_GATE of about 2.3 mV/us at ss_hot after the release in the oscillating circuit, whose cause is not found.
+- The review items R5-7, R5-8, R5-10, R6-4, R7-4, R7-5 and R7-6 of the document "Design review", which are not built yet.
 
 The planted faults, each a patch that signoff applies to a copy:
 
 | fault | patch | must fail | caught in the run |
 |---|---|---|---|
-| bank bits 1 and 2 swapped at the switch gates | tests/faults/swap_bank_bits.patch | main_tt | 1684.05 MHz at tt |
-| bank bits decoded in reversed order in the model | tests/faults/reversed_model_bits.patch | model_agreement | 5.001 to 5.766% |
-| the MSB capacitors at half their size, two MIM units a side | tests/faults/half_msb_mim.patch | model_coverage | -44.5 MHz at ff_cold |
-| no via4 from one varactor coupler unit's top plate to the TP trunk, its only link | tests/faults/drop_coupler_via4.patch | LVS of vco_core | 16 MIMs in the layout against 15 |
+| bank bits 1 and 2 swapped at the switch gates | tests/faults/swap_bank_bits.patch | main_tt | 1683.16 MHz at tt |
+| bank bits decoded in reversed order in the model | tests/faults/reversed_model_bits.patch | model_agreement | 4.986 to 5.672% |
+| the MSB capacitors at half their size, two MIM units a side | tests/faults/half_msb_mim.patch | model_coverage | -42.27 MHz at ff_cold |
+| no via4 from one varactor coupler unit's top plate to the TP trunk, its only link | tests/faults/drop_coupler_via4.patch | LVS of vco_core | 18 MIMs in the layout against 17 |
 
-CPU time of each bench over its corners in that run: phase_noise 3948 s (1221 s at tt, where the tail ISF is measured, and 898 to 918 s elsewhere), top 1954 s with the 16 mismatch samples, model 539 s, tuning 403 s, lo_switch 177 s, pushing 154 s, core_dc and core_alone under 2 s. The baseline bench's time is not recorded, because it stops before it prints it. The faults took 151 s of wall time after the rows.
+CPU time of each bench over its corners in that run: phase_noise 5552 s (1681 s at tt, where the tail ISF is measured, and 1284 to 1304 s elsewhere), top 3878 s with the 16 mismatch samples over 800 ns each, model 636 s, tuning 439 s, lo_switch 207 s, pushing 192 s, core_dc and core_alone under 2 s. The baseline bench's time is not recorded, because it stops before it prints it. The faults took 208 s of wall time after the rows. The phase-noise bench at tt is the longest single run and sets CI's length.
 
 ## Commands
 
@@ -82,7 +82,7 @@ The flow needs ngspice, OpenVAF, Magic, netgen and `signoff`, and Python 3.11 wi
 
 The pair is complementary. Both halves use the low-threshold flavours (nfet_01v8_lvt at L 0.15 um, pfet_01v8_lvt at L 0.35 um), because the standard devices need more than 1.62 V of stacked gate drive at ss and -40 C. The tail is an nfet_01v8 of L 2 um mirrored 10:1 from the 500 uA bench current (5 mA) by finger count, in two devices because the kit has no model bin wider than 1000 um, with a 2 pF MIM on its drain. The reference has the tail's finger width and length. The long tail and reference keep their flicker low, because the tail current reaches the frequency through AM-to-FM conversion and is the largest slow source of the estimate. The tail gates sit behind a low-pass filter (section "Bias filters and fast start").
 
-The tail carries 5 mA, more than the 3.5 mA of the specification's description, because the lead and the drawn tank path cost loop gain at ss_cold and swing at ss_hot. `make tail-current` scales the two tail devices of the merged core and runs core_dc at ss_cold and the tuning bench at ss_hot and ff_cold (extracted, working tree of commit e87f0a3, whose core is the one signed off):
+The tail carries 5 mA, more than the 3.5 mA of the specification's description, because the lead and the drawn tank path cost loop gain at ss_cold and swing at ss_hot. `make tail-current` scales the two tail devices of the merged core and runs core_dc at ss_cold and the tuning bench at ss_hot and ff_cold (extracted, working tree of commit e87f0a3, whose core preceded the bias filters; not rerun on the present core):
 
 | tail | loop gain, ss_cold, 1.57 V | ss_hot coverage | ss_hot code-7 swing | ff_cold coverage |
 |---|---|---|---|---|
@@ -99,16 +99,18 @@ VREF is the IBIAS pin seen through a 0.3 kohm res_high_po, which leaves the tail
 
 The reference diode's noise reaches the frequency through the tail current and through the varactor bias, so both paths are filtered. The tail gates (node TAIL_GATE) hang on NBIAS through a pfet_01v8 of W 0.42 um and L 19 um with its gate on VSS and its well on NBIAS, in triode with no dc current, and their own 20 pF of gate capacitance is the filter capacitor. The varactor gates hang on VAR_BIAS, which follows VREF through a pfet_01v8_lvt of the same size with its gate on NBIAS, in weak inversion on the 0.4 V lift, and carries four MOS capacitors of 3.4 pF. The buffer's tail and the bank inverters stay on the unfiltered NBIAS and VREF, because a bank bit that turns off draws its drains' charge from VREF, and a filtered node would keep that step for its whole time constant.
 
-| node | filter resistor | C | pole | R·C² |
+| node | filter resistor | C at the node | pole | R·C² |
 |---|---|---|---|---|
-| TAIL_GATE | 23 Mohm (ss_hot) to 0.5 Gohm (ff_cold) | 20 pF | 16 to 350 Hz | 9e-15 to 2e-13 ohm·F² |
-| VAR_BIAS | 11 Mohm (fast and hot) to 2.4 Gohm (ss_cold) | 13.6 pF | 5 Hz to 1.1 kHz | 4e-15 ohm·F² at ss_hot |
+| TAIL_GATE | 21 Mohm (fast and hot) to 0.50 Gohm (ff_cold) | 14.8 to 20.8 pF | 22 to 510 Hz | 8.2e-15 ohm·F² at ss_hot |
+| VAR_BIAS | 10.5 Mohm (fast and hot) to 2.4 Gohm (ss_cold) | 22.3 to 23.3 pF | 2.9 to 660 Hz | 1.1e-14 ohm·F² at ss_hot |
 
-Each well sits on the unfiltered side of its resistor, so the drain junction on the filtered node has no bias. The leakage drop across each filter resistor, read from the operating point, stays under 0.1 mV at ss_hot and at the fast and hot crossing (schematic).
+R is the filter device's 1/gds and C the capacitance that a 1 MHz probe sees at the node, at each corner's operating point on the schematic (``make bias-start``, document "Fast start of the filtered bias"). C at VAR_BIAS includes the varactor gates behind their 5.4 kohm.
+
+Each well sits on the unfiltered side of its resistor, so the drain junction on the filtered node has no bias. The leakage drop across each filter resistor, read from the operating point with gmin lowered to 1e-15 S, is at most 0.10 mV at ss_hot and at the fast and hot crossing (same run).
 
 A fast start bypasses both filter resistors and the varactor gate resistors while the bias comes up. A divider of VDD drives an NMOS below the reference diode's current density, so it trips when VDD passes 1.31 V (fast and hot) to 1.51 V (ss_cold), under the 1.57 V of the loop-gain and pushing runs and, at ss_cold and ff_cold, over the 1.4 V dip of the bias bench. Below that level a timer MIM of 0.6 pF is held at zero. Above it, a current mirrored from the reference diode (1 uA) ramps the timer, so the timer counts from the bias's own start rather than from VDD's rise. Two inverters of different thresholds release the bypasses in two steps. The gate resistor bypasses open first (EARLY), because the varactor gates swing with the tank and rectify a few microamps through a closed switch. The tail and varactor bias bypasses (START) open 100 to 260 ns later, after they have put back that charge, 450 to 700 ns after a supply step. The tail bypass is a transmission gate of low-threshold devices: the pfet_01v8_lvt, driven to VSS, conducts on the diode's own level whatever VDD is, so it closes at ss_cold on a slow ramp, and the nfet_01v8_lvt conducts while NBIAS is still under the PMOS threshold. The gate bypass enable (EARLY_G) reaches the switches through 20 kohm with a 0.5 pF MIM to VDD at the inverter, so that the tank swing it picks up along the core stays off the inverter. A dip under the detector's level re-arms the timer.
 
-The varactor bias sets how strongly the tail current pulls the frequency. With the gates 0.2 V higher than in the first drawn core, K_tail at tt falls from 4.58 to 1.75 MHz/mA and the tail term at 100 kHz from -97.7 to -106.2 dBc/Hz, while moving the off bank drains by the same step changes nothing (phase_noise at tt, extracted, netlist of commit e152488). The null holds near tt and at the slow corners only. With every noise source counted once, K_tail (a dc current into the tail) is 2.25, -1.05, 0.17 and 6.89 MHz/mA at tt, ss_hot, ss_cold and ff_cold, and the largest term at 100 kHz at every corner is the reference device, whose noise reaches the frequency through VREF as well as through the tail current (phase_noise, extracted, CI run of commit 12edfae). The price is a slower VREF, which charges the varactor couplers through a higher source resistance (1.17 kohm), and a tuning curve whose mid-code point at VTUNE 0.8 V lies in the lower part of each code's range.
+The varactor bias sets how strongly the tail current pulls the frequency (K_tail), and so the tail's baseband term. With the gates 0.2 V higher than in the first drawn core, K_tail at tt fell from 4.58 to 1.75 MHz/mA (phase_noise at tt, extracted, netlist of commit e152488), and the null holds near tt and at ss_hot only. On the filtered core K_tail, a dc current into the tail, is 3.15, -0.40, 5.17 and 6.78 MHz/mA at tt, ss_hot, ss_cold and ff_cold, and the tail's baseband noise is the largest term at 100 kHz at tt (-111.2 dBc/Hz), ss_cold (-106.4) and ff_cold (-103.1), with the tank loss largest at ss_hot (-109.3). The reference device, which led every corner before the filters, is now -145.0, -149.6, -140.9 and -142.3 dBc/Hz at 100 kHz, and each filter resistor's own term lies at least 12.5 dB under the 100 kHz estimate at every corner (phase_noise, extracted, `signoff sim` of commit a37377c, whose circuit is the one of the CI run). A tuning curve whose mid-code point at VTUNE 0.8 V lies in the lower part of each code's range is the price of the raised varactor bias.
 
 ### Tank and trap
 
@@ -158,18 +160,18 @@ Each pair sits in a closed tap ring, of substrate tap round the NMOS pair and of
 
 Extraction is capacitance-only, so the layout script writes the tank path of each side as a resistor tree (`build/layout/vco_core_tree.json`), and `make extracted` places it inside the merged core between each tank pin and its devices. A trunk segment that several device groups share appears once, and each group has its own branch: the drains and the gate bar of each pair, each half of the fixed capacitor, each coupler unit and each bank MIM unit, whose bottom plate reaches its switch through its own drawn path. Every metal, via and contact is counted with the kit's sheet and per-cut values, written as the kit's ngspice parameters, so each corner reads its own resistance and temperature coefficients. Licon to diffusion is counted at the kit's per-cut value, because the transistor models add no contact resistance with nrd and nrs at zero. A run of series resistors is summed into one resistor, which is exact at every temperature and leaves the transient about a hundred fewer nodes. Each pair's drain bands join their trunk blocks on met4. `tests/test_layout_paths.py` follows every pair drain strip from its own via stack through met2 to met4 to its trunk without the met1 gate bars, and on a copy with the via2 array of one band removed it finds exactly that band's strips open.
 
-The branches from each tank pin to its devices, as the layout script writes them (`build/layout/vco_core_tree.txt`, layout of commit 12edfae, the same as the signed-off one):
+The branches from each tank pin to its devices, as the layout script writes them (`build/layout/vco_core_tree.txt`, layout of commit 9468883, the one of the CI run):
 
 | branch | TP, tt | TN, tt | TP, ss_cold | TN, ss_cold |
 |---|---|---|---|---|
 | NMOS pair drains | 1.223 ohm | 1.223 ohm | 1.855 ohm | 1.855 ohm |
 | NMOS pair gate bar | 2.336 ohm | 2.336 ohm | 3.080 ohm | 3.080 ohm |
-| PMOS pair drains | 1.744 ohm | 1.748 ohm | 2.226 ohm | 2.231 ohm |
-| PMOS pair gate bar | 1.012 ohm | 1.016 ohm | 1.284 ohm | 1.289 ohm |
-| fixed MIM, half A | 0.239 ohm | 0.596 ohm | 0.220 ohm | 0.553 ohm |
-| fixed MIM, half B | 0.613 ohm | 0.257 ohm | 0.569 ohm | 0.236 ohm |
-| varactor coupler units | 0.296, 0.318 ohm | 0.296, 0.318 ohm | 0.291, 0.308 ohm | 0.291, 0.308 ohm |
-| bank bit 2 units | 0.050 to 0.101 ohm | 0.052 to 0.102 ohm | 0.053 to 0.098 ohm | 0.056 to 0.101 ohm |
+| PMOS pair drains | 1.745 ohm | 1.743 ohm | 2.226 ohm | 2.223 ohm |
+| PMOS pair gate bar | 1.013 ohm | 1.010 ohm | 1.285 ohm | 1.281 ohm |
+| fixed MIM, half A | 0.239 ohm | 0.597 ohm | 0.221 ohm | 0.555 ohm |
+| fixed MIM, half B | 0.614 ohm | 0.256 ohm | 0.570 ohm | 0.235 ohm |
+| varactor coupler units | 0.294, 0.318 ohm | 0.294, 0.318 ohm | 0.287, 0.308 ohm | 0.287, 0.308 ohm |
+| bank bit 2 units | 0.050 to 0.102 ohm | 0.052 to 0.103 ohm | 0.053 to 0.100 ohm | 0.056 to 0.103 ohm |
 | bank bit 1 units | 0.117, 0.135 ohm | 0.119, 0.137 ohm | 0.112, 0.129 ohm | 0.116, 0.132 ohm |
 | bank bit 0 unit | 0.178 ohm | 0.180 ohm | 0.167 ohm | 0.171 ohm |
 | bank MIM bottom plate to its switch | 1.91 to 5.55 ohm | 1.82 to 6.07 ohm | 2.08 to 5.44 ohm | 2.00 to 5.91 ohm |
