@@ -1,7 +1,7 @@
 gadrect-vco datasheet
 =====================
 
-gadrect-vco is a 1.6 GHz LC VCO hard block on SKY130 for the frequency synthesizer of a GNSS L1 receiver. A complementary cross-coupled pair drives a class-F3 tank, whose trap in series with each main inductor adds a resonance near three times the carrier and squares the tank voltage. Coarse tuning is a 3-bit MIM bank on static pins and fine tuning an AC-coupled MOS varactor on VTUNE. A CML buffer drives the switch gates of a passive mixer through AC coupling. The core (pair, tail mirror, varactor and bank) is drawn and extracted. The tank inductors are lumped models with a Q of 8, placed outside the core, and the buffer is a schematic.
+gadrect-vco is a 1.6 GHz LC VCO hard block on SKY130 for the frequency synthesizer of a GNSS L1 receiver. A complementary cross-coupled pair drives a class-F3 tank, whose trap in series with each main inductor adds a second resonance near three times the carrier (Kim et al., "A Low Phase Noise LC VCO in 65 nm CMOS Process Using Rectangular Switching Technique", section II). In this design the third harmonic stays small (V3/V1 of 0.021 to 0.041 at mid code, diagnostics in the section "Results"), so the tank voltage is close to a sine. Coarse tuning is a 3-bit MIM bank on static pins and fine tuning an AC-coupled MOS varactor on VTUNE. A CML buffer drives the switch gates of a passive mixer through AC coupling. The core (pair, tail mirror, varactor and bank) is drawn and extracted. The tank inductors are lumped models with a Q of 8, placed outside the core, and the buffer is a schematic.
 
 Pins
 ----
@@ -179,6 +179,8 @@ Frequency rises with VTUNE along the varactor's S-curve, which is steepest near 
      - 1398.9 to 1451.7; 76.1, 122.2
      - 1537.1 to 1586.6; 53.0, 103.5
 
+A code chosen at one temperature does not keep every frequency of the band within VTUNE 0.3 to 1.3 V over -40 to 85 C, so the band search must run again when VTUNE nears either end of its range.
+
 Behavioural model
 -----------------
 
@@ -188,7 +190,7 @@ Behavioural model
 
 and its own LO amplitude A_c. VDD draws idd, and IBIAS is a resistor r_ibias that sits at the bench level with 500 uA.
 
-The model bench fits every parameter at its corner. Block runs of the whole circuit at VTUNE 0.3, 0.55, 1.05 and 1.3 V for every code give the four S-curve parameters of each code and its amplitude. Two runs at code 4 and VTUNE 0.55 V, with VDD 50 mV below and above the corner's, give the pushing. Every run is 50 nominal periods long, starts from a fixed differential kick and is measured over its last 20 cycles at the mixer's gates. The bench then runs the model and the transistors at VTUNE 0.8 V, a point that the fit never sees, for every code, and prints the largest frequency error (err_pct) and the band coverage of the fitted curves on a grid of 201 VTUNE points (cover_margin_mhz). ``model/cards/`` holds the card of each corner.
+The model bench fits every parameter at its corner. Block runs of the whole circuit at VTUNE 0.3, 0.55, 1.05 and 1.3 V for every code give the four S-curve parameters of each code and its amplitude. Two runs at code 4 and VTUNE 0.55 V, with VDD 50 mV below and above the corner's, give the pushing. Every run is 50 nominal periods long, starts from a fixed differential kick and is measured over its last 20 cycles at the mixer's gates. The bench then runs the model and the transistors at VTUNE 0.8 V, a point that the fit never sees, for every code, and prints the largest frequency error (err_pct) and the band coverage of the fitted curves on a grid of 201 VTUNE points (cover_margin_mhz). The cards in ``model/cards/`` and the tuning table were fitted on the core of commit c4a2ded, which has since changed, and they are not the cards that the model_agreement row judges. Each CI run fits its own.
 
 .. list-table::
    :header-rows: 1

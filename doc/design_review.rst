@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design work by reviewers who worked concrete cases through it by hand. A second review of the plan added three cases (R2-1 to R2-3), a review of the first whole circuit eight more (R3-1 to R3-8), a review of the behavioural model, once its frequency had become an S-curve in VTUNE instead of the planned quadratic, four more (R4-1 to R4-4), a review of the drawn and extracted core and of the plan revised after it fourteen more (R5-1 to R5-10, R6-1 to R6-4), and a review of the corrected core and of the bias filters planned for it seventeen more (R7-1 to R7-12, R8-1 to R8-5). R5-7, R5-8, R5-10, R6-4, R7-4, R7-5 and R7-6 are not built yet and stand on the pending list ``signoff/pending``. Each row gives the failing case, its severity, the fix and the test or run that covers it, with that test's present result. Results name the run that made them and whether they come from the schematic or the extracted core.
+The plan was reviewed before any design work by reviewers who worked concrete cases through it by hand. A second review of the plan added three cases (R2-1 to R2-3), a review of the first whole circuit eight more (R3-1 to R3-8), a review of the behavioural model, once its frequency had become an S-curve in VTUNE instead of the planned quadratic, four more (R4-1 to R4-4), a review of the drawn and extracted core and of the plan revised after it fourteen more (R5-1 to R5-10, R6-1 to R6-4), a review of the corrected core and of the bias filters planned for it seventeen more (R7-1 to R7-12, R8-1 to R8-5), and a review of the documents one more (R8-6). R5-7, R5-8, R5-10, R6-4, R7-4, R7-5 and R7-6 are not built yet and stand on the pending list ``signoff/pending``, and R8-6 stands there under varactor_bias. Each row gives the failing case, its severity, the fix and the test or run that covers it, with that test's present result. Results name the run that made them and whether they come from the schematic or the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -307,3 +307,9 @@ The plan was reviewed before any design work by reviewers who worked concrete ca
      - Each node's R·C² checked against its own measured K at every corner.
      - phase_noise prints each filter resistor's term
      - measured K at TAIL_GATE up to -328 MHz/V (ff_cold); tail filter term 17.5 dB under the 100 kHz estimate there (same run)
+   * - R8-6
+     - A power-down to 0 V leaves the timer charged, since its reset needs VDD, so at -40 C the fast start does not run and VAR_BIAS returns low.
+     - high
+     - none yet
+     - no bench
+     - not run; pending under varactor_bias

@@ -1,6 +1,6 @@
 # gadrect-vco
 
-gadrect-vco is a 1.6 GHz LC VCO hard block on SKY130 for the frequency synthesizer of a GNSS L1 receiver. It drives the LO port of a passive mixer. A complementary cross-coupled pair drives a class-F3 tank: a parallel trap in series with each main inductor adds a second resonance near three times the carrier, so the tank voltage is squared up and the pair spends less of each cycle in triode, where it injects most of its noise (Kim et al., "A Low Phase Noise LC VCO in 65 nm CMOS Process Using Rectangular Switching Technique", section II). Tuning is coarse by a 3-bit MIM bank on static pins and fine by an AC-coupled MOS varactor on VTUNE. A CML buffer AC-couples the LO to the mixer's switch gates.
+gadrect-vco is a 1.6 GHz LC VCO hard block on SKY130 for the frequency synthesizer of a GNSS L1 receiver. It drives the LO port of a passive mixer. A complementary cross-coupled pair drives a class-F3 tank: a parallel trap in series with each main inductor adds a second resonance near three times the carrier (Kim et al., "A Low Phase Noise LC VCO in 65 nm CMOS Process Using Rectangular Switching Technique", section II). In this design the third harmonic stays small (V3/V1 of 0.021 to 0.041 at mid code, diagnostics of the document "gadrect-vco datasheet"), so the tank voltage is close to a sine. Tuning is coarse by a 3-bit MIM bank on static pins and fine by an AC-coupled MOS varactor on VTUNE. A CML buffer AC-couples the LO to the mixer's switch gates.
 
 The core (vco_core) is drawn, and every row except pn_gain_100k simulates its capacitance-only extraction with the drawn tank path of each side inside it, as a resistor tree from the layout that includes each bank plate's path to its switch, and the lead resistance to each inductor port in the top cell. The tank inductors, the buffer and the top cell are schematics. pn_gain_100k is judged on the schematic core, as its row says.
 
@@ -45,15 +45,15 @@ CI ran on a clean clone of commit 9468883 with an empty HOME and PATH=/usr/local
 | loop_gain at 1.57 V | at least 2 | | | 2.122 | | extracted, core_dc | 6.1% |
 | core_loop_gain, core alone at 1.57 V (vco_core) | at least 2 | | | 2.150 | | extracted, core_alone | 7.5% |
 
-Only SIGNOFF PASS is signed off, and neither configuration reaches it. The baseline of pn_gain_100k swings 0.290 V peak at tt, under the 0.4 V liveness floor that holds for every figure, so the row has no figure (baseline bench, schematic core, same run), and Magic's full rules report licon.16 on the 96 varactor fingers of vco_core, a tool row. A release run (`signoff run --release`, which allows nothing open) therefore fails on both, and it was not rerun on this core. The largest device voltage is the supply itself, on the fast start's logic at ff_cold, where VDD at the core is 1.979 V behind the bench's 0.2 ohm. The filtered bias and its fast start meet their aims on a supply step and a dip, with the release within 0.49 us of VDD's crossing and under 0.5 MHz implied by the filtered nodes at the release (document "Fast start of the filtered bias"), and a bank code change leaves under 0.5 MHz 1 us after it (document "Bank code steps").
+Only SIGNOFF PASS is signed off, and neither configuration reaches it. The baseline of pn_gain_100k swings 0.290 V peak at tt, under the 0.4 V liveness floor that holds for every figure, so the row has no figure (baseline bench, schematic core, same run), and Magic's full rules report licon.16 on the 96 varactor fingers of vco_core, a tool row. A release run (`signoff run --release`, which allows nothing open) therefore fails on both, and it was not rerun on this core. The largest device voltage is the supply itself, on the fast start's logic at ff_cold, where VDD at the core is 1.979 V behind the bench's 0.2 ohm. The filtered bias and its fast start meet their aims on a supply step and a dip, with the release within 0.49 us of VDD's crossing and under 0.5 MHz implied by the filtered nodes at the release (document "Fast start of the filtered bias"), but not after a short power-down to 0 V at -40 C. A bank code change leaves under 0.5 MHz 1 us after it (document "Bank code steps").
 
 The pending list holds:
 
 - pn_gain_100k, which has no figure, because the baseline tank runs under the 0.4 V liveness floor (unmet after three attempts, with its best figure of -7.4 dB).
 - Magic's licon.16 on the 96 varactor fingers, a tool row.
-- The fast start on slow supply ramps. On 10 and 100 us ramps the detector releases before VDD reaches its level, and the rest of the rise reaches the filtered nodes through the tank level, the varactor couplers and the tail, leaving 1.5 to 11.6 MHz 2 us after the crossing.
+- The fast start on slow supply ramps and after a short power-down to 0 V at -40 C. On 10 and 100 us ramps the detector releases before VDD reaches its level, and the rest of the rise reaches the filtered nodes through the tank level, the varactor couplers and the tail, leaving 1.5 to 11.6 MHz 2 us after the crossing.
 - A drift of TAIL_GATE of about 2.3 mV/us at ss_hot after the release in the oscillating circuit, whose cause is not found.
-- The review items R5-7, R5-8, R5-10, R6-4, R7-4, R7-5 and R7-6 of the document "Design review", which are not built yet.
+- The review items R5-7, R5-8, R5-10, R6-4, R7-4, R7-5 and R7-6 of the document "Design review", which are not built yet. R5-8 also holds a failing coverage case at a crossing of the passives (document "Crossing corners").
 
 The planted faults, each a patch that signoff applies to a copy:
 
@@ -108,7 +108,7 @@ R is the filter device's 1/gds and C the capacitance that a 1 MHz probe sees at 
 
 Each well sits on the unfiltered side of its resistor, so the drain junction on the filtered node has no bias. The leakage drop across each filter resistor, read from the operating point with gmin lowered to 1e-15 S, is at most 0.10 mV at ss_hot and at the fast and hot crossing (same run).
 
-A fast start bypasses both filter resistors and the varactor gate resistors while the bias comes up. A divider of VDD drives an NMOS below the reference diode's current density, so it trips when VDD passes 1.31 V (fast and hot) to 1.51 V (ss_cold), under the 1.57 V of the loop-gain and pushing runs and, at ss_cold and ff_cold, over the 1.4 V dip of the bias bench. Below that level a timer MIM of 0.6 pF is held at zero. Above it, a current mirrored from the reference diode (1 uA) ramps the timer, so the timer counts from the bias's own start rather than from VDD's rise. Two inverters of different thresholds release the bypasses in two steps. The gate resistor bypasses open first (EARLY), because the varactor gates swing with the tank and rectify a few microamps through a closed switch. The tail and varactor bias bypasses (START) open 100 to 260 ns later, after they have put back that charge, 450 to 700 ns after a supply step. The tail bypass is a transmission gate of low-threshold devices: the pfet_01v8_lvt, driven to VSS, conducts on the diode's own level whatever VDD is, so it closes at ss_cold on a slow ramp, and the nfet_01v8_lvt conducts while NBIAS is still under the PMOS threshold. The gate bypass enable (EARLY_G) reaches the switches through 20 kohm with a 0.5 pF MIM to VDD at the inverter, so that the tank swing it picks up along the core stays off the inverter. A dip under the detector's level re-arms the timer.
+A fast start bypasses both filter resistors and the varactor gate resistors while the bias comes up. A divider of VDD drives an NMOS below the reference diode's current density, so it trips when VDD passes 1.31 V (fast and hot) to 1.51 V (ss_cold), under the 1.57 V of the loop-gain and pushing runs and, at ss_cold and ff_cold, over the 1.4 V dip of the bias bench. Below that level a timer MIM of 0.6 pF is held at zero. Above it, a current mirrored from the reference diode (1 uA) ramps the timer, so the timer counts from the bias's own start rather than from VDD's rise. Two inverters of different thresholds release the bypasses in two steps. The gate resistor bypasses open first (EARLY), because the varactor gates swing with the tank and rectify a few microamps through a closed switch. The tail and varactor bias bypasses (START) open 100 to 260 ns later, after they have put back that charge, 450 to 700 ns after a supply step. The tail bypass is a transmission gate of low-threshold devices: the pfet_01v8_lvt, driven to VSS, conducts on the diode's own level whatever VDD is, so it closes at ss_cold on a slow ramp, and the nfet_01v8_lvt conducts while NBIAS is still under the PMOS threshold. The gate bypass enable (EARLY_G) reaches the switches through 20 kohm with a 0.5 pF MIM to VDD at the inverter, so that the tank swing it picks up along the core stays off the inverter. A dip to 1.4 V with the bench current kept re-arms the timer. A power-down to 0 V does not reset it, so after a short power-down at -40 C the fast start does not run, the varactor bias comes back low, and the frequency returns well above its value until the filter recovers over milliseconds.
 
 The varactor bias sets how strongly the tail current pulls the frequency (K_tail), and so the tail's baseband term. With the gates 0.2 V higher than in the first drawn core, K_tail at tt fell from 4.58 to 1.75 MHz/mA (phase_noise at tt, extracted, netlist of commit e152488), and the null holds near tt and at ss_hot only. On the filtered core K_tail, a dc current into the tail, is 3.15, -0.40, 5.17 and 6.78 MHz/mA at tt, ss_hot, ss_cold and ff_cold, and the tail's baseband noise is the largest term at 100 kHz at tt (-111.2 dBc/Hz), ss_cold (-106.4) and ff_cold (-103.1), with the tank loss largest at ss_hot (-109.3). The reference device, which led every corner before the filters, is now -145.0, -149.6, -140.9 and -142.3 dBc/Hz at 100 kHz, and each filter resistor's own term lies at least 12.5 dB under the 100 kHz estimate at every corner (phase_noise, extracted, `signoff sim` of commit a37377c, whose circuit is the one of the CI run). A tuning curve whose mid-code point at VTUNE 0.8 V lies in the lower part of each code's range is the price of the raised varactor bias.
 
@@ -140,7 +140,7 @@ The varactor loads the third harmonic most. Replaced by a linear MIM of the same
 
 ### Tuning
 
-The varactor is 48 cap_var_lvt fingers a side (W 10 um, L 1 um, wells on VTUNE) behind 2 pF couplers. In the kit's model a finger has a Q near 5 in accumulation, so many fingers behind a small coupler give the span with less of the varactor's loss reaching the tank. The bank has an LSB of 0.52 pF a side (16.2 um squares, two for bit 1) and an MSB of four 14.5 um squares, a fifth short of four LSB. The shorter MSB lifts code 4 at VTUNE 0.8 V into the band and widens the overlap of codes 3 and 4, while codes 0 and 7, which set the band's ends at ss_hot and ff_cold, stay where they were. Frequency rises with VTUNE and falls with the code. Each code spans 49 to 69 MHz of VTUNE, and neighbouring codes overlap by at least 21 MHz at every corner (model records, cards of commit c4a2ded, whose model is within 0.104% of the extracted core).
+The varactor is 48 cap_var_lvt fingers a side (W 10 um, L 1 um, wells on VTUNE) behind 2 pF couplers. In the kit's model a finger has a Q near 5 in accumulation, so many fingers behind a small coupler give the span with less of the varactor's loss reaching the tank. The bank has an LSB of 0.52 pF a side (16.2 um squares, two for bit 1) and an MSB of four 14.5 um squares, a fifth short of four LSB. The shorter MSB lifts code 4 at VTUNE 0.8 V into the band and widens the overlap of codes 3 and 4, while codes 0 and 7, which set the band's ends at ss_hot and ff_cold, stay where they were. Frequency rises with VTUNE and falls with the code. Each code spans 49 to 69 MHz of VTUNE, and neighbouring codes overlap by at least 21 MHz at every corner (model records, cards of commit c4a2ded). The cards in `model/cards/` and the datasheet's tuning table were fitted on the core of commit c4a2ded, which has since changed, and they are not the cards that the model_agreement row judges. Each CI run fits its own.
 
 ### Buffer and LO port
 
