@@ -210,3 +210,7 @@ EARLY_B, which drives the gate resistor bypasses, runs the length of the core be
 Tail gates late behind a PMOS bypass
 ------------------------------------
 With the low-threshold PMOS bypass alone, the tail gates followed NBIAS only once NBIAS passed the PMOS threshold, so the oscillator started near 70 ns instead of 20 ns and t90 reached 139 to 155 ns on the extracted core. A precharge of the varactor bias from VDD through a follower was tried first and changed nothing. An nfet_01v8_lvt driven by START now conducts in parallel from the first nanoseconds, and VREF is fed through 0.3 kohm instead of 102 ohm so that the varactor bias draws less of the bench current while NBIAS settles. t90 is 38 to 118 ns at the four corners and at most 130 ns over the 32 mismatch samples (top, extracted).
+
+Implant 5 nm short at the gate bypass switches
+----------------------------------------------
+The gate bypass switches XMSGP and XMSGN are centred between their resistor and the lines, which puts the origin of their row and well tap off the 5 nm grid. Each edge was snapped on its own, so on one side the psdm of the row and the nsdm of the tap enclosed the diffusion by 0.12 um instead of 0.125 um (nsd.5a and psd.5a in KLayout, two markers each). Magic reads the implants into its device types, so its DRC did not report it. A MOS row now snaps its origin, and a tap strip its corners, before any edge is drawn from them.

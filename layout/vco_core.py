@@ -243,6 +243,7 @@ def mos_row(cell, x0, y0, flavor, finger_width, length, strips, gates, top=None,
     Returns terminal boxes on met1: {net: [box, ...]} and the row's extent."""
     fingers = len(gates)
     assert len(strips) == fingers + 1
+    x0, y0 = snap(x0), snap(y0)    # an off-grid origin would round the implant inside 0.125
     pitch = SD + length
     width = (fingers + 1) * SD + fingers * length
     y1 = y0 + finger_width
@@ -305,6 +306,7 @@ def mos_row(cell, x0, y0, flavor, finger_width, length, strips, gates, top=None,
 
 def tap_strip(cell, x0, y0, x1, y1, kind):
     """A contacted tap (kind p in the substrate, n inside an nwell) with its met1; returns the met1 box."""
+    x0, y0, x1, y1 = snap(x0), snap(y0), snap(x1), snap(y1)
     rect(cell, "tap", x0, y0, x1, y1)
     rect(cell, "psdm" if kind == "p" else "nsdm", x0 - 0.125, y0 - 0.125, x1 + 0.125, y1 + 0.125)
     cut_array(cell, "licon", x0, y0, x1, y1, 0.17, 0.17, 0.12)
