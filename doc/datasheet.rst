@@ -250,4 +250,4 @@ Layout
 
 .. image:: ../layout/vco_core.png
 
-The core is 148.6 by 560.6 um (83303 um²), with an LVS match of 173 devices and 11 ports and 4608 fF of extracted wiring (vco_core, CI run of commit 9468883). The bias filters and the fast start take the 140 um below the tail. The extracted wiring capacitance of TP and TN totals 787.61 and 788.19 fF (``make tank-capacitance`` on that extraction). Magic's full rules report each of the 96 varactor fingers as an uncontacted tap (licon.16), which the kit's own cap_var_lvt cell shows as well, and the item stays on the pending list as a tool row. The kit's KLayout deck was not run on this GDS.
+The core is 148.6 by 560.6 um (83303 um²), with an LVS match of 173 devices and 11 ports and 4608 fF of extracted wiring (vco_core, CI run of commit 9468883). The bias filters and the fast start take the 140 um below the tail. The extracted wiring capacitance of TP and TN totals 787.61 and 788.19 fF (``make tank-capacitance`` on that extraction). Magic's full rules report each of the 96 varactor fingers as an uncontacted tap (licon.16), which the kit's own cap_var_lvt cell shows as well, and the item stays on the pending list as a tool row. The kit's KLayout deck (release 2024.2.11_01.09, its FEOL, BEOL and off-grid groups) reports nothing on the GDS of commit 5b666f2, in one run outside CI. That deck has no rule for the implants' enclosure of diffusion and tap (nsd.5a, psd.5a); a KLayout script of those two rules, also run once outside CI, finds them met on the same GDS.
